@@ -1,0 +1,54 @@
+# Current-output DAC on IHP SG13G2: netlists, logic, benches and tests
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= tt
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists rtl function plots test test-measure test-logic signoff clean
+
+all: netlists rtl
+
+# NETLISTS
+# xschem needs a settings folder in HOME even in batch mode, and one undo buffer in memory
+# so that parallel runs do not collide.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $< >/dev/null
+	@test -s $@ || { echo "no netlist for $*"; exit 1; }
+
+netlists: $(NETLISTS)
+
+# LOGIC
+build/rtl/dac_ctrl.vvp: rtl/dac_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: build/rtl/dac_ctrl.vvp
+
+# MAIN JOB
+function: netlists rtl
+	signoff sim signoff/dac.toml function --corner $(CORNER)
+	$(PYTHON) tools/plot_function.py build/signoff/dac.sim.function/spec/function/$(CORNER) doc/function_$(CORNER).png
+
+# TESTS
+test-measure:
+	$(PYTHON) -m pytest -q tests
+
+test-logic: rtl
+	@mkdir -p build/test
+	iverilog -g2012 -o build/test/dac_ctrl_tb.vvp rtl/dac_ctrl.sv tests/logic/dac_ctrl_tb.sv
+	vvp -n build/test/dac_ctrl_tb.vvp
+
+test: netlists rtl test-measure test-logic
+
+# SIGN-OFF
+signoff: netlists rtl
+	signoff run signoff/dac.toml -j $(shell nproc)
+
+clean:
+	rm -rf build

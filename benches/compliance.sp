@@ -1,0 +1,45 @@
+* Output compliance: full-scale current with OUT swept from 0.45 V to 0.70 V
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/dac_analog.spice
+
+vsupply vs 0 pwl(0 0 0.1u 0 1.1u {vdd})
+rsupply vs vdda 10
+ibias 0 ibias_pin pwl(0 0 0.1u 0 1.1u 1u)
+rbias ibias_pin 0 50meg
+riref iref_pin 0 1meg
+
+* OUT held by the bench: code 0 until 3 us, then code 255; sweep from 6 us to 8 us
+vmeas out_pin out 0
+vout out 0 pwl(0 0.45 6u 0.45 8u 0.70 9u 0.70)
+
+.param tr=0.2n
+vcode codes 0 pwl(0 0 3u 0 '3u+tr' {vdd})
+vhigh highs 0 {vdd}
+vlow lows 0 0
+rc codes code 200
+rb0 lows b0 200
+rb1 lows b1 200
+rt highs t 200
+rt4 lows t4 200
+rhalf highs half 200
+rsel lows sel 200
+rirefen lows iref_en 200
+rsumrst highs sum_rst 200
+rstb lows stb 200
+
+xdut vdda 0 ibias_pin iref_pin out_pin
++ code code code code code code code code t t t t t4 half b0 b1 sel iref_en sum_rst stb cmp dac_analog
+
+.control
+set num_threads=1
+save i(vmeas) v(out) v(xdut.vin)
+tran 0.5n 9u
+meas tran i_low avg i(vmeas) from=5.5u to=6u
+meas tran i_high avg i(vmeas) from=8.5u to=9u
+meas tran vin_rest_v avg v(xdut.vin) from=5.5u to=6u
+let fs_shift_lsb = abs(i_high - i_low)/0.5e-6
+let fs_low_ua = i_low*1e6
+let fs_high_ua = i_high*1e6
+print fs_shift_lsb fs_low_ua fs_high_ua vin_rest_v
+.endc
+.end

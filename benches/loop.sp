@@ -1,0 +1,70 @@
+* Regulated-cascode loop gain, broken at the OTA output, at one code
+.param code=255
+.param b0v={vdd*(floor(code/1)-2*floor(code/2))}
+.param b1v={vdd*(floor(code/2)-2*floor(code/4))}
+.param b2v={vdd*(floor(code/4)-2*floor(code/8))}
+.param b3v={vdd*(floor(code/8)-2*floor(code/16))}
+.param b4v={vdd*(floor(code/16)-2*floor(code/32))}
+.param b5v={vdd*(floor(code/32)-2*floor(code/64))}
+.param b6v={vdd*(floor(code/64)-2*floor(code/128))}
+.param b7v={vdd*(floor(code/128)-2*floor(code/256))}
+.param beta1v={code < 8 ? vdd : 0}
+.param beta0v={(code >= 8) && (code < 64) ? vdd : 0}
+
+vsupply vdda 0 {vdd}
+ibias 0 ibias_pin 1u
+rbias ibias_pin 0 50meg
+
+* ARRAY AT THE CODE
+vd0 d0 0 {b0v}
+vd1 d1 0 {b1v}
+vd2 d2 0 {b2v}
+vd3 d3 0 {b3v}
+vd4 d4 0 {b4v}
+vd5 d5 0 {b5v}
+vd6 d6 0 {b6v}
+vd7 d7 0 {b7v}
+vdb0 db0 0 {vdd-b0v}
+vdb1 db1 0 {vdd-b1v}
+vdb2 db2 0 {vdd-b2v}
+vdb3 db3 0 {vdd-b3v}
+vdb4 db4 0 {vdd-b4v}
+vdb5 db5 0 {vdd-b5v}
+vdb6 db6 0 {vdd-b6v}
+vdb7 db7 0 {vdd-b7v}
+xbias vdda 0 ibias_pin nb nc ibo ibc vcm bias
+xarray vdda 0 vin dump nb nc d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 array
+
+* CORE WITH THE LOOP BROKEN AT THE OTA OUTPUT
+* Trim code 15 with the half step, output to OUT.
+vtp tph 0 {vdd}
+vtl tpl 0 0
+vbp0 bp0 0 {beta0v}
+vbp1 bp1 0 {beta1v}
+xmirror vdda 0 pg vin x mirror
+xtrim vdda 0 pg x tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
+xccii vdda 0 vin pg ibc bp0 bp1 ccii
+xota vdda 0 vin x cg_ota pg ibo ota
+lbreak cg_ota cg 1
+cbreak cg inj 1
+vinj inj 0 dc 0 ac 1
+xcascode vdda 0 x cg out sum tpl tph cascode
+
+* LOAD
+rload out vload 1k
+cload out 0 2p
+vload vload 0 0.55
+vsum sum 0 0.55
+
+.control
+set num_threads=1
+op
+let i_out_ua = (v(out)-v(vload))/1k*1e6
+let vin_v = v(vin)
+print i_out_ua vin_v
+ac dec 40 1k 10g
+let loop_re = real(-v(cg_ota)/v(cg))
+let loop_im = imag(-v(cg_ota)/v(cg))
+wrdata loop.txt loop_re loop_im
+.endc
+.end

@@ -1,0 +1,24 @@
+"""Phase margin and crossover of the regulated-cascode loop."""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+
+def main():
+    data = measure.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.txt"), ["re", "im"])
+    margin, crossing = measure.phase_margin(data["t"], data["re"] + 1j * data["im"])
+    print(f"pm_deg = {margin:.4g}")
+    print(f"ugf_mhz = {crossing / 1e6:.4g}")
+    print(f"a0_db = {20 * np.log10(np.hypot(data['re'][0], data['im'][0])):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"loop_post: {error}", file=sys.stderr)
+        sys.exit(1)

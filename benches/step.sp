@@ -1,0 +1,59 @@
+* Step response: codes 0, 1, 255, 1 into 1 kOhm and 2 pF, trim code 15
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/dac_analog.spice
+
+* SUPPLY AND BIAS
+vsupply vs 0 pwl(0 0 0.1u 0 1.1u {vdd})
+rsupply vs vdda 10
+ibias 0 ibias_pin pwl(0 0 0.1u 0 1.1u 1u)
+rbias ibias_pin 0 50meg
+
+* LOAD
+vmeas out_pin out 0
+rload out vload 1k
+cload out 0 2p
+vload vload 0 0.55
+riref iref_pin 0 1meg
+
+* CONTROLS
+* Codes 0, 1, 255, 1 at 3, 5, 7 us; beta follows the code's leading one.
+.param tr=0.2n
+vc0 c0s 0 pwl(0 0 3u 0 '3u+tr' {vdd})
+vc1 c1s 0 pwl(0 0 5u 0 '5u+tr' {vdd} 7u {vdd} '7u+tr' 0)
+vb0 b0s 0 0
+vb1 b1s 0 pwl(0 {vdd} 5u {vdd} '5u+tr' 0 7u 0 '7u+tr' {vdd})
+vt vts 0 {vdd}
+vt4 t4s 0 0
+vhalf halfs 0 {vdd}
+vlow lows 0 0
+rc0 c0s c0 200
+rc1 c1s c1 200
+rb0 b0s b0 200
+rb1 b1s b1 200
+rt0 vts t0 200
+rt1 vts t1 200
+rt2 vts t2 200
+rt3 vts t3 200
+rt4 t4s t4 200
+rhalf halfs half 200
+rsel lows sel 200
+rirefen lows iref_en 200
+rsumrst vts sum_rst 200
+rstb lows stb 200
+
+xdut vdda 0 ibias_pin iref_pin out_pin
++ c0 c1 c1 c1 c1 c1 c1 c1 t0 t1 t2 t3 t4 half b0 b1 sel iref_en sum_rst stb cmp dac_analog
+
+.control
+set num_threads=1
+save v(out) i(vmeas) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg)
+tran 0.1n 9u
+wrdata step.txt i(vmeas) v(out) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg)
+meas tran vin_min_rise_v min v(xdut.vin) from=5u to=5.2u
+meas tran i1 avg i(vmeas) from=4.5u to=5u
+meas tran i255 avg i(vmeas) from=6.5u to=7u
+let i_code1_ua = i1*1e6
+let i_code255_ua = i255*1e6
+print vin_min_rise_v i_code1_ua i_code255_ua
+.endc
+.end

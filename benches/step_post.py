@@ -1,0 +1,40 @@
+"""Settling, hold ripple and wake figures of the step bench."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+LSB = 0.5e-6
+BAND = 0.5 * LSB
+EDGES = {"wake": (3e-6, 5e-6), "rise": (5e-6, 7e-6), "fall": (7e-6, 9e-6)}
+
+
+def main():
+    data = measure.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.txt"),
+                               ["iout", "vout", "vin", "x", "pg"])
+    t = data["t"]
+    stop_margin = 2e-9
+    figures = {}
+    for edge, (start, stop) in EDGES.items():
+        figures[f"settle_{edge}_ns"] = measure.settle_time(t, data["iout"], start, stop - stop_margin, BAND) * 1e9
+        vout_ns = measure.settle_time(t, data["vout"], start, stop - stop_margin, BAND * 1e3) * 1e9
+        figures[f"vout_{edge}_ns"] = vout_ns
+    figures["settle_ns"] = measure.worst([figures["settle_rise_ns"], figures["settle_fall_ns"]])
+    ripples = []
+    for start, stop in [(1.5e-6, 3e-6)] + list(EDGES.values()):
+        half = (t >= (start + stop) / 2) & (t <= stop - stop_margin)
+        if half.sum() < 2:
+            raise measure.MeasureError("hold without samples")
+        ripples.append((data["iout"][half].max() - data["iout"][half].min()) / LSB)
+    figures["hold_ripple_lsb"] = measure.worst(ripples)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"step_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,133 @@
+"""Trim search on the whole DAC, then the full-scale current at all 32 trim codes."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET = 127.5e-6
+LEVELS = ["spice/core.spice", "spice/dac_analog.spice", "spice/dac_logic.spice", "spice/dac_top.spice"]
+
+SEARCH = """
+vsupa vsa 0 pwl(0 0 0.1u 0 1.1u {vdd})
+rsupa vsa vdda 10
+vsupd vsd 0 pwl(0 0 0.1u 0 1.1u {vddd})
+rsupd vsd vddd 10
+ibias 0 ibias_pin pwl(0 0 0.1u 0 1.1u 1u)
+rbias ibias_pin 0 50meg
+biref iref_pin 0 i = 127.5u * min(1, max(0, (time - 0.1u)/1u)) / (1 + exp((v(ready) - {vddd/2})/0.02))
+riref iref_pin 0 10meg
+vclk clks 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+rclk clks clk 50
+vrst rsts 0 pwl(0 0 3u 0 3.001u {vddd})
+rrst rsts rst_n 50
+vcode codes 0 {vddd}
+rcode codes code 50
+vmeas out_pin out 0
+vout out 0 0.55
+xdut vdda 0 vddd 0 ibias_pin iref_pin out_pin clk rst_n
++ code code code code code code code code ready trim0 trim1 trim2 trim3 trim4 dac_top
+.control
+save i(vmeas) v(vddd) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+tran 0.2n 7u
+meas tran t_ready when v(ready)=0.6 rise=1
+meas tran ifs avg i(vmeas) from=6.5u to=7u
+let vh = v(vddd)[length(v(vddd))-1]/2
+let found = (v(trim0)[length(v(trim0))-1] > vh) + 2*(v(trim1)[length(v(trim1))-1] > vh) + 4*(v(trim2)[length(v(trim2))-1] > vh) + 8*(v(trim3)[length(v(trim3))-1] > vh) + 16*(v(trim4)[length(v(trim4))-1] > vh)
+echo "search $&t_ready $&ifs $&found" > search.txt
+.endc
+"""
+
+# Full scale at each trim code, every point settled by a transient: the CCII has no unique DC point inside its window.
+SWEEP_HEAD = """
+vsupa vdda 0 {vdd}
+ibias 0 ibias_pin 1u
+rbias ibias_pin 0 50meg
+riref iref_pin 0 1meg
+vmeas out_pin out 0
+vout out 0 0.55
+vhigh high 0 {vdd}
+vlow low 0 0
+"""
+
+
+def sweep_deck(code):
+    bits = " ".join(f"t{k}" for k in range(5))
+    lines = [SWEEP_HEAD]
+    for k in range(5):
+        level = "{vdd}" if (code >> k) & 1 else "0"
+        lines.append(f"vt{k} t{k} 0 {level}")
+    lines.append("xdut vdda 0 ibias_pin iref_pin out_pin high high high high high high high high "
+                 f"{bits} high low low low low high low dac_analog")
+    lines.append(".control\nsave i(vmeas)\ntran 1n 5u\nmeas tran ifs avg i(vmeas) from=4.5u to=5u\n"
+                 f"echo \"code {code} $&ifs\" >> sweep.txt\n.endc")
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, body):
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    levels = "".join(f".include {ROOT / level}\n" for level in LEVELS)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* trim {name}\n{header}{netlist}{levels}{body}\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=3600)
+    text = log.read_text()
+    if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Timestep too small|failed!", text, re.M | re.I):
+        raise measure.MeasureError(f"ngspice failed in {deck.name}, see {log}")
+
+
+def read_search(path):
+    try:
+        words = Path(path).read_text().split()
+        if len(words) != 4 or words[0] != "search":
+            raise ValueError("garbled line")
+        t_ready, current, found = float(words[1]), float(words[2]), int(float(words[3]))
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}")
+    return t_ready, current, found
+
+
+def read_sweep(path):
+    currents = {}
+    try:
+        for line in Path(path).read_text().splitlines():
+            word, code, value = line.split()
+            if word != "code":
+                raise ValueError("garbled line")
+            currents[int(code)] = float(value)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}")
+    if sorted(currents) != list(range(32)):
+        raise measure.MeasureError(f"{path}: expected trim codes 0 to 31")
+    return [currents[code] for code in range(32)]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    run_deck(folder, "search", SEARCH)
+    t_ready, current, found = read_search(folder / "search.txt")
+    (folder / "sweep.txt").unlink(missing_ok=True)
+    for code in range(32):
+        run_deck(folder, f"sweep{code}", sweep_deck(code))
+    currents = read_sweep(folder / "sweep.txt")
+    best = measure.best_code(currents, TARGET)
+    print(f"gain_error_pct = {abs(current / TARGET - 1) * 100:.4g}")
+    print(f"untrimmed_error_pct = {abs(currents[15] / TARGET - 1) * 100:.4g}")
+    print(f"cycles = {(t_ready - 3e-6) / 100e-9:.4g}")
+    print(f"code_distance = {abs(found - best)}")
+    print(f"trim_found = {found}")
+    print(f"trim_best = {best}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

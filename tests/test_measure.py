@@ -1,0 +1,166 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+
+# SETTLING
+
+def first_order(tau, start=10e-9, stop=400e-9, final=1.0):
+    t = np.linspace(0, stop, 40001)
+    y = np.where(t < start, 0.0, final * (1 - np.exp(-(t - start) / tau)))
+    return t, y
+
+
+def test_settle_first_order_known_answer():
+    t, y = first_order(tau=5e-9)
+    # exp(-x) = 0.01 at x = 4.605
+    assert measure.settle_time(t, y, 10e-9, 400e-9, 0.01) == pytest.approx(4.605 * 5e-9, rel=0.01)
+
+
+def test_settle_catches_factor_two():
+    t, y = first_order(tau=10e-9)
+    assert measure.settle_time(t, y, 10e-9, 400e-9, 0.01) == pytest.approx(46.05e-9, rel=0.01)
+
+
+def test_settle_falling_edge_sign():
+    t, y = first_order(tau=5e-9, final=-1.0)
+    assert measure.settle_time(t, y + 1.0, 10e-9, 400e-9, 0.01) == pytest.approx(23.0e-9, rel=0.01)
+
+
+def test_settle_late_excursion_counts():
+    t, y = first_order(tau=5e-9)
+    y = y + np.where((t > 100e-9) & (t < 101e-9), 0.5, 0.0)
+    assert measure.settle_time(t, y, 10e-9, 400e-9, 0.01) > 90e-9
+
+
+def test_settle_never_settles_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    y = np.sin(2 * np.pi * 1e7 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, y, 0, t[-1] - 0.5e-9, 0.01)
+
+
+def test_settle_window_outside_data_fails():
+    t, y = first_order(tau=5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, y, 10e-9, 1e-6, 0.01)
+
+
+def test_worst_both_orders():
+    assert measure.worst([12.0, 40.0]) == 40.0
+    assert measure.worst([40.0, 12.0]) == 40.0
+
+
+def test_worst_rejects_nan_and_empty():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# LINEARITY
+
+def test_dnl_ideal_is_zero():
+    assert measure.dnl(np.arange(256) * 0.5e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dnl_midscale_error_known_answer():
+    bits = 0.5e-6 * 2.0 ** np.arange(8)
+    bits[7] *= 1.0 + 0.3 / 128
+    # code 127 to 128 step is 1 + 0.3 LSB, less the slight change of the end-point LSB
+    currents = measure.code_currents(bits)
+    lsb = (currents[-1] - currents[0]) / 255
+    expected = abs((currents[128] - currents[127]) / lsb - 1)
+    assert measure.dnl(currents) == pytest.approx(expected, rel=1e-6)
+    assert 0.25 < measure.dnl(currents) < 0.35
+
+
+def test_dnl_worst_in_both_orders():
+    low = 0.5e-6 * 2.0 ** np.arange(8)
+    high = low.copy()
+    low[6] *= 1 - 0.2 / 64
+    high[7] *= 1 + 0.4 / 128
+    a = measure.dnl(measure.code_currents(low))
+    b = measure.dnl(measure.code_currents(high))
+    assert b > a
+
+
+def test_dnl_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.dnl(np.arange(100))
+    with pytest.raises(measure.MeasureError):
+        measure.dnl(-np.arange(256))
+    with pytest.raises(measure.MeasureError):
+        measure.code_currents([1.0] * 7)
+
+
+# STABILITY
+
+def two_pole_loop(a0, p1, p2, freq):
+    s = 2j * np.pi * freq
+    return a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+def test_phase_margin_two_pole_known_answer():
+    freq = np.logspace(2, 10, 4001)
+    loop = two_pole_loop(1000, 1e4, 1e7, freq)
+    # unity crossing near 7.86 MHz, margin 180 - 90 - atan(0.786) = 51.8 degrees
+    margin, crossing = measure.phase_margin(freq, loop)
+    assert margin == pytest.approx(51.8, abs=0.5)
+    assert crossing == pytest.approx(7.86e6, rel=0.02)
+
+
+def test_phase_margin_sign_of_broken_loop():
+    freq = np.logspace(2, 10, 4001)
+    loop = two_pole_loop(1000, 1e4, 1e8, freq)
+    margin_a, _ = measure.phase_margin(freq, loop)
+    margin_b, _ = measure.phase_margin(freq, -loop)
+    assert margin_a == pytest.approx(margin_b, abs=0.1)
+    assert margin_a > 80
+
+
+def test_phase_margin_no_crossing_fails():
+    freq = np.logspace(2, 6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, two_pole_loop(1000, 1e4, 1e8, freq))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, 0.5 * np.ones(100))
+
+
+# TRIM
+
+def test_best_code_known_answer():
+    currents = 127.5e-6 * (0.94 + 0.004 * np.arange(32))
+    assert measure.best_code(currents, 127.5e-6) == 15
+
+
+def test_best_code_prefers_nearest_either_side():
+    assert measure.best_code([1.0, 2.0, 2.9, 4.0], 3.0) == 2
+    assert measure.best_code([4.0, 2.9, 2.0, 1.0], 3.0) == 1
+
+
+def test_best_code_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.best_code([], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.best_code([1.0, float("nan")], 1.0)
+
+
+def test_load_wrdata(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    data = measure.load_wrdata(path, ["a", "b"])
+    assert data["b"][1] == 4.0
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(path, ["a"])
+    path.write_text("0 1 0 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(path, ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(tmp_path / "missing.txt", ["a", "b"])

@@ -1,0 +1,123 @@
+"""Measurements on ngspice results for the DAC benches."""
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# LOADING
+
+def load_wrdata(path, names):
+    """Read an ngspice wrdata file into {'t': ..., name: ...}; every vector shares the first column."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    result = {"t": data[:, 0]}
+    for index, name in enumerate(names):
+        result[name] = data[:, 2 * index + 1]
+    return result
+
+
+# SETTLING
+
+def settle_time(t, y, start, stop, band):
+    """Time from start until y last enters and then stays within band of its final value (taken at stop)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size != y.size or t.size < 2:
+        raise MeasureError("settle_time: unequal or empty vectors")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"settle_time: window {start}..{stop} outside the data")
+    if band <= 0:
+        raise MeasureError("settle_time: band must be positive")
+    window = (t >= start) & (t <= stop)
+    tw, yw = t[window], y[window]
+    final = float(np.interp(stop, t, y))
+    outside = np.abs(yw - final) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == tw.size - 1:
+        raise MeasureError("settle_time: never settles inside the window")
+    # interpolate the crossing into the band
+    t1, t2 = tw[last], tw[last + 1]
+    e1, e2 = abs(yw[last] - final) - band, abs(yw[last + 1] - final) - band
+    crossing = t1 + (t2 - t1) * e1 / (e1 - e2) if e1 != e2 else t2
+    return crossing - start
+
+
+def worst(values):
+    """Largest of several figures, refusing an empty or non-finite list."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError("worst: empty or non-finite figures")
+    return max(values)
+
+
+# LINEARITY
+
+def dnl(currents):
+    """Worst |DNL| in LSB of 256 output currents ordered by code, from the end-point LSB."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size != 256 or not np.all(np.isfinite(currents)):
+        raise MeasureError("dnl: need 256 finite currents")
+    lsb = (currents[-1] - currents[0]) / 255.0
+    if lsb <= 0:
+        raise MeasureError("dnl: output does not rise with the code")
+    steps = np.diff(currents) / lsb - 1.0
+    return float(np.max(np.abs(steps)))
+
+
+def code_currents(bit_currents, offset=0.0):
+    """Output current at every code from the currents of the eight binary groups (superposition at fixed VIN)."""
+    bits = np.asarray(bit_currents, dtype=float)
+    if bits.size != 8 or not np.all(np.isfinite(bits)):
+        raise MeasureError("code_currents: need eight finite group currents")
+    codes = np.arange(256)
+    weights = (codes[:, None] >> np.arange(8)[None, :]) & 1
+    return offset + weights @ bits
+
+
+# STABILITY
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain T (feedback is -T)."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if freq.size != gain.size or freq.size < 2 or not np.all(np.isfinite(gain)):
+        raise MeasureError("phase_margin: unequal, short or non-finite data")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("phase_margin: loop gain below unity at the lowest frequency")
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("phase_margin: no unity crossing")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    # log-linear interpolation of the crossing
+    m1, m2 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    fraction = m1 / (m1 - m2)
+    crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    crossing_freq = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+    # phase referred to DC, where a negative feedback loop gain is real and positive (or negated by the probe)
+    reference = round(phase[0] / math.pi) * math.pi
+    margin = 180.0 + math.degrees(crossing_phase - reference)
+    return margin, crossing_freq
+
+
+# TRIM
+
+def best_code(currents, target):
+    """Trim code whose current lies nearest the target."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size == 0 or not np.all(np.isfinite(currents)):
+        raise MeasureError("best_code: empty or non-finite currents")
+    return int(np.argmin(np.abs(currents - target)))
