@@ -38,14 +38,14 @@ C {lab_pin.sym} -20 480 0 0 {name=l22 lab=IB}
 C {lab_pin.sym} 20 480 0 1 {name=l23 lab=VSSA}
 T {window string, 1 uA} 60 460 0 0 0.2 0.2 {}
 T {WINDOW EDGES} -20 550 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 700 0 0 {name=RH w=0.5u l=54u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 700 0 0 {name=RH w=0.5u l=38u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 670 0 1 {name=l24 lab=VDDA}
 C {lab_pin.sym} 0 730 0 1 {name=l25 lab=VH}
-T {160 kOhm: upper edge VDDA - 160 mV} 40 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 810 0 0 {name=RL w=0.5u l=34u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {upper edge VDDA - 160 mV at 1 uA} 40 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 810 0 0 {name=RL w=0.5u l=24u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 780 0 1 {name=l26 lab=VH}
 C {lab_pin.sym} 0 840 0 1 {name=l27 lab=VL}
-T {100 kOhm: lower edge VDDA - 260 mV} 40 790 0 0 0.2 0.2 {}
+T {lower edge VDDA - 260 mV} 40 790 0 0 0.2 0.2 {}
 T {LOWER COMPARATOR} -20 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1030 0 0 {name=ML1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1000 0 1 {name=l28 lab=DL}

@@ -22,37 +22,37 @@ C {ipin.sym} -300 -100 0 0 {name=p14 lab=TN4}
 C {ipin.sym} -300 -80 0 0 {name=p15 lab=HP}
 C {ipin.sym} -300 -60 0 0 {name=p16 lab=HN}
 T {FINGERS} -20 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MT0 l=1u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MT0 l=1u w=0.54u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 20 180 0 1 {name=l18 lab=X}
 C {lab_pin.sym} -20 150 0 0 {name=l19 lab=FG0}
 C {lab_pin.sym} 20 150 0 1 {name=l20 lab=VDDA}
-T {LSB, 0.016 x M20 at M20 length} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MT1 l=1u w=0.64u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {LSB, 0.016 x M20: narrower than the ratio of widths, since a narrow finger carries more per micron} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MT1 l=1u w=0.54u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 20 290 0 1 {name=l22 lab=X}
 C {lab_pin.sym} -20 260 0 0 {name=l23 lab=FG1}
 C {lab_pin.sym} 20 260 0 1 {name=l24 lab=VDDA}
 T {bit 1, two LSB fingers} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 370 0 0 {name=MT2 l=1u w=0.64u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 370 0 0 {name=MT2 l=1u w=0.54u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 340 0 1 {name=l25 lab=VDDA}
 C {lab_pin.sym} 20 400 0 1 {name=l26 lab=X}
 C {lab_pin.sym} -20 370 0 0 {name=l27 lab=FG2}
 C {lab_pin.sym} 20 370 0 1 {name=l28 lab=VDDA}
 T {bit 2} 60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MT3 l=1u w=0.64u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MT3 l=1u w=0.54u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} 20 510 0 1 {name=l30 lab=X}
 C {lab_pin.sym} -20 480 0 0 {name=l31 lab=FG3}
 C {lab_pin.sym} 20 480 0 1 {name=l32 lab=VDDA}
 T {bit 3} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 590 0 0 {name=MT4 l=1u w=0.64u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 590 0 0 {name=MT4 l=1u w=0.54u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 560 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 20 620 0 1 {name=l34 lab=X}
 C {lab_pin.sym} -20 590 0 0 {name=l35 lab=FG4}
 C {lab_pin.sym} 20 590 0 1 {name=l36 lab=VDDA}
 T {bit 4} 60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MTH l=1u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MTH l=1u w=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 20 730 0 1 {name=l38 lab=X}
 C {lab_pin.sym} -20 700 0 0 {name=l39 lab=FGH}
