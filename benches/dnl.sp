@@ -29,44 +29,45 @@ xarray vdda 0 vin dump nb nc d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6
 set num_threads=1
 op
 let vsup = v(vdda)
+set vsupply = "$&vsup"
 let isink = -i(vvin)
 echo "offset $&isink" > dnl_bits.txt
-alter vd0 dc = $&vsup
+alter vd0 dc = $vsupply
 op
 let isink = -i(vvin)
 echo "bit0 $&isink" >> dnl_bits.txt
 alter vd0 dc = 0
-alter vd1 dc = $&vsup
+alter vd1 dc = $vsupply
 op
 let isink = -i(vvin)
 echo "bit1 $&isink" >> dnl_bits.txt
 alter vd1 dc = 0
-alter vd2 dc = $&vsup
+alter vd2 dc = $vsupply
 op
 let isink = -i(vvin)
 echo "bit2 $&isink" >> dnl_bits.txt
 alter vd2 dc = 0
-alter vd3 dc = $&vsup
+alter vd3 dc = $vsupply
 op
 let isink = -i(vvin)
 echo "bit3 $&isink" >> dnl_bits.txt
 alter vd3 dc = 0
-alter vd4 dc = $&vsup
+alter vd4 dc = $vsupply
 op
 let isink = -i(vvin)
 echo "bit4 $&isink" >> dnl_bits.txt
 alter vd4 dc = 0
-alter vd5 dc = $&vsup
+alter vd5 dc = $vsupply
 op
 let isink = -i(vvin)
 echo "bit5 $&isink" >> dnl_bits.txt
 alter vd5 dc = 0
-alter vd6 dc = $&vsup
+alter vd6 dc = $vsupply
 op
 let isink = -i(vvin)
 echo "bit6 $&isink" >> dnl_bits.txt
 alter vd6 dc = 0
-alter vd7 dc = $&vsup
+alter vd7 dc = $vsupply
 op
 let isink = -i(vvin)
 echo "bit7 $&isink" >> dnl_bits.txt

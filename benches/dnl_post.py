@@ -18,7 +18,10 @@ def read_bits(path):
     names = ["offset"] + [f"bit{k}" for k in range(8)]
     if sorted(values) != sorted(names):
         raise measure.MeasureError(f"{path}: expected {' '.join(names)}")
-    return values["offset"], [values[f"bit{k}"] - values["offset"] for k in range(8)]
+    bits = [values[f"bit{k}"] - values["offset"] for k in range(8)]
+    if min(bits) <= 0:
+        raise measure.MeasureError(f"{path}: a group carries no current")
+    return values["offset"], bits
 
 
 def main():

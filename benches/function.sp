@@ -1,4 +1,5 @@
 * Whole DAC from power-up: trim, then codes 255 and 1 into 1 kOhm and 2 pF
+.param dac_ctrl_vvp="$ROOT/build/rtl/dac_ctrl.vvp"
 .include spice/core.spice
 .include spice/dac_analog.spice
 .include spice/dac_logic.spice

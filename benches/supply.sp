@@ -1,4 +1,5 @@
 * Supply current at code 255 after the trim, clock running, output current excluded
+.param dac_ctrl_vvp="$ROOT/build/rtl/dac_ctrl.vvp"
 .include spice/core.spice
 .include spice/dac_analog.spice
 .include spice/dac_logic.spice

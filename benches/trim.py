@@ -71,7 +71,8 @@ def sweep_deck(code):
 def run_deck(folder, name, body):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    levels = "".join(f".include {ROOT / level}\n" for level in LEVELS)
+    levels = f'.param dac_ctrl_vvp="{ROOT / "build/rtl/dac_ctrl.vvp"}"\n'
+    levels += "".join(f".include {ROOT / level}\n" for level in LEVELS)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* trim {name}\n{header}{netlist}{levels}{body}\n.end\n")
     log = folder / f"{name}.log"
