@@ -26,7 +26,7 @@ netlists: $(NETLISTS)
 # LOGIC
 build/rtl/dac_ctrl.vvp: rtl/dac_ctrl.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -Wall -o $@ $<
 
 rtl: build/rtl/dac_ctrl.vvp
 
@@ -41,7 +41,7 @@ test-measure:
 
 test-logic: rtl
 	@mkdir -p build/test
-	iverilog -g2012 -o build/test/dac_ctrl_tb.vvp rtl/dac_ctrl.sv tests/logic/dac_ctrl_tb.sv
+	iverilog -g2012 -Wall -o build/test/dac_ctrl_tb.vvp rtl/dac_ctrl.sv tests/logic/dac_ctrl_tb.sv
 	vvp -n build/test/dac_ctrl_tb.vvp
 
 test: netlists rtl test-measure test-logic

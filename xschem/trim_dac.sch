@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {TRIM DAC ON PG} -300 -400 0 0 0.4 0.4 {}
+T {Typed out by xschem/trim_dac_sch.py; edit that script, not this file} -300 -440 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -360 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 -340 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -300 -320 0 0 {name=p3 lab=PG}

@@ -1,0 +1,92 @@
+// Code register, CCII gain select and power-up gain trim of the current DAC.
+`timescale 1ns/1ps
+
+module dac_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [7:0] code,
+    input  logic       cmp,
+    output logic [7:0] dac_code,
+    output logic [1:0] beta,
+    output logic [4:0] trim,
+    output logic       half,
+    output logic       sel_sum,
+    output logic       iref_en,
+    output logic       sum_rst,
+    output logic       strobe,
+    output logic       ready
+);
+
+    logic       started;   // set by the first edge after the release
+    logic       searching;
+    logic [1:0] phase;     // 0 apply, 1 settle, 2 integrate, 3 strobe
+    logic [4:0] mask;      // trim bit under trial
+
+    function automatic logic [1:0] beta_of(input logic [7:0] value);
+        if (value[7:6] != 2'b00)
+            return 2'd0;
+        else if (value[5:3] != 3'b000)
+            return 2'd1;
+        else
+            return 2'd2;
+    endfunction
+
+    // TRIM SEARCH
+    // Every output is a flop, so the analog switches never see a decode glitch.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            started   <= 1'b0;
+            searching <= 1'b0;
+            phase     <= 2'd0;
+            mask      <= 5'b10000;
+            trim      <= 5'd15;
+            half      <= 1'b1;
+            sel_sum   <= 1'b1;
+            iref_en   <= 1'b1;
+            sum_rst   <= 1'b1;
+            strobe    <= 1'b0;
+            ready     <= 1'b0;
+        end else if (!started) begin
+            // Only this flop moves at the first edge, so a release close to the
+            // edge cannot split the search state across two cycles.
+            started <= 1'b1;
+        end else if (!searching && !ready) begin
+            searching <= 1'b1;
+            trim      <= mask;
+            half      <= 1'b0;
+        end else if (searching) begin
+            phase <= phase + 2'd1;
+            case (phase)
+                2'd1: sum_rst <= 1'b0;
+                2'd2: strobe  <= 1'b1;
+                2'd3: begin
+                    strobe  <= 1'b0;
+                    sum_rst <= 1'b1;
+                    mask    <= mask >> 1;
+                    trim    <= (cmp ? trim & ~mask : trim) | (mask >> 1);
+                    if (mask[0]) begin
+                        searching <= 1'b0;
+                        half      <= 1'b1;
+                        sel_sum   <= 1'b0;
+                        iref_en   <= 1'b0;
+                        ready     <= 1'b1;
+                    end
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // CODE REGISTER
+    // The array keeps full scale until the trim has ended.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dac_code <= 8'd255;
+            beta     <= 2'd0;
+        end else if (ready) begin
+            dac_code <= code;
+            beta     <= beta_of(code);
+        end
+    end
+
+endmodule
