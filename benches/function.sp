@@ -54,10 +54,10 @@ meas tran b2 avg v(trim2) from=8.5u to=9u
 meas tran b3 avg v(trim3) from=8.5u to=9u
 meas tran b4 avg v(trim4) from=8.5u to=9u
 let vh = v(vddd)[length(v(vddd))-1]/2
-let trim_code = (b0 > vh) + 2*(b1 > vh) + 4*(b2 > vh) + 8*(b3 > vh) + 16*(b4 > vh)
+let trim_code = (b0 gt vh) + 2*(b1 gt vh) + 4*(b2 gt vh) + 8*(b3 gt vh) + 16*(b4 gt vh)
 let fs_error_pct = abs(i255/127.5e-6 - 1)*100
 let code1_error_lsb = (i1 - 0.5e-6)/0.5e-6
-let ready_cycles = (t_ready - 3.0e-6)/100e-9
+let ready_cycles = floor((t_ready - 3.05e-6)/100e-9 + 1.5)
 let nb_rst_error_mv = (nb_rst - nb_end)*1e3
 let i_code255_ua = i255*1e6
 print fs_error_pct trim_code ready_cycles nb_rst_error_mv i_code255_ua code1_error_lsb

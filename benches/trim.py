@@ -1,4 +1,5 @@
 """Trim search on the whole DAC, then the full-scale current at all 32 trim codes."""
+import math
 import os
 import re
 import subprocess
@@ -37,7 +38,7 @@ tran 0.2n 7u
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran ifs avg i(vmeas) from=6.5u to=7u
 let vh = v(vddd)[length(v(vddd))-1]/2
-let found = (v(trim0)[length(v(trim0))-1] > vh) + 2*(v(trim1)[length(v(trim1))-1] > vh) + 4*(v(trim2)[length(v(trim2))-1] > vh) + 8*(v(trim3)[length(v(trim3))-1] > vh) + 16*(v(trim4)[length(v(trim4))-1] > vh)
+let found = (v(trim0)[length(v(trim0))-1] gt vh) + 2*(v(trim1)[length(v(trim1))-1] gt vh) + 4*(v(trim2)[length(v(trim2))-1] gt vh) + 8*(v(trim3)[length(v(trim3))-1] gt vh) + 16*(v(trim4)[length(v(trim4))-1] gt vh)
 echo "search $&t_ready $&ifs $&found" > search.txt
 .endc
 """
@@ -120,7 +121,8 @@ def main():
     best = measure.best_code(currents, TARGET)
     print(f"gain_error_pct = {abs(current / TARGET - 1) * 100:.4g}")
     print(f"untrimmed_error_pct = {abs(currents[15] / TARGET - 1) * 100:.4g}")
-    print(f"cycles = {(t_ready - 3e-6) / 100e-9:.4g}")
+    # READY rises just after a clock edge; the first edge after the release is at 3.05 us
+    print(f"cycles = {math.floor((t_ready - 3.05e-6) / 100e-9 + 1.5)}")
     print(f"code_distance = {abs(found - best)}")
     print(f"trim_found = {found}")
     print(f"trim_best = {best}")

@@ -94,30 +94,30 @@ C {lab_pin.sym} 520 340 0 1 {name=l56 lab=NDL}
 C {lab_pin.sym} 520 400 0 1 {name=l57 lab=VSSA}
 C {lab_pin.sym} 480 370 0 0 {name=l58 lab=NDL}
 C {lab_pin.sym} 520 370 0 1 {name=l59 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MZL0 l=0.13u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=MZL0 l=0.13u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l60 lab=PG}
 C {lab_pin.sym} 520 510 0 1 {name=l61 lab=VSSA}
 C {lab_pin.sym} 480 480 0 0 {name=l62 lab=NDL}
 C {lab_pin.sym} 520 480 0 1 {name=l63 lab=VSSA}
-T {pulls PG down, beta 1} 560 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 590 0 0 {name=MZL1 l=0.13u w=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+T {pulls PG down, beta 1/4: at codes 64 to 255 a larger Z current overshoots into a limit cycle} 560 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 590 0 0 {name=MZL1 l=0.13u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 560 0 1 {name=l64 lab=NL1}
 C {lab_pin.sym} 520 620 0 1 {name=l65 lab=SLL}
 C {lab_pin.sym} 480 590 0 0 {name=l66 lab=NDL}
 C {lab_pin.sym} 520 590 0 1 {name=l67 lab=VSSA}
-T {beta +3} 560 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MZLS1 l=0.13u w=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+T {beta 1 at codes 8 to 63} 560 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MZLS1 l=0.13u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l68 lab=PG}
 C {lab_pin.sym} 520 730 0 1 {name=l69 lab=NL1}
 C {lab_pin.sym} 480 700 0 0 {name=l70 lab=BP0}
 C {lab_pin.sym} 520 700 0 1 {name=l71 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 810 0 0 {name=MZL2 l=0.13u w=1u ng=1 m=96 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 810 0 0 {name=MZL2 l=0.13u w=1u ng=1 m=62 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 780 0 1 {name=l72 lab=NL2}
 C {lab_pin.sym} 520 840 0 1 {name=l73 lab=SLL}
 C {lab_pin.sym} 480 810 0 0 {name=l74 lab=NDL}
 C {lab_pin.sym} 520 810 0 1 {name=l75 lab=VSSA}
-T {beta +12} 560 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 0 {name=MZLS2 l=0.13u w=1u ng=1 m=96 model=sg13_lv_nmos spiceprefix=X}
+T {beta 8 at codes 1 to 7} 560 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 920 0 0 {name=MZLS2 l=0.13u w=1u ng=1 m=62 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 890 0 1 {name=l76 lab=PG}
 C {lab_pin.sym} 520 950 0 1 {name=l77 lab=NL2}
 C {lab_pin.sym} 480 920 0 0 {name=l78 lab=BP1}
@@ -184,30 +184,30 @@ C {lab_pin.sym} 1020 780 0 1 {name=l120 lab=NDZ}
 C {lab_pin.sym} 1020 840 0 1 {name=l121 lab=VSSA}
 C {lab_pin.sym} 980 810 0 0 {name=l122 lab=NDZ}
 C {lab_pin.sym} 1020 810 0 1 {name=l123 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 920 0 0 {name=MCU0 l=0.13u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 920 0 0 {name=MCU0 l=0.13u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 890 0 1 {name=l124 lab=PDU}
 C {lab_pin.sym} 1020 950 0 1 {name=l125 lab=VSSA}
 C {lab_pin.sym} 980 920 0 0 {name=l126 lab=NDZ}
 C {lab_pin.sym} 1020 920 0 1 {name=l127 lab=VSSA}
-T {beta 1} 1060 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1030 0 0 {name=MCU1 l=0.13u w=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+T {beta 1/4} 1060 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1030 0 0 {name=MCU1 l=0.13u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1000 0 1 {name=l128 lab=NU1}
 C {lab_pin.sym} 1020 1060 0 1 {name=l129 lab=SLU}
 C {lab_pin.sym} 980 1030 0 0 {name=l130 lab=NDZ}
 C {lab_pin.sym} 1020 1030 0 1 {name=l131 lab=VSSA}
-T {beta +3} 1060 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1140 0 0 {name=MCUS1 l=0.13u w=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+T {beta 1} 1060 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1140 0 0 {name=MCUS1 l=0.13u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1110 0 1 {name=l132 lab=PDU}
 C {lab_pin.sym} 1020 1170 0 1 {name=l133 lab=NU1}
 C {lab_pin.sym} 980 1140 0 0 {name=l134 lab=BP0}
 C {lab_pin.sym} 1020 1140 0 1 {name=l135 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1250 0 0 {name=MCU2 l=0.13u w=1u ng=1 m=96 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1250 0 0 {name=MCU2 l=0.13u w=1u ng=1 m=62 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1220 0 1 {name=l136 lab=NU2}
 C {lab_pin.sym} 1020 1280 0 1 {name=l137 lab=SLU}
 C {lab_pin.sym} 980 1250 0 0 {name=l138 lab=NDZ}
 C {lab_pin.sym} 1020 1250 0 1 {name=l139 lab=VSSA}
-T {beta +12} 1060 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1360 0 0 {name=MCUS2 l=0.13u w=1u ng=1 m=96 model=sg13_lv_nmos spiceprefix=X}
+T {beta 8} 1060 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1360 0 0 {name=MCUS2 l=0.13u w=1u ng=1 m=62 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1330 0 1 {name=l140 lab=PDU}
 C {lab_pin.sym} 1020 1390 0 1 {name=l141 lab=NU2}
 C {lab_pin.sym} 980 1360 0 0 {name=l142 lab=BP1}
@@ -229,10 +229,19 @@ C {lab_pin.sym} 1520 180 0 1 {name=l153 lab=PG}
 C {lab_pin.sym} 1480 150 0 0 {name=l154 lab=PDU}
 C {lab_pin.sym} 1520 150 0 1 {name=l155 lab=VDDA}
 T {pushes PG up, M20 backs off} 1560 130 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1480 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 370 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 340 0 1 {name=l156 lab=GL}
-C {lab_pin.sym} 1500 400 0 1 {name=l157 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1500 480 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 450 0 1 {name=l158 lab=GU}
-C {lab_pin.sym} 1500 510 0 1 {name=l159 lab=VSSA}
+T {WINDOW DECOUPLING} 1480 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 370 0 0 {name=CH model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 340 0 1 {name=l156 lab=VDDA}
+C {lab_pin.sym} 1500 400 0 1 {name=l157 lab=VH}
+T {holds the upper edge against kickback from the input pair} 1540 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 480 0 0 {name=CL model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 450 0 1 {name=l158 lab=VDDA}
+C {lab_pin.sym} 1500 510 0 1 {name=l159 lab=VL}
+T {holds the lower edge} 1540 460 0 0 0.2 0.2 {}
+T {WIRE LOADS} 1480 550 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1500 670 0 1 {name=l160 lab=GL}
+C {lab_pin.sym} 1500 730 0 1 {name=l161 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1500 810 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1500 780 0 1 {name=l162 lab=GU}
+C {lab_pin.sym} 1500 840 0 1 {name=l163 lab=VSSA}
