@@ -8,9 +8,13 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl function plots test test-measure test-logic signoff clean
+.PHONY: all deps netlists rtl function test test-measure test-logic signoff clean
 
 all: netlists rtl
+
+# PYTHON PACKAGES
+deps:
+	@$(PYTHON) -c 'import numpy, matplotlib, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy matplotlib pytest
 
 # NETLISTS
 # xschem needs a settings folder in HOME even in batch mode, and one undo buffer in memory
@@ -28,15 +32,17 @@ build/rtl/dac_ctrl.vvp: rtl/dac_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# ngspice lowercases the path that d_cosim opens, so the logic cannot be found under a path with capitals.
 rtl: build/rtl/dac_ctrl.vvp
+	@case "$(CURDIR)" in *[A-Z]*) echo "the project path $(CURDIR) has capitals, which the co-simulation cannot open"; exit 1;; esac
 
 # MAIN JOB
-function: netlists rtl
+function: deps netlists rtl
 	signoff sim signoff/dac.toml function --corner $(CORNER)
 	$(PYTHON) tools/plot_function.py build/signoff/dac.sim.function/spec/function/$(CORNER) doc/function_$(CORNER).png
 
 # TESTS
-test-measure:
+test-measure: deps
 	$(PYTHON) -m pytest -q tests
 
 test-logic: rtl

@@ -1,5 +1,4 @@
 * Regulated-cascode loop gain, broken at the OTA output, at one code
-.param code=255
 .param b0v={vdd*(floor(code/1)-2*floor(code/2))}
 .param b1v={vdd*(floor(code/2)-2*floor(code/4))}
 .param b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -45,7 +44,7 @@ xmirror vdda 0 pg vin x mirror
 xtrim vdda 0 pg x tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
 xccii vdda 0 vin pg ibc bp0 bp1 ccii
 xota vdda 0 vin x cg_ota pg ibo ota
-lbreak cg_ota cg 1
+lbreak cg_ota cg 1e12
 cbreak cg inj 1
 vinj inj 0 dc 0 ac 1
 xcascode vdda 0 x cg out sum tpl tph cascode

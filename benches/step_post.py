@@ -21,13 +21,15 @@ def main():
         vout_ns = measure.settle_time(t, data["vout"], start, stop - stop_margin, BAND * 1e3) * 1e9
         figures[f"vout_{edge}_ns"] = vout_ns
     figures["settle_ns"] = measure.worst([figures["settle_rise_ns"], figures["settle_fall_ns"]])
-    ripples = []
-    for start, stop in [(1.5e-6, 3e-6)] + list(EDGES.values()):
+    # The hold after the wake from code 0 is still settling and is reported apart (the wake is not bound).
+    ripples = {}
+    for name, (start, stop) in [("zero", (1.5e-6, 3e-6))] + list(EDGES.items()):
         half = (t >= (start + stop) / 2) & (t <= stop - stop_margin)
         if half.sum() < 2:
             raise measure.MeasureError("hold without samples")
-        ripples.append((data["iout"][half].max() - data["iout"][half].min()) / LSB)
-    figures["hold_ripple_lsb"] = measure.worst(ripples)
+        ripples[name] = (data["iout"][half].max() - data["iout"][half].min()) / LSB
+    figures["hold_ripple_lsb"] = measure.worst([ripples["zero"], ripples["rise"], ripples["fall"]])
+    figures["wake_ripple_lsb"] = ripples["wake"]
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

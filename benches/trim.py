@@ -43,8 +43,8 @@ echo "search $&t_ready $&ifs $&found" > search.txt
 .endc
 """
 
-# Full scale at each trim code, every point settled by a transient: the CCII has no unique DC point inside its window.
-SWEEP_HEAD = """
+# Full scale at each trim code, from one operating point per code with the same mismatch draw as the search.
+SWEEP = """
 vsupa vdda 0 {vdd}
 ibias 0 ibias_pin 1u
 rbias ibias_pin 0 50meg
@@ -53,19 +53,30 @@ vmeas out_pin out 0
 vout out 0 0.55
 vhigh high 0 {vdd}
 vlow low 0 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+xdut vdda 0 ibias_pin iref_pin out_pin high high high high high high high high
++ t0 t1 t2 t3 t4 high low low low low high low cmp dac_analog
+.control
+op
+let vsup = v(vdda)
+set vsupply = "$&vsup"
 """
 
 
-def sweep_deck(code):
-    bits = " ".join(f"t{k}" for k in range(5))
-    lines = [SWEEP_HEAD]
-    for k in range(5):
-        level = "{vdd}" if (code >> k) & 1 else "0"
-        lines.append(f"vt{k} t{k} 0 {level}")
-    lines.append("xdut vdda 0 ibias_pin iref_pin out_pin high high high high high high high high "
-                 f"{bits} high low low low low high low dac_analog")
-    lines.append(".control\nsave i(vmeas)\ntran 1n 5u\nmeas tran ifs avg i(vmeas) from=4.5u to=5u\n"
-                 f"echo \"code {code} $&ifs\" >> sweep.txt\n.endc")
+def sweep_deck():
+    lines = [SWEEP]
+    for code in range(32):
+        for bit in range(5):
+            level = "$vsupply" if (code >> bit) & 1 else "0"
+            lines.append(f"alter vt{bit} dc = {level}")
+        lines.append("op")
+        lines.append("let ifs = i(vmeas)")
+        lines.append(f'echo "code {code} $&ifs" >> sweep.txt')
+    lines.append(".endc")
     return "\n".join(lines)
 
 
@@ -115,8 +126,7 @@ def main():
     run_deck(folder, "search", SEARCH)
     t_ready, current, found = read_search(folder / "search.txt")
     (folder / "sweep.txt").unlink(missing_ok=True)
-    for code in range(32):
-        run_deck(folder, f"sweep{code}", sweep_deck(code))
+    run_deck(folder, "sweep", sweep_deck())
     currents = read_sweep(folder / "sweep.txt")
     best = measure.best_code(currents, TARGET)
     print(f"gain_error_pct = {abs(current / TARGET - 1) * 100:.4g}")
@@ -124,6 +134,11 @@ def main():
     # READY rises just after a clock edge; the first edge after the release is at 3.05 us
     print(f"cycles = {math.floor((t_ready - 3.05e-6) / 100e-9 + 1.5)}")
     print(f"code_distance = {abs(found - best)}")
+    steps = [currents[code + 1] - currents[code] for code in range(31)]
+    mean_step = (currents[31] - currents[0]) / 31
+    print(f"trim_low_pct = {(currents[0] / currents[15] - 1) * 100:.4g}")
+    print(f"trim_high_pct = {(currents[30] / currents[15] - 1) * 100:.4g}")
+    print(f"trim_dnl_step = {max(abs(step / mean_step - 1) for step in steps):.4g}")
     print(f"trim_found = {found}")
     print(f"trim_best = {best}")
 
