@@ -1,16 +1,16 @@
 * bias: power-up from unpowered nodes, NB settling, VCM under load, supply current
 
 * SUPPLY
-* VDDA ramps in 1 us through 10 Ohm. The bias block has its own sense source.
-vramp supply 0 pwl(0 0 1u {vdd})
+* VDDA ramps from 0.1 us to 1.1 us through 10 Ohm, as in the whole-circuit bench. The bias block has its own sense source.
+vramp supply 0 pwl(0 0 0.1u 0 1.1u {vdd})
 rsupply supply VDDA 10
 vsense VDDA vddbias 0
 vssa VSSA 0 0
 
 * BIAS CURRENT
-* 1 uA from the bench with 100 MOhm of output resistance, present from the start.
-ibias 0 IBIAS 1u
-rbias IBIAS 0 100meg
+* IBIAS ramps with the supply, so the block must start while its own reference current is still growing.
+ibias 0 IBIAS pwl(0 0 0.1u 0 1.1u 1u)
+rbias IBIAS 0 50meg
 
 * DEVICE UNDER TEST
 xdut vddbias VSSA IBIAS NB NC ib_ota ib_ccii VCM bias
@@ -42,6 +42,7 @@ tran 5n 18u uic
 meas tran tref when v(VDDA)=1.079 rise=1
 let tcheck = tref + 2.5u
 meas tran nb_check find v(NB) at=tcheck
+meas tran nb_3us find v(NB) at=3u
 meas tran nb_final find v(NB) at=17.9u
 meas tran vcm_rest find v(VCM) at=11.9u
 meas tran vcm_sinking find v(VCM) at=13.9u
@@ -50,12 +51,13 @@ meas tran supply avg vsense#branch from=10u to=11.9u
 meas tran ota avg vota#branch from=10u to=11.9u
 meas tran ccii avg vccii#branch from=10u to=11.9u
 let nb_error_mv = abs(nb_check - nb_final)*1000
+let nb_error_3us_mv = abs(nb_3us - nb_final)*1000
 let vcm_shift_mv = max(abs(vcm_sinking - vcm_rest), abs(vcm_sourcing - vcm_rest))*1000
 let vcm_v = vcm_rest
 let supply_ua = supply*1e6
 let bias_ua = (supply - ota - ccii)*1e6
 let ib_ota_ua = ota*1e6
 let ib_ccii_ua = ccii*1e6
-print nb_error_mv nb_final vcm_v vcm_shift_mv supply_ua bias_ua ib_ota_ua ib_ccii_ua
+print nb_error_mv nb_error_3us_mv nb_final vcm_v vcm_shift_mv supply_ua bias_ua ib_ota_ua ib_ccii_ua
 .endc
 .end

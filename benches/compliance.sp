@@ -33,7 +33,7 @@ xdut vdda 0 ibias_pin iref_pin out_pin
 .control
 set num_threads=1
 save i(vmeas) v(out) v(xdut.vin)
-tran 0.5n 9u
+tran 5n 9u
 meas tran i_low avg i(vmeas) from=5.5u to=6u
 meas tran i_high avg i(vmeas) from=8.5u to=9u
 meas tran vin_rest_v avg v(xdut.vin) from=5.5u to=6u

@@ -1,4 +1,4 @@
-* Whole DAC from power-up: trim, then codes 255 and 1 into 1 kOhm and 2 pF
+* Whole DAC from power-up with a short reset: trim, then codes 255 and 1 into 1 kOhm and 2 pF
 .param dac_ctrl_vvp="$ROOT/build/rtl/dac_ctrl.vvp"
 .include spice/core.spice
 .include spice/dac_analog.spice
@@ -19,12 +19,13 @@ biref iref_pin 0 i = 127.5u * min(1, max(0, (time - 0.1u)/1u)) / (1 + exp((v(rea
 riref iref_pin 0 10meg
 
 * CLOCK, RESET AND CODE through 50 Ohm with 1 ns edges
+* RST_N rises 0.5 us after VDDA is up, as a microcontroller releases it.
 vclk clks 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 3u 0 3.001u {vddd})
+vrst rsts 0 pwl(0 0 1.6u 0 1.601u {vddd})
 rrst rsts rst_n 50
 vcode0 code0s 0 {vddd}
-vcoden coderests 0 pwl(0 {vddd} 7u {vddd} 7.001u 0)
+vcoden coderests 0 pwl(0 {vddd} 8.3u {vddd} 8.301u 0)
 rcode0 code0s code0 50
 rcoden coderests coden 50
 
@@ -41,25 +42,25 @@ xdut vdda 0 vddd 0 ibias_pin iref_pin out_pin clk rst_n
 set num_threads=1
 save i(vmeas) v(vddd) v(ready) v(rst_n) v(xdut.xanalog.nb) v(xdut.xanalog.xcore.pg) v(xdut.xanalog.vin)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.xanalog.sum) v(xdut.xanalog.cmp)
-tran 0.2n 9u
+tran 2n 10u
 wrdata function.txt i(vmeas) v(ready) v(xdut.xanalog.nb) v(xdut.xanalog.xcore.pg) v(xdut.xanalog.vin) v(xdut.xanalog.sum)
 meas tran t_ready when v(ready)=0.6 rise=1
-meas tran nb_rst avg v(xdut.xanalog.nb) from=2.95u to=3u
-meas tran nb_end avg v(xdut.xanalog.nb) from=8.5u to=9u
-meas tran i255 avg i(vmeas) from=6.5u to=7u
-meas tran i1 avg i(vmeas) from=8.5u to=9u
-meas tran b0 avg v(trim0) from=8.5u to=9u
-meas tran b1 avg v(trim1) from=8.5u to=9u
-meas tran b2 avg v(trim2) from=8.5u to=9u
-meas tran b3 avg v(trim3) from=8.5u to=9u
-meas tran b4 avg v(trim4) from=8.5u to=9u
+meas tran nb_search avg v(xdut.xanalog.nb) from=4.7u to=4.75u
+meas tran nb_end avg v(xdut.xanalog.nb) from=9.5u to=10u
+meas tran i255 avg i(vmeas) from=7.6u to=8.1u
+meas tran i1 avg i(vmeas) from=9.5u to=10u
+meas tran b0 avg v(trim0) from=9.5u to=10u
+meas tran b1 avg v(trim1) from=9.5u to=10u
+meas tran b2 avg v(trim2) from=9.5u to=10u
+meas tran b3 avg v(trim3) from=9.5u to=10u
+meas tran b4 avg v(trim4) from=9.5u to=10u
 let vh = v(vddd)[length(v(vddd))-1]/2
 let trim_code = (b0 gt vh) + 2*(b1 gt vh) + 4*(b2 gt vh) + 8*(b3 gt vh) + 16*(b4 gt vh)
 let fs_error_pct = abs(i255/127.5e-6 - 1)*100
 let code1_error_lsb = (i1 - 0.5e-6)/0.5e-6
-let ready_cycles = floor((t_ready - 3.05e-6)/100e-9 + 1.5)
-let nb_rst_error_mv = (nb_rst - nb_end)*1e3
+let ready_cycles = floor((t_ready - 1.65e-6)/100e-9 + 1.5)
+let nb_search_error_mv = (nb_search - nb_end)*1e3
 let i_code255_ua = i255*1e6
-print fs_error_pct trim_code ready_cycles nb_rst_error_mv i_code255_ua code1_error_lsb
+print fs_error_pct trim_code ready_cycles nb_search_error_mv i_code255_ua code1_error_lsb
 .endc
 .end

@@ -41,12 +41,14 @@ vtl tpl 0 0
 vbp0 bp0 0 {beta0v}
 vbp1 bp1 0 {beta1v}
 xmirror vdda 0 pg vin x mirror
-xtrim vdda 0 pg x tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
+xtrim vdda 0 pg x dump tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
 xccii vdda 0 vin pg ibc bp0 bp1 ccii
 xota vdda 0 vin x cg_ota pg ibo ota
 lbreak cg_ota cg 1e12
 cbreak cg inj 1
 vinj inj 0 dc 0 ac 1
+ipgac 0 pg dc 0 ac 0
+ixac 0 x dc 0 ac 0
 xcascode vdda 0 x cg out sum tpl tph cascode
 
 * LOAD
@@ -65,5 +67,16 @@ ac dec 40 1k 10g
 let loop_re = real(-v(cg_ota)/v(cg))
 let loop_im = imag(-v(cg_ota)/v(cg))
 wrdata loop.txt loop_re loop_im
+* node capacitances at 1 MHz, from the imaginary part of the admittance
+alter vinj acmag = 0
+alter ipgac acmag = 1
+ac lin 1 1meg 1meg
+let c_pg_pf = imag(1/v(pg))/(2*pi*1e6)*1e12
+print c_pg_pf
+alter ipgac acmag = 0
+alter ixac acmag = 1
+ac lin 1 1meg 1meg
+let c_x_pf = imag(1/v(x))/(2*pi*1e6)*1e12
+print c_x_pf
 .endc
 .end

@@ -19,7 +19,7 @@ riref iref_pin 0 10meg
 
 vclk clks 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 2u 0 2.001u {vddd})
+vrst rsts 0 pwl(0 0 1.6u 0 1.601u {vddd})
 rrst rsts rst_n 50
 vcode codes 0 {vddd}
 rcode codes code 50
@@ -35,11 +35,11 @@ xdut vdda_pin 0 vddd_pin 0 ibias_pin iref_pin out_pin clk rst_n
 .control
 set num_threads=1
 save i(vmeas) i(vmeasa) i(vmeasd) v(ready)
-tran 0.2n 6u
+tran 2n 8u
 meas tran t_ready when v(ready)=0.6 rise=1
-meas tran ia avg i(vmeasa) from=5u to=6u
-meas tran id avg i(vmeasd) from=5u to=6u
-meas tran iout avg i(vmeas) from=5u to=6u
+meas tran ia avg i(vmeasa) from=7.2u to=8u
+meas tran id avg i(vmeasd) from=7.2u to=8u
+meas tran iout avg i(vmeas) from=7.2u to=8u
 let idd_ua = (ia + id - iout)*1e6
 let idda_ua = ia*1e6
 let iddd_ua = id*1e6

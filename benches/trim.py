@@ -11,6 +11,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = 127.5e-6
+SETTLE_WAIT = 31
 LEVELS = ["spice/core.spice", "spice/dac_analog.spice", "spice/dac_logic.spice", "spice/dac_top.spice"]
 
 SEARCH = """
@@ -24,7 +25,7 @@ biref iref_pin 0 i = 127.5u * min(1, max(0, (time - 0.1u)/1u)) / (1 + exp((v(rea
 riref iref_pin 0 10meg
 vclk clks 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 3u 0 3.001u {vddd})
+vrst rsts 0 pwl(0 0 1.6u 0 1.601u {vddd})
 rrst rsts rst_n 50
 vcode codes 0 {vddd}
 rcode codes code 50
@@ -34,9 +35,9 @@ xdut vdda 0 vddd 0 ibias_pin iref_pin out_pin clk rst_n
 + code code code code code code code code ready trim0 trim1 trim2 trim3 trim4 dac_top
 .control
 save i(vmeas) v(vddd) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 0.2n 7u
+tran 2n 7.8u
 meas tran t_ready when v(ready)=0.6 rise=1
-meas tran ifs avg i(vmeas) from=6.5u to=7u
+meas tran ifs avg i(vmeas) from=7.3u to=7.8u
 let vh = v(vddd)[length(v(vddd))-1]/2
 let found = (v(trim0)[length(v(trim0))-1] gt vh) + 2*(v(trim1)[length(v(trim1))-1] gt vh) + 4*(v(trim2)[length(v(trim2))-1] gt vh) + 8*(v(trim3)[length(v(trim3))-1] gt vh) + 16*(v(trim4)[length(v(trim4))-1] gt vh)
 echo "search $&t_ready $&ifs $&found" > search.txt
@@ -131,14 +132,17 @@ def main():
     best = measure.best_code(currents, TARGET)
     print(f"gain_error_pct = {abs(current / TARGET - 1) * 100:.4g}")
     print(f"untrimmed_error_pct = {abs(currents[15] / TARGET - 1) * 100:.4g}")
-    # READY rises just after a clock edge; the first edge after the release is at 3.05 us
-    print(f"cycles = {math.floor((t_ready - 3.05e-6) / 100e-9 + 1.5)}")
+    # READY rises just after a clock edge; the first edge after the release is at 1.65 us, and the
+    # search starts after the logic's settling wait of 31 cycles beyond its start cycle
+    print(f"cycles = {math.floor((t_ready - 1.65e-6) / 100e-9 + 1.5) - SETTLE_WAIT}")
     print(f"code_distance = {abs(found - best)}")
     steps = [currents[code + 1] - currents[code] for code in range(31)]
     mean_step = (currents[31] - currents[0]) / 31
     print(f"trim_low_pct = {(currents[0] / currents[15] - 1) * 100:.4g}")
     print(f"trim_high_pct = {(currents[30] / currents[15] - 1) * 100:.4g}")
     print(f"trim_dnl_step = {max(abs(step / mean_step - 1) for step in steps):.4g}")
+    print(f"residual_found_pct = {(currents[found] / TARGET - 1) * 100:.4g}")
+    print(f"residual_best_pct = {(currents[best] / TARGET - 1) * 100:.4g}")
     print(f"trim_found = {found}")
     print(f"trim_best = {best}")
 

@@ -1,7 +1,11 @@
 // Code register, CCII gain select and power-up gain trim of the current DAC.
 `timescale 1ns/1ps
 
-module dac_ctrl (
+module dac_ctrl #(
+    // The set-up is held this many cycles after the release, so that a short reset still
+    // leaves NB and a core woken from code 0 settled before the first comparison.
+    parameter int SETTLE_CYCLES = 32
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [7:0] code,
@@ -17,7 +21,8 @@ module dac_ctrl (
     output logic       ready
 );
 
-    logic       started;   // set by the first edge after the release
+    logic       started;   // set once the settling wait is over
+    logic [5:0] wait_count;
     logic       searching;
     logic [1:0] phase;     // 0 apply, 1 settle, 2 integrate, 3 strobe
     logic [4:0] mask;      // trim bit under trial
@@ -36,6 +41,7 @@ module dac_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             started   <= 1'b0;
+            wait_count <= 6'd0;
             searching <= 1'b0;
             phase     <= 2'd0;
             mask      <= 5'b10000;
@@ -47,9 +53,9 @@ module dac_ctrl (
             strobe    <= 1'b0;
             ready     <= 1'b0;
         end else if (!started) begin
-            // Only this flop moves at the first edge, so a release close to the
-            // edge cannot split the search state across two cycles.
-            started <= 1'b1;
+            wait_count <= wait_count + 6'd1;
+            if (wait_count == 6'(SETTLE_CYCLES - 1))
+                started <= 1'b1;
         end else if (!searching && !ready) begin
             searching <= 1'b1;
             trim      <= mask;

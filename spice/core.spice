@@ -1,8 +1,8 @@
 * Mirror, CCII and cascode core
-.subckt core VDDA VSSA VIN OUT SUM IB_OTA IB_CCII
+.subckt core VDDA VSSA VIN DUMP OUT SUM IB_OTA IB_CCII
 + TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 HP HN BP0 BP1 BN0 BN1 SP SN
 xmirror VDDA VSSA PG VIN X mirror
-xtrim VDDA VSSA PG X TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 HP HN trim_dac
+xtrim VDDA VSSA PG X DUMP TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 HP HN trim_dac
 xccii VDDA VSSA VIN PG IB_CCII BP0 BP1 ccii
 xota VDDA VSSA VIN X CG PG IB_OTA ota
 xcascode VDDA VSSA X CG OUT SUM SP SN cascode

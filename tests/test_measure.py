@@ -164,3 +164,28 @@ def test_load_wrdata(tmp_path):
         measure.load_wrdata(path, ["a", "b"])
     with pytest.raises(measure.MeasureError):
         measure.load_wrdata(tmp_path / "missing.txt", ["a", "b"])
+
+
+# CCII RELEASE
+
+def test_window_entry_known_answer():
+    t = np.linspace(0, 100e-9, 1001)
+    y = 1.0 - 0.2 * np.exp(-t / 10e-9)
+    # enters above 0.9 where exp(-t/10n) = 0.5, at 6.93 ns
+    entry = measure.window_entry(t, y, np.full_like(t, 0.9), np.full_like(t, 1.1), 0.0, 100e-9)
+    assert entry == pytest.approx(6.93e-9, abs=0.2e-9)
+
+
+def test_window_entry_from_above_and_below():
+    t = np.linspace(0, 100e-9, 1001)
+    low, high = np.full_like(t, 0.9), np.full_like(t, 1.1)
+    above = measure.window_entry(t, 1.0 + 0.2 * np.exp(-t / 10e-9), low, high, 0.0, 100e-9)
+    below = measure.window_entry(t, 1.0 - 0.2 * np.exp(-t / 20e-9), low, high, 0.0, 100e-9)
+    assert above == pytest.approx(6.93e-9, abs=0.2e-9)
+    assert below == pytest.approx(13.86e-9, abs=0.2e-9)
+
+
+def test_window_entry_never_fails():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.window_entry(t, np.full_like(t, 2.0), np.zeros_like(t), np.ones_like(t), 0.0, 100e-9)

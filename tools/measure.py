@@ -54,6 +54,24 @@ def settle_time(t, y, start, stop, band):
     return crossing - start
 
 
+def window_entry(t, y, low, high, start, stop):
+    """Time after start from which y stays between low and high until stop (when the CCII releases)."""
+    t = np.asarray(t, dtype=float)
+    y, low, high = (np.asarray(v, dtype=float) for v in (y, low, high))
+    if not (t.size == y.size == low.size == high.size) or t.size < 2:
+        raise MeasureError("window_entry: unequal or empty vectors")
+    window = (t >= start) & (t <= stop)
+    if window.sum() < 2:
+        raise MeasureError("window_entry: no samples in the window")
+    outside = (y[window] < low[window]) | (y[window] > high[window])
+    if not outside.any():
+        return float(t[window][0])
+    last = np.nonzero(outside)[0][-1]
+    if last == outside.size - 1:
+        raise MeasureError("window_entry: outside the window at the end")
+    return float(t[window][last + 1])
+
+
 def worst(values):
     """Largest of several figures, refusing an empty or non-finite list."""
     values = [float(v) for v in values]

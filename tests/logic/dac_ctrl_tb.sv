@@ -6,7 +6,8 @@ module dac_ctrl_tb;
     localparam real TRIM_STEP = 0.004;       // full-scale ratio per trim code
     localparam real HALF_STEP = 0.002;
     localparam real BAND      = 0.125 / 127.5; // comparator resolution, 0.125 uA at full scale
-    localparam int  TRIM_CYCLES = 22;
+    localparam int  SETTLE_CYCLES = 32;      // set-up held after the release
+    localparam int  TRIM_CYCLES = 22;        // the search, its start cycle included
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -82,11 +83,11 @@ module dac_ctrl_tb;
         do begin
             @(posedge clk);
             #1 cycles++;
-            if (cycles == 1)
-                check(trim == 5'd15 && half && !strobe, "set-up held in the start cycle");
+            if (cycles <= SETTLE_CYCLES)
+                check(trim == 5'd15 && half && !strobe, "set-up held while the core settles");
             if (!ready)
                 check(dac_code == 8'd255 && sel_sum && iref_en, "full scale into SUM during the search");
-        end while (!ready && cycles < 40);
+        end while (!ready && cycles < SETTLE_CYCLES + 2 * TRIM_CYCLES);
     endtask
 
     function automatic bit setup_held();
@@ -128,7 +129,7 @@ module dac_ctrl_tb;
                 distinct++;
             previous = best;
             run_trim(cycles);
-            check(cycles == TRIM_CYCLES, $sformatf("%s: %0d cycles to ready", name, cycles));
+            check(cycles == SETTLE_CYCLES - 1 + TRIM_CYCLES, $sformatf("%s: %0d cycles to ready", name, cycles));
             check(strobes == 5, $sformatf("%s: %0d strobes", name, strobes));
             found = trim;
             check(found - best <= tolerance && best - found <= tolerance,
