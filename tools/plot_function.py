@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 
-def main(run_folder, png):
+def main(run_folder, png, run_name="a local run"):
     data = measure.load_wrdata(Path(run_folder) / "function.txt", ["iout", "ready", "nb", "pg", "vin", "sum"])
     t = data["t"] * 1e6
     figure, axes = plt.subplots(4, 1, figsize=(8, 7), sharex=True)
@@ -30,10 +30,10 @@ def main(run_folder, png):
     axes[3].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True)
-    figure.suptitle("Function bench, schematic, typical corner")
+    figure.suptitle(f"Function bench, schematic, typical corner, {run_name} (drawn by tools/plot_function.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=80)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

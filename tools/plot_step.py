@@ -13,7 +13,7 @@ import measure  # noqa: E402
 EDGES = [("code 0 to 1", 3e-6, 1.2e-6), ("code 1 to 255", 5e-6, 1.2e-6), ("code 255 to 1", 7e-6, 1.2e-6)]
 
 
-def main(run_folder, png):
+def main(run_folder, png, run_name="a local run"):
     data = measure.load_wrdata(Path(run_folder) / "step.txt", ["iout", "vout", "vin", "x", "pg", "im20", "vh", "vl"])
     t = data["t"]
     figure, axes = plt.subplots(2, 3, figsize=(12, 5.5), sharex="col")
@@ -35,10 +35,10 @@ def main(run_folder, png):
     axes[0, 0].legend(loc="upper right", fontsize=7)
     axes[1, 0].legend(loc="lower right", fontsize=7)
     axes[0, 1].set_ylim(115, 135)
-    figure.suptitle("Step bench, schematic, typical corner")
+    figure.suptitle(f"Step bench, schematic, typical corner, {run_name} (drawn by tools/plot_step.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=70)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

@@ -1,0 +1,63 @@
+* Low-code steps 1, 2, 1 and holds at codes 7 and 63 into 1 kOhm and 2 pF, trim code 15
+.include spice/core.spice
+.include spice/dac_analog.spice
+
+* SUPPLY AND BIAS
+vsupply vs 0 pwl(0 0 0.1u 0 1.1u {vdd})
+rsupply vs vdda 10
+ibias 0 ibias_pin pwl(0 0 0.1u 0 1.1u 1u)
+rbias ibias_pin 0 50meg
+
+* LOAD
+vmeas out_pin out 0
+rload out vload 1k
+cload out 0 2p
+vload vload 0 0.55
+riref iref_pin 0 1meg
+
+* CODES
+* Codes 0, 1, 2, 1, 7, 63 from 0, 2.5, 4, 5.5, 7, 9 us; beta follows the code's leading one.
+.param tr=0.2n
+vc0 c0s 0 pwl(0 0 2.5u 0 '2.5u+tr' {vdd} 4u {vdd} '4u+tr' 0 5.5u 0 '5.5u+tr' {vdd})
+vc1 c1s 0 pwl(0 0 4u 0 '4u+tr' {vdd} 5.5u {vdd} '5.5u+tr' 0 7u 0 '7u+tr' {vdd})
+vc2 c2s 0 pwl(0 0 7u 0 '7u+tr' {vdd})
+vc3 c3s 0 pwl(0 0 9u 0 '9u+tr' {vdd})
+vb0 b0s 0 pwl(0 0 9u 0 '9u+tr' {vdd})
+vb1 b1s 0 pwl(0 {vdd} 9u {vdd} '9u+tr' 0)
+rc0 c0s c0 200
+rc1 c1s c1 200
+rc2 c2s c2 200
+rc3 c3s c3 200
+rc4 c3s c4 200
+rc5 c3s c5 200
+rc6 lows c6 200
+rc7 lows c7 200
+rb0 b0s b0 200
+rb1 b1s b1 200
+
+* TRIM AND COMPARATOR
+vt vts 0 {vdd}
+vt4 t4s 0 0
+vhalf halfs 0 {vdd}
+vlow lows 0 0
+rt0 vts t0 200
+rt1 vts t1 200
+rt2 vts t2 200
+rt3 vts t3 200
+rt4 t4s t4 200
+rhalf halfs half 200
+rsel lows sel 200
+rirefen lows iref_en 200
+rsumrst vts sum_rst 200
+rstb lows stb 200
+
+xdut vdda 0 ibias_pin iref_pin out_pin
++ c0 c1 c2 c3 c4 c5 c6 c7 t0 t1 t2 t3 t4 half b0 b1 sel iref_en sum_rst stb cmp dac_analog
+
+.control
+set num_threads=1
+save i(vmeas) v(xdut.vin)
+tran 0.5n 11u
+wrdata codes.txt i(vmeas) v(xdut.vin)
+.endc
+.end

@@ -39,7 +39,9 @@ RESULTS_TABLE
 
 ## Operation
 
-In normal operation the code register drives the array once per clock, and the CCII gain follows the code's leading one: a quarter for codes 64 to 255, one for codes 8 to 63 and eight for codes 1 to 7 (the two higher settings through a boost path limited to 0.5 uA). While RST_N is low the IP holds the trim set-up: code 255, the output on M23s into SUM, IREF connected, SUM in reset and trim code 15. On the release of RST_N the logic sets the trim code MSB first, four cycles a bit (apply, settle with SUM in reset, integrate, strobe). The half-step finger is off during the comparisons and on otherwise, so the search rounds to the nearest code. The last cycle applies the result, steers the output to OUT, opens IREF and raises READY, 22 cycles after the release.
+In normal operation the code register drives the array once per clock, and the CCII gain follows the code's leading one: a quarter for codes 64 to 255, one for codes 8 to 63 and eight for codes 1 to 7 (the two higher settings through a boost path limited to 0.5 uA). While RST_N is low the IP holds the trim set-up: code 255, the output on M23s into SUM, IREF connected, SUM in reset and trim code 15. After the release of RST_N the set-up stays held for 32 cycles, so that a short reset still leaves the bias and a core woken from code 0 settled. The logic then sets the trim code MSB first, four cycles a bit (apply, settle with SUM in reset, integrate, strobe). The half-step finger is off during the comparisons and on otherwise, so the search rounds to the nearest code. The search takes 22 cycles, its start cycle included, and its last cycle applies the result, steers the output to OUT, opens IREF and raises READY, 53 cycles after the release.
+
+The trim fingers stay on PG, and only their drains are steered between X and the array's DUMP node, so a trim step does not disturb PG.
 
 ## Getting started
 
