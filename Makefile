@@ -8,7 +8,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists rtl function test test-measure test-logic signoff clean
+.PHONY: all deps netlists rtl function plots test test-measure test-logic signoff clean
 
 all: netlists rtl
 
@@ -39,7 +39,17 @@ rtl: build/rtl/dac_ctrl.vvp
 # MAIN JOB
 function: deps netlists rtl
 	signoff sim signoff/dac.toml function --corner $(CORNER)
-	$(PYTHON) tools/plot_function.py build/signoff/dac.sim.function/spec/function/$(CORNER) doc/function_$(CORNER).png
+	@mkdir -p build/plots
+	$(PYTHON) tools/plot_function.py build/signoff/dac.sim.function/spec/function/$(CORNER) build/plots/function_$(CORNER).png
+	@echo "plot in build/plots/function_$(CORNER).png"
+
+# DATASHEET PLOTS
+# The committed plots in doc/ are drawn from a whole sign-off run, named by RUN.
+RUN_DIR ?= build/signoff/dac/spec
+RUN ?= a local run
+plots: deps
+	$(PYTHON) tools/plot_function.py $(RUN_DIR)/function/tt doc/function_tt.png "$(RUN)"
+	$(PYTHON) tools/plot_step.py $(RUN_DIR)/step/tt doc/step_tt.png "$(RUN)"
 
 # TESTS
 test-measure: deps

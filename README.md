@@ -20,7 +20,34 @@ A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a P
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic netlists with estimated wire loads (no layout is drawn yet), at the four corners tt, ss_hot, ss_cold and ff_cold. The table is copied from `spec/table.md` of the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), as signoff wrote it. Rows that are missed or not measured are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.18965 | % | tt | 0.18965 | 0.18965 | met on the schematic |
+| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.18965 | % | tt | 0.016549 | 0.18965 | met on the schematic |
+| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 1852 | ns | ff_cold | 987.1 | 1852 | missed on the schematic |
+| Settling, stretch goal | at most 30 | 1852 | ns | ff_cold | 987.1 | 1852 | missed on the schematic (stretch) |
+| Output excursion over the second half of each hold | at most 0.5 | 2.245 | LSB | ss_cold | 0.7434 | 2.245 | missed on the schematic |
+| Full-scale gain error after trim | at most 0.8 | 0.2557 | % | tt | 0.007843 | 0.2557 | met on the schematic |
+| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.5365 | % | tt sample 3 | 0.03843 | 0.5365 | met on the schematic |
+| Full-scale gain error before trim (reported) | no limit | 1.344 | % | tt | 0.4486 | 1.95 | measured on the schematic (stretch) |
+| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 2.551 | % | tt sample 1 | 0.02118 | 2.551 | measured on the schematic (stretch) |
+| Trim search length in 10 MHz clock cycles | at most 24 | 22 | cycles | tt | 22 | 22 | met on the schematic |
+| Distance of the found trim code from the best one | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1398 | LSB | tt sample 14 | 0.01784 | 0.1398 | met on the schematic |
+| Worst \|DNL\|, stretch goal | at most 0.25 | 0.1398 | LSB | tt sample 14 | 0.01784 | 0.1398 | met on the schematic (stretch) |
+| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0958 | LSB | tt | 0.0004 | 0.0958 | met on the schematic |
+| Supply current at code 255, output current excluded | at most 160 | 71.91 | uA | tt | 71.91 | 71.91 | met on the schematic |
+| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 |  | deg |  |  |  | not measured |
+| Model full-scale settling time against the transistors | at most 10 |  | % |  |  |  | not measured |
+| Self-checking trim bench around the model | at most 0 |  | failures |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| Routing violations of the trim logic | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+
+The loop phase margin was measured at seven of its eight points (53 deg to 72 deg). At ss_cold and code 255 the operating point leaves VIN at the window's lower edge, where the OTA loses its input headroom, so that point and the row give no value. The project's own rows on the blocks are in the [datasheet](doc/datasheet.md), with its plots, which `make plots` draws from a sign-off run.
 
 ## Ports
 
@@ -52,7 +79,7 @@ The co-simulation of the logic opens its compiled file through a path that ngspi
 Two commands do all the set-up on a fresh machine:
 
 ```
-make function    # main job: the whole circuit at the typical corner, with its plot in doc/function_tt.png
+make function    # main job: the whole circuit at the typical corner, with its plot in build/plots/function_tt.png
 make test        # the tests: measurement code and the Icarus test of the trim logic
 ```
 
@@ -75,7 +102,23 @@ Most schematics were typed out by a short script beside them (`xschem/CELL_sch.p
 
 ## CPU time
 
-CPU_TABLE
+CPU time of each bench in the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the architecture's table.
+
+| Bench | Runs | Minutes a run | CPU minutes | Planned CPU minutes |
+|---|---|---|---|---|
+| trim | 24 | 2.14 | 51.4 | 48 |
+| function | 4 | 1.45 | 5.8 | 16 |
+| step | 4 | 1.31 | 5.3 | 8 |
+| codes | 4 | 1.51 | 6.0 | |
+| reset | 1 | 2.06 | 2.1 | |
+| supply | 1 | 1.05 | 1.0 | 3 |
+| dnl | 20 | 0.03 | 0.6 | 10 |
+| compliance | 4 | 0.18 | 0.7 | 2 |
+| loop | 8 | 0.09 | 0.8 | 4 |
+| block benches (ota, comparator, array, bias, ccii, drivers) | 64 | | 7.3 | 20 |
+| total | | | 80.9 | 149 |
+
+The whole sign-off took 11 minutes on 8 cores. It was not run on 2 cores; from the CPU total it would take about 45 minutes there.
 
 ## Notes on the specification
 
