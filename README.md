@@ -47,7 +47,7 @@ Every figure is from the schematic netlists with estimated wire loads (no layout
 | Worst setup slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 
-The loop phase margin was measured at seven of its eight points (53 deg to 72 deg). At ss_cold and code 255 the operating point leaves VIN at the window's lower edge, where the OTA loses its input headroom, so that point and the row give no value. The project's own rows on the blocks are in the [datasheet](doc/datasheet.md), with its plots, which `make plots` draws from a sign-off run.
+The loop phase margin was measured at seven of its eight points, from 53.9 deg to 66.8 deg, and is under 55 deg at code 255 at ss_hot and ff_cold. At ss_cold and code 255 the operating point leaves VIN at the window's lower edge, where the OTA loses its input headroom, so that point and the row give no value. The project's own rows on the blocks are in the [datasheet](doc/datasheet.md), with its plots, which `make plots` draws from a sign-off run.
 
 ## Ports
 
