@@ -59,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"codes_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "codes_post")

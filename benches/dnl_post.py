@@ -33,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"dnl_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "dnl_post")

@@ -40,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"step_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "step_post")

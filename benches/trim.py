@@ -148,8 +148,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main, "trim")

@@ -68,13 +68,13 @@ Findings
    * - C1
      - On a step from 255 to 1, X rests at the lower window edge and must rise 100 mV while M21 already carries only 0.5 uA, so OUT carries about nothing for some 50 ns.
      - high
-     - Not fixed yet. The runs show the falling edge limited by the CCII's final approach at code 1 rather than by X.
+     - Not fixed yet. The runs show the falling edge limited by the CCII's final approach at code 1 (PG still 12 mV short 700 ns after the step) rather than by X, so the case was neither confirmed nor ruled out on its own.
      - step bench, figures ``settle_fall_ns`` and ``x_vin_fall_mv``
    * - C2
      - CCII stability is required at codes 1 and 255 only, while codes 7 and 63 have the highest loop gain of their gain settings.
      - medium
-     - Not built yet: holds at codes 7 and 63 in a transient bench.
-     - listed in signoff/pending
+     - The case held: the codes bench holds code 7 in a limit cycle of 5.6 LSB at tt and 9.3 LSB at ss_hot, with VIN swinging across the whole window, while code 63 holds at 0.05 LSB. A CCII gain of four instead of eight at codes 1 to 7 did not remove it. Not fixed yet.
+     - codes bench, row ``code_holds``
    * - C3
      - Compliance and gain are judged at one VIN rest position, while a step up leaves VIN at the lower edge.
      - medium
@@ -83,8 +83,8 @@ Findings
    * - C4
      - A one-code step at low codes waits until VIN crosses the 100 mV dead zone, about 200 ns at code 2.
      - medium
-     - Not built yet: steps 1 to 2 and 2 to 1 as project rows.
-     - listed in signoff/pending
+     - The case held: the codes bench settles 1 to 2 in 1072 ns at tt, and a longer hold at code 2, run outside the bench, showed a limit cycle of 2.5 LSB to 3.3 LSB. Not fixed yet.
+     - codes bench, row ``low_code_steps``
    * - C5
      - A reset shorter than the bias settling lets the trim start on an unsettled NB and store a wrong code.
      - high

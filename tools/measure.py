@@ -1,11 +1,23 @@
 """Measurements on ngspice results for the DAC benches."""
 import math
+import sys
 
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+# RUNNING
+
+def run(main, name):
+    """Run a bench script's main, turning a failed measurement into a message and exit status 1."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # LOADING

@@ -6,6 +6,7 @@ PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
 CMIM = "sg13g2_pr/cap_cmim.sym"
 CPARA = "sg13g2_pr/cap_cpara.sym"
 RHIGH = "sg13g2_pr/rhigh.sym"
+RPPD = "sg13g2_pr/rppd.sym"
 
 PINS = {
     NMOS: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
@@ -13,6 +14,7 @@ PINS = {
     CMIM: {"P": (0, -30), "M": (0, 30)},
     CPARA: {"P": (0, -30), "M": (0, 30)},
     RHIGH: {"P": (0, -30), "M": (0, 30)},
+    RPPD: {"P": (0, -30), "M": (0, 30)},
 }
 
 
@@ -42,6 +44,15 @@ def rhigh(name, p, m, w, l, body, note=""):
     return (RHIGH, f"name={name} w={w} l={l} model=rhigh body={body} spiceprefix=X b=0 m=1", {"P": p, "M": m}, note)
 
 
+def rppd(name, p, m, w, l, body, note=""):
+    return (RPPD, f"name={name} w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1", {"P": p, "M": m}, note)
+
+
+def heading(text):
+    """A section title that takes a place of its own on the grid."""
+    return (None, "", {}, text)
+
+
 def write(script, ports, devices, columns=6, notes=(), pitch=(800, 260)):
     """Write the schematic beside the cell's script, named after it (CELL_sch.py gives CELL.sch)."""
     folder, name = os.path.split(os.path.abspath(script))
@@ -55,6 +66,9 @@ def write(script, ports, devices, columns=6, notes=(), pitch=(800, 260)):
     for i, (sym, attrs, nets, note) in enumerate(devices):
         x = (i % columns) * pitch[0]
         y = (i // columns) * pitch[1]
+        if sym is None:
+            out.append(f"T {{{note}}} {x} {y} 0 0 0.3 0.3 {{}}")
+            continue
         out.append(f"C {{{sym}}} {x} {y} 0 0 {{{attrs}}}")
         for pin, (dx, dy) in PINS[sym].items():
             label += 1
