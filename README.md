@@ -93,7 +93,7 @@ make test        # the tests: measurement code and the Icarus test of the trim l
 | spice | the hand-written levels above: core, dac_analog, dac_logic, dac_top |
 | rtl | dac_ctrl, the trim and code logic |
 | benches | ngspice decks and their measurement scripts |
-| tools | measurement code shared by the benches, and the plot of the main job |
+| tools | measurement code shared by the benches, and the plots |
 | signoff | the sign-off configuration, the locked limits and the list of what is pending |
 | tests | tests of the measurement code (pytest) and of the logic (Icarus) |
 | doc | the design review, design notes and plots |
@@ -102,7 +102,7 @@ Most schematics were typed out by a short script beside them (`xschem/CELL_sch.p
 
 ## CPU time
 
-CPU time of each bench in the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the architecture's table.
+CPU time of each bench in the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the CPU table of the Architecture (Budgets).
 
 | Bench | Runs | Minutes a run | CPU minutes | Planned CPU minutes |
 |---|---|---|---|---|
