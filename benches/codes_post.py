@@ -1,8 +1,6 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import measure  # noqa: E402
 
@@ -11,25 +9,6 @@ BAND = 0.25e-6
 STOP_MARGIN = 2e-9
 STEPS = {"up": (4e-6, 5.5e-6), "down": (5.5e-6, 7e-6)}
 HOLDS = {"code1": (5.5e-6, 7e-6), "code2": (4e-6, 5.5e-6), "code7": (7e-6, 9e-6), "code63": (9e-6, 11e-6)}
-
-
-def second_half(t, start, stop):
-    """Samples in the second half of a hold, short of the next edge."""
-    half = (t >= (start + stop) / 2) & (t <= stop - STOP_MARGIN)
-    if half.sum() < 2:
-        raise measure.MeasureError(f"hold {start}..{stop} without samples")
-    return half
-
-
-def hold_ripple(t, y, start, stop):
-    """Peak-to-peak excursion over the second half of a hold."""
-    window = second_half(t, start, stop)
-    return float(y[window].max() - y[window].min())
-
-
-def hold_mean(t, y, start, stop):
-    window = second_half(t, start, stop)
-    return float(y[window].mean())
 
 
 def figures(data):
@@ -43,12 +22,12 @@ def figures(data):
 
     # HOLD RIPPLE
     for code in ("code7", "code63"):
-        result[f"ripple_{code}_lsb"] = hold_ripple(t, iout, *HOLDS[code]) / LSB
+        result[f"ripple_{code}_lsb"] = measure.hold_ripple(t, iout, *HOLDS[code], STOP_MARGIN) / LSB
     result["ripple_lsb"] = measure.worst([result["ripple_code7_lsb"], result["ripple_code63_lsb"]])
 
     # CURRENTS
     for code, (start, stop) in HOLDS.items():
-        result[f"i_{code}_ua"] = hold_mean(t, iout, start, stop) * 1e6
+        result[f"i_{code}_ua"] = measure.hold_mean(t, iout, start, stop, STOP_MARGIN) * 1e6
     return result
 
 

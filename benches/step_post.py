@@ -29,10 +29,7 @@ def main():
     # The hold after the wake from code 0 is still settling and is reported apart (the wake is not bound).
     ripples = {}
     for name, (start, stop) in [("zero", (1.5e-6, 3e-6))] + list(EDGES.items()):
-        half = (t >= (start + stop) / 2) & (t <= stop - stop_margin)
-        if half.sum() < 2:
-            raise measure.MeasureError("hold without samples")
-        ripples[name] = (data["iout"][half].max() - data["iout"][half].min()) / LSB
+        ripples[name] = measure.hold_ripple(t, data["iout"], start, stop, stop_margin) / LSB
     figures["hold_ripple_lsb"] = measure.worst([ripples["zero"], ripples["rise"], ripples["fall"]])
     figures["wake_ripple_lsb"] = ripples["wake"]
     for name, value in figures.items():

@@ -129,22 +129,14 @@ def main():
     (folder / "sweep.txt").unlink(missing_ok=True)
     run_deck(folder, "sweep", sweep_deck())
     currents = read_sweep(folder / "sweep.txt")
-    best = measure.best_code(currents, TARGET)
+    figures = measure.trim_figures(currents, found, TARGET)
     print(f"gain_error_pct = {abs(current / TARGET - 1) * 100:.4g}")
-    print(f"untrimmed_error_pct = {abs(currents[15] / TARGET - 1) * 100:.4g}")
     # READY rises just after a clock edge; the first edge after the release is at 1.65 us, and the
     # search starts after the logic's settling wait of 31 cycles beyond its start cycle
     print(f"cycles = {math.floor((t_ready - 1.65e-6) / 100e-9 + 1.5) - SETTLE_WAIT}")
-    print(f"code_distance = {abs(found - best)}")
-    steps = [currents[code + 1] - currents[code] for code in range(31)]
-    mean_step = (currents[31] - currents[0]) / 31
-    print(f"trim_low_pct = {(currents[0] / currents[15] - 1) * 100:.4g}")
-    print(f"trim_high_pct = {(currents[30] / currents[15] - 1) * 100:.4g}")
-    print(f"trim_dnl_step = {max(abs(step / mean_step - 1) for step in steps):.4g}")
-    print(f"residual_found_pct = {(currents[found] / TARGET - 1) * 100:.4g}")
-    print(f"residual_best_pct = {(currents[best] / TARGET - 1) * 100:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     print(f"trim_found = {found}")
-    print(f"trim_best = {best}")
 
 
 if __name__ == "__main__":

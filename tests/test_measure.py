@@ -189,3 +189,51 @@ def test_window_entry_never_fails():
     t = np.linspace(0, 100e-9, 101)
     with pytest.raises(measure.MeasureError):
         measure.window_entry(t, np.full_like(t, 2.0), np.zeros_like(t), np.ones_like(t), 0.0, 100e-9)
+
+
+# HOLDS
+
+def test_hold_ripple_known_answer():
+    t = np.linspace(0, 2e-6, 2001)
+    y = np.where(t >= 1e-6, 3e-6 + 1e-6 * np.sin(2 * np.pi * 1e7 * t), 9e-6)
+    # only the second half counts, so the 9 uA of the first half is ignored
+    assert measure.hold_ripple(t, y, 0.0, 2e-6, 2e-9) == pytest.approx(2e-6, rel=0.01)
+    assert measure.hold_mean(t, y, 0.0, 2e-6, 2e-9) == pytest.approx(3e-6, rel=0.01)
+
+
+def test_hold_without_samples_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_ripple(t, t, 2e-6, 3e-6, 2e-9)
+
+
+# TRIM FIGURES
+
+def linear_trim(step=0.004):
+    return 127.5e-6 * (1 + step * (np.arange(32) - 15))
+
+
+def test_trim_figures_known_answer():
+    figures = measure.trim_figures(linear_trim(), 17, 127.5e-6)
+    assert figures["trim_best"] == 15
+    assert figures["code_distance"] == 2
+    assert figures["trim_low_pct"] == pytest.approx(-6.0)
+    assert figures["trim_high_pct"] == pytest.approx(6.0)
+    assert figures["trim_dnl_step"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["residual_found_pct"] == pytest.approx(0.8)
+    assert figures["untrimmed_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_figures_catches_a_double_step():
+    currents = linear_trim()
+    currents[16:] += 0.004 * 127.5e-6
+    assert measure.trim_figures(currents, 15, 127.5e-6)["trim_dnl_step"] > 0.9
+
+
+def test_trim_figures_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(linear_trim()[:31], 15, 127.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(linear_trim()[::-1], 15, 127.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(linear_trim(), 32, 127.5e-6)

@@ -84,6 +84,27 @@ def window_entry(t, y, low, high, start, stop):
     return float(t[window][last + 1])
 
 
+def hold_window(t, start, stop, margin):
+    """Samples in the second half of a hold, short of the next edge by margin."""
+    t = np.asarray(t, dtype=float)
+    half = (t >= (start + stop) / 2) & (t <= stop - margin)
+    if half.sum() < 2:
+        raise MeasureError(f"hold {start}..{stop} without samples")
+    return half
+
+
+def hold_ripple(t, y, start, stop, margin):
+    """Peak-to-peak excursion over the second half of a hold."""
+    window = hold_window(t, start, stop, margin)
+    y = np.asarray(y, dtype=float)
+    return float(y[window].max() - y[window].min())
+
+
+def hold_mean(t, y, start, stop, margin):
+    window = hold_window(t, start, stop, margin)
+    return float(np.asarray(y, dtype=float)[window].mean())
+
+
 def worst(values):
     """Largest of several figures, refusing an empty or non-finite list."""
     values = [float(v) for v in values]
@@ -144,6 +165,29 @@ def phase_margin(freq, loop_gain):
 
 
 # TRIM
+
+def trim_figures(currents, found, target):
+    """Range, worst step and residuals of the 32 trim codes, and the distance of the found code from the best."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size != 32 or not np.all(np.isfinite(currents)):
+        raise MeasureError("trim_figures: need 32 finite currents")
+    if not 0 <= found < 32:
+        raise MeasureError(f"trim_figures: found code {found} out of range")
+    mean_step = (currents[31] - currents[0]) / 31
+    if mean_step <= 0:
+        raise MeasureError("trim_figures: full scale does not rise with the trim code")
+    best = best_code(currents, target)
+    return {
+        "untrimmed_error_pct": abs(currents[15] / target - 1) * 100,
+        "code_distance": abs(found - best),
+        "trim_low_pct": (currents[0] / currents[15] - 1) * 100,
+        "trim_high_pct": (currents[30] / currents[15] - 1) * 100,
+        "trim_dnl_step": float(np.max(np.abs(np.diff(currents) / mean_step - 1))),
+        "residual_found_pct": (currents[found] / target - 1) * 100,
+        "residual_best_pct": (currents[best] / target - 1) * 100,
+        "trim_best": best,
+    }
+
 
 def best_code(currents, target):
     """Trim code whose current lies nearest the target."""
