@@ -27,13 +27,16 @@ module dac_ctrl #(
     logic [1:0] phase;     // 0 apply, 1 settle, 2 integrate, 3 strobe
     logic [4:0] mask;      // trim bit under trial
 
+    // Gain group of the CCII from the leading one: 64 to 255, 16 to 63, 4 to 15, 0 to 3
     function automatic logic [1:0] beta_of(input logic [7:0] value);
         if (value[7:6] != 2'b00)
             return 2'd0;
-        else if (value[5:3] != 3'b000)
+        else if (value[5:4] != 2'b00)
             return 2'd1;
-        else
+        else if (value[3:2] != 2'b00)
             return 2'd2;
+        else
+            return 2'd3;
     endfunction
 
     // TRIM SEARCH

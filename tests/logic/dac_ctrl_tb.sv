@@ -106,10 +106,12 @@ module dac_ctrl_tb;
     function automatic logic [1:0] beta_expected(input int value);
         if (value >= 64)
             return 2'd0;
-        else if (value >= 8)
+        else if (value >= 16)
             return 2'd1;
-        else
+        else if (value >= 4)
             return 2'd2;
+        else
+            return 2'd3;
     endfunction
 
     // Sweeps the untrimmed gain so that the ideal trim point moves across
