@@ -2,15 +2,20 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+DRAWN := $(patsubst xschem/%_layout.tcl,%,$(wildcard xschem/*_layout.tcl))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all deps netlists rtl function plots test test-measure test-logic signoff clean
+.PHONY: all deps netlists layout layout-plots rtl function plots test test-measure test-logic signoff clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # PYTHON PACKAGES
 deps:
@@ -26,6 +31,21 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 
 netlists: $(NETLISTS)
+
+# LAYOUT
+# Magic runs each cell's script in batch mode and writes build/layout/CELL.gds, with the .mag
+# views in build/layout/CELL/. Its own DRC count is printed as a guide; sign-off uses the kit deck.
+build/layout/%.gds: xschem/%_layout.tcl xschem/layout_common.tcl
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@grep "^$*:" build/layout/$*.log
+	@test -s $@ || { echo "no layout for $*, see build/layout/$*.log"; exit 1; }
+
+layout: $(LAYOUTS)
+
+# The committed pictures in doc/ are drawn from these layouts.
+layout-plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds $(LAYERS) doc/$${cell}_layout.png; done
 
 # LOGIC
 build/rtl/dac_ctrl.vvp: rtl/dac_ctrl.sv

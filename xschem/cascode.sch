@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/cascode_sch.py; edit that script, not this file} -300 -200 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -300 40 0 0 {name=p3 lab=X}
@@ -61,17 +60,3 @@ C {lab_pin.sym} 1620 550 0 1 {name=l29 lab=GS}
 C {lab_pin.sym} 1580 520 0 0 {name=l30 lab=SP}
 C {lab_pin.sym} 1620 490 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 1620 520 0 1 {name=l32 lab=VDDA}
-T {WIRE LOADS} 2400 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 1 {name=l33 lab=GO}
-C {lab_pin.sym} 0 810 0 1 {name=l34 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 800 780 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 750 0 1 {name=l35 lab=GS}
-C {lab_pin.sym} 800 810 0 1 {name=l36 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1600 780 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1600 750 0 1 {name=l37 lab=OUT}
-C {lab_pin.sym} 1600 810 0 1 {name=l38 lab=VSSA}
-T {OUT wire to the pad} 1640 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 780 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2400 750 0 1 {name=l39 lab=SUM}
-C {lab_pin.sym} 2400 810 0 1 {name=l40 lab=VSSA}

@@ -22,15 +22,3 @@ C {lab_pin.sym} -20 150 0 0 {name=l6 lab=PG}
 C {lab_pin.sym} 20 180 0 1 {name=l7 lab=X}
 C {lab_pin.sym} 20 150 0 1 {name=l8 lab=VDDA}
 T {output, 15 fingers of M20's size; the trim fingers and the half step make up 4.0 at trim code 15} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C1 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=PG}
-C {lab_pin.sym} 400 30 0 1 {name=l10 lab=VSSA}
-T {PG wire across the core} 420 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 150 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 120 0 1 {name=l11 lab=VIN}
-C {lab_pin.sym} 400 180 0 1 {name=l12 lab=VSSA}
-T {VIN wire to the array} 420 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 1 {name=l13 lab=X}
-C {lab_pin.sym} 400 330 0 1 {name=l14 lab=VSSA}
-T {X wire to the cascodes} 420 290 0 0 0.2 0.2 {}
