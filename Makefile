@@ -37,6 +37,7 @@ netlists: $(NETLISTS)
 # views in build/layout/CELL/. Its own DRC count is printed as a guide; sign-off uses the kit deck.
 build/layout/%.gds: xschem/%_layout.tcl xschem/layout_common.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@grep "^$*:" build/layout/$*.log
 	@test -s $@ || { echo "no layout for $*, see build/layout/$*.log"; exit 1; }

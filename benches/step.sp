@@ -46,10 +46,10 @@ xdut vdda 0 ibias_pin iref_pin out_pin
 
 .control
 set num_threads=1
-save v(out) i(vmeas) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg) @n.xdut.xcore.xmirror.xm20.nsg13_lv_pmos[ids]
+save v(out) i(vmeas) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg)
 + v(xdut.xcore.xccii.vh) v(xdut.xcore.xccii.vl)
 tran 0.5n 9u
-wrdata step.txt i(vmeas) v(out) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg) @n.xdut.xcore.xmirror.xm20.nsg13_lv_pmos[ids]
+wrdata step.txt i(vmeas) v(out) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg)
 + v(xdut.xcore.xccii.vh) v(xdut.xcore.xccii.vl)
 meas tran vin_min_rise_v min v(xdut.vin) from=5u to=5.2u
 meas tran i1 avg i(vmeas) from=4.5u to=5u

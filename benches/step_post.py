@@ -14,7 +14,7 @@ EDGES = {"wake": (3e-6, 5e-6), "rise": (5e-6, 7e-6), "fall": (7e-6, 9e-6)}
 
 def main():
     data = measure.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.txt"),
-                               ["iout", "vout", "vin", "x", "pg", "im20", "vh", "vl"])
+                               ["iout", "vout", "vin", "x", "pg", "vh", "vl"])
     t = data["t"]
     stop_margin = 2e-9
     figures = {}
@@ -22,7 +22,6 @@ def main():
         figures[f"settle_{edge}_ns"] = measure.settle_time(t, data["iout"], start, stop - stop_margin, BAND) * 1e9
         vout_ns = measure.settle_time(t, data["vout"], start, stop - stop_margin, BAND * 1e3) * 1e9
         figures[f"vout_{edge}_ns"] = vout_ns
-        figures[f"m20_{edge}_ns"] = measure.settle_time(t, data["im20"], start, stop - stop_margin, BAND / 4) * 1e9
         release = measure.window_entry(t, data["vin"], data["vl"], data["vh"], start, stop - stop_margin)
         figures[f"x_vin_{edge}_mv"] = float(np.interp(release, t, data["x"] - data["vin"])) * 1e3
     figures["settle_ns"] = measure.worst([figures["settle_rise_ns"], figures["settle_fall_ns"]])

@@ -9,7 +9,7 @@ HIDDEN_PURPOSES = {22, 23, 25, 2}
 
 def main(gds, lyp, png, width=900):
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)

@@ -9,7 +9,7 @@ set nmos_switch [make_device sg13_lv_nmos w 2 l 0.13 nf 1 topc 0 botc 1]
 
 # TRACKS
 # Rails below the row, gate bars and switch tracks above it (Metal2, y ranges)
-set rail(X) {-2.5 -3.1}
+set rail(X) {-2.5 -2.86}
 set rail(OUT) {-3.4 -3.76}
 set rail(SUM) {-4.06 -4.42}
 set rail(SN) {-2.5 -2.86}

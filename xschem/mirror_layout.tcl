@@ -5,9 +5,9 @@ start_cell mirror
 set finger [make_device sg13_lv_pmos w 6 l 0.6 nf 1 topc 1 botc 0]
 
 # TRACKS
-set rail(X) {-3.6 -4.2}
-set rail(VIN) {-4.5 -5.1}
-set rail(VDDA) {-5.4 -6.9}
+set rail(X) {-3.6 -3.96}
+set rail(VIN) {-4.36 -4.72}
+set rail(VDDA) {-5.2 -6.7}
 proc rail_y {net} {
     lassign $::rail($net) a b
     return [expr {($a + $b) / 2.0}]
