@@ -20,7 +20,9 @@ A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a P
 
 ## Results
 
-Every figure is from the schematic netlists with estimated wire loads (no layout is drawn yet), at the four corners tt, ss_hot, ss_cold and ff_cold. The table is copied from `spec/table.md` of the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), as signoff wrote it. Rows that are missed or not measured are listed with their reasons in `signoff/pending`.
+Every figure in the table is from the schematic netlists with estimated wire loads, at the four corners tt, ss_hot, ss_cold and ff_cold. The table is copied from `spec/table.md` of the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), as signoff wrote it, before any cell was drawn. Rows that are missed or not measured are listed with their reasons in `signoff/pending`.
+
+Since then the mirror, the trim DAC and the cascode have been drawn in Magic. They pass the kit's DRC and match their schematics in `signoff/core.toml`, and every bench of `signoff/dac.toml` now simulates their extracted netlists. Their layouts, rows and extracted figures are in the [layout note](doc/layout.md). The whole sign-off has not been rerun on them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -89,16 +91,16 @@ make test        # the tests: measurement code and the Icarus test of the trim l
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells as xschem schematics, and the scripts that typed out most of them |
+| xschem | leaf cells as xschem schematics, the scripts that typed out most of them, and the Magic scripts of the drawn cells |
 | spice | the hand-written levels above: core, dac_analog, dac_logic, dac_top |
 | rtl | dac_ctrl, the trim and code logic |
 | benches | ngspice decks and their measurement scripts |
 | tools | measurement code shared by the benches, and the plots |
 | signoff | the sign-off configuration, the locked limits and the list of what is pending |
 | tests | tests of the measurement code (pytest) and of the logic (Icarus) |
-| doc | the design review, design notes and plots |
+| doc | the design review, design notes, the layout note and plots |
 
-Most schematics were typed out by a short script beside them (`xschem/CELL_sch.py`), which lists each device with its reason. The mirror schematic is hand-written.
+Most schematics were typed out by a short script beside them (`xschem/CELL_sch.py`), which lists each device with its reason. The mirror and cascode schematics are hand-written. The drawn cells have a Magic script beside their schematic (`xschem/CELL_layout.tcl`), and `make layout` writes their GDS into `build/layout`.
 
 ## CPU time
 
@@ -122,6 +124,6 @@ The whole sign-off took 11 minutes on 8 cores. It was not run on 2 cores; from t
 
 ## Notes on the specification
 
-- Every row is judged on the schematic, with estimated wire loads, because the core is not drawn yet.
-- The specification asks for two of the kit's rules (LU.b and the wide-metal spacing) to be measured by a script of our own as well. No such script is written: there is no layout yet, and once there is, the kit's own deck run by signoff's drc check measures both. This is listed in signoff/pending.
+- The mirror, trim DAC and cascode are simulated from their extracted layouts. The CCII, the gate amplifier and every other block are still schematics with estimated wire loads.
+- The specification asks for two of the kit's rules (LU.b and the wide-metal spacing) to be measured by a script of our own as well. No such script is written, because sign-off checks are not duplicated in the project. The kit's own deck, run by the drc check of `signoff/core.toml`, measures both on every drawn cell. This is listed in signoff/pending.
 - The supply-current row counts both supply pins (VDDA and VDDD), less the output current.

@@ -2,7 +2,7 @@
 
 The DAC sources code × 0.5 uA into a load held between 0.45 V and 0.70 V and trims its own full-scale gain against a 127.5 uA reference after every reset. It is built from sg13_lv devices for a 1.08 V to 1.32 V supply and -40 C to 105 C. The circuit, its ports and its operation are described in the README.
 
-Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff run signoff/dac.toml` at the four corners of the locked limits (tt 1.2 V 25 C, ss 1.08 V -40 C and 105 C, ff 1.32 V -40 C), in the run named under each table. No layout exists yet, so no figure is from an extracted netlist.
+Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff run signoff/dac.toml` at the four corners of the locked limits (tt 1.2 V 25 C, ss 1.08 V -40 C and 105 C, ff 1.32 V -40 C), in the run named under each table. No cell was drawn at the time of those runs, so no figure here is from an extracted netlist. The mirror, trim DAC and cascode have been drawn since, and their extracted figures are in the layout note.
 
 ## Corners
 

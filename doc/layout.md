@@ -1,0 +1,104 @@
+# Layout of the mirror, trim DAC and cascode
+
+The mirror, its trim DAC and the regulated-cascode pair are drawn as three leaf cells, each by a short Magic Tcl script beside its schematic (`xschem/CELL_layout.tcl`). The scripts place the kit's own MOS generators from the Magic tech of the PDK and paint every wire, via, tie and label by hand. `xschem/layout_common.tcl` holds the few procedures that they share (rectangles, vias, tie strips, port labels and the placing of a generated device by the centre of its diffusion). `make layout` runs the scripts and writes `build/layout/CELL.gds`, with the Magic views in `build/layout/CELL/`. The CCII and the gate amplifier are not drawn yet, so they stay schematic in every bench.
+
+Every device keeps the orientation of its neighbours, and every row is closed by a dummy at each end whose gate, source and drain sit on VDDA. A P+ substrate ring on VSSA surrounds each cell, and an N+ ring on VDDA runs round the inside edge of its N-well.
+
+## Mirror
+
+M20 and M21 are made of one kind of finger, 6u/0.6u with a single gate, in one row of 19 places between two dummies. M20 takes places 2, 7, 11 and 16, which are symmetric about place 9, so the two devices share one centroid along the row and a linear gradient moves both alike. Every finger has its own diffusion island and its drain on the left.
+
+The gates are joined by a Metal1 bar along the top of the row. Below the row, Metal2 rails carry X, VIN and VDDA. The VDDA rail is 1.5 um wide and joins the well ring at both ends, so the drop along the sources stays symmetric about the centroid.
+
+![mirror layout](mirror_layout.png)
+
+## Trim DAC
+
+The 31 binary fingers are 0.32u/0.6u and sit in one row at the mirror's pitch and orientation. Bit 0 takes the centre place, and every other bit takes places in pairs symmetric about it, so all five bits share one centroid. The half-step finger (0.16u/0.6u) closes the row before the right-hand dummy. Its gate contact is drawn 0.03 um further from the gate than the generator's default, because the default leaves its Metal1 under the spacing rule at that width.
+
+Each finger's drain goes down to the Metal2 rail of its bit (FD0 to FD4, FDH), and its source to VDDA. The steering switches (0.5u/0.13u, with as many fingers as their bit has) sit in a second row below the X and DUMP rails. Their finger-side contacts rise to the FD rails on Metal3, because the finger drains already fill the Metal1 columns over the rails. Every switch gate has its own Metal2 pin along the bottom edge.
+
+![trim DAC layout](trim_dac_layout.png)
+
+## Cascode
+
+M23O and M23S are made of 16 units of two 4u/0.25u fingers each, in ABBA order (O S S O, four times) between two dummy units, so both share one centroid. Each unit has its drain in the middle and its two sources on X. The gates of each device are joined by a Metal2 bar above the row (GO and GS), and X, OUT and SUM run below it. The six gate-steering switches sit to the right of the row, the four PMOS inside the N-well and the two NMOS beyond it, next to the substrate ring.
+
+![cascode layout](cascode_layout.png)
+
+## Kit rules
+
+- LU.b. The only N+ diffusion outside a well is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. The kit's deck checks the rule in every cell.
+- Wide metal. The wide lines are the VDDA rails on Metal2 (1.5 um in the mirror, 0.6 um in the trim DAC). Every Metal2 rail keeps at least 0.3 um to its neighbours, above the 0.24 um that M2.e asks beside a line wider than 0.39 um. Metal1 is at most 0.3 um wide, except for the short straps over the gate pads of the end dummies (about 0.37 um by 1.3 um) and one pad of the same height in the trim DAC.
+- No script of our own measures these two rules as well. The kit's deck, run by the drc check of `signoff run signoff/core.toml`, measures both.
+
+## Sign-off
+
+`signoff/core.toml` lists the three cells for DRC, LVS and extraction, with the four corners of the DAC's limits and three rows on the drawn cells alone. Its benches hold VIN and X together below VDDA, feed PG from a diode copy of M20 that gives the array's full scale (31.9 uA) in M20, and stand a replica of M23O in for the OTA at the cascode gate. `signoff/dac.toml` gives each drawn cell its layout, so every bench there simulates the extracted netlists of these three cells and the schematics of the others.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Ratio of M21 to M20 with every trim finger on DUMP (`mirror_ratio`) | 3.7425 to 3.7575 | 3.750 | 3.750 | 3.750 | 3.750 |
+| Change of the ratio at trim code 15 between the two window edges (`mirror_edges`) | at most 0.1 % | 0.040 % | 0.029 % | 0.061 % | 0.056 % |
+| Rise of X per volt of OUT at 127.5 uA and OUT at 0.70 V (`cascode_saturation`) | at most 0.1 | 0.025 | 0.054 | 0.043 | 0.020 |
+
+The ratio at trim code 15 is printed as `mirror.trim_ratio` without a row. It is 4.001 at tt, 3.979 at ss_hot, 3.975 at ss_cold and 4.049 at ff_cold, so the narrow trim fingers carry the corner spread of the untrimmed gain. Without the OTA the full-scale current moves by 0.5 LSB (ff_cold) to 1.2 LSB (ss_hot) over the output range in the cascode bench, against 0.05 LSB in the compliance bench with the loop closed.
+
+The planted layout fault (`tests/faults/mirror_extra_finger.patch`) adds place 9 to the list of M20's places in the mirror script, a slip that gives M20 a fifth finger and M21 one fewer. The fault is applied to a copy of the project, which is rebuilt with `make layout`, and LVS must then fail on the mirror. In the run below it did, with M20 at W = 30 um against 24 um in the schematic and M21 at 84 um against 90 um.
+
+## Results
+
+From `signoff run signoff/core.toml -j 2` on a fresh clone of commit 1c6bd9c after `make netlists layout`. The layout scripts have not changed since that commit. The verdict was SIGNOFF PASS, and a second run in the working clone, where the lock is compared as well, gave the same items. Capacitances are the extracted wiring of each cell to every other net, junctions excluded, summed from the extracted netlists of that run.
+
+| Cell | Size | Area | DRC | LVS | Devices matched |
+|---|---|---|---|---|---|
+| mirror | 37.8 um × 14.1 um | 536 um² | no violation | match | 2 (21 fingers, 2 of them dummies) |
+| trim_dac | 58.6 um × 14.8 um | 875 um² | no violation | match | 18 (34 fingers and 12 switches, 2 dummies) |
+| cascode | 48.5 um × 13.2 um | 644 um² | no violation | match | 8 (18 units and 6 switches, 2 dummy units) |
+
+| Net | Extracted wiring | Estimated wire load in the schematic |
+|---|---|---|
+| PG | 19.1 fF in the mirror, 14.5 fF in the trim DAC | 60 fF for the whole line |
+| VIN | 13.0 fF | 20 fF |
+| X | 24.8 fF in the mirror, 28.0 fF in the trim DAC, 25.5 fF in the cascode | 20 fF |
+| GO, GS | 17.8 fF, 20.1 fF | 15 fF each |
+| OUT | 18.5 fF | 30 fF, with the wire to the pad |
+| SUM | 17.5 fF | 20 fF |
+
+PG and VIN are inside their estimates, though PG still lacks its runs to the CCII, the gate amplifier and the OTA. X carries 78 fF of wiring against 20 fF, and the separate finger islands add drain junctions as well. The loop bench at tt shows C(X) at 0.45 pF against 0.33 pF on the schematic at code 1 (1.93 pF against 1.80 pF at code 255), and the code-1 phase margin falls from 65.7 deg to 61.4 deg. A mirror row with shared drains and cascode units that share their X sources would take most of the junction part back.
+
+| Check | Time |
+|---|---|
+| LVS, three cells | 1 s |
+| Extraction, three cells | 1 s |
+| DRC in the kit's deck, three cells | 12 s |
+| Rows, four corners | 10 s |
+| Planted layout fault | 2 s |
+| Whole configuration, `-j 2` | 15 s |
+
+## Extracted against schematic
+
+Run with `signoff sim signoff/dac.toml BENCH --corner tt -j 1` on commit 1c6bd9c, once as the configuration stands and once with `--schematic`. The run folder's `cells.spice` starts the three drawn cells with "extracted by Magic".
+
+| Bench | Figure | Extracted | Schematic |
+|---|---|---|---|
+| compliance | full-scale shift, OUT 0.45 V to 0.70 V | 0.052 LSB | 0.138 LSB |
+| compliance | VIN at rest | 0.958 V | 0.959 V |
+| loop, code 1 | phase margin | 61.4 deg | 65.7 deg |
+| loop, code 255 | phase margin | 51.4 deg | 51.6 deg |
+| loop, code 1 | C(PG) | 0.393 pF | 0.382 pF |
+| loop, code 255 | C(PG) | 1.029 pF | 1.067 pF |
+| loop, code 1 | C(X) | 0.450 pF | 0.328 pF |
+| loop, code 255 | C(X) | 1.930 pF | 1.799 pF |
+| step | settling, worse edge | 1943 ns | 1370 ns |
+| step | hold ripple | 2.28 LSB | 0.84 LSB |
+
+The compliance figure follows where VIN comes to rest inside the CCII window. The draw of commit 28cfa23, with wider X rails, left VIN at 0.941 V and gave 0.196 LSB in the same bench.
+
+The step bench no longer records the drain current of M20, because the extracted mirror splits M20 into four devices with new names. Both step runs miss the settling and hold rows by far, as they did before the layout, and the extracted one misses them by more. Its lower C(PG) and higher C(X) move the CCII's rest cycle, so any change to the CCII should be judged on the extracted cells.
+
+## Not done yet
+
+- The CCII and the gate amplifier are not drawn.
+- The trim fingers are drawn in their own row in the trim DAC, not inside the mirror's array, and the two cells are not yet placed together. A gradient between the trim fingers and M20 is therefore not cancelled.
+- Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.
