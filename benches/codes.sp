@@ -22,7 +22,7 @@ vc0 c0s 0 pwl(0 0 2.5u 0 '2.5u+tr' {vdd} 4u {vdd} '4u+tr' 0 5.5u 0 '5.5u+tr' {vd
 vc1 c1s 0 pwl(0 0 4u 0 '4u+tr' {vdd} 5.5u {vdd} '5.5u+tr' 0 7u 0 '7u+tr' {vdd})
 vc2 c2s 0 pwl(0 0 7u 0 '7u+tr' {vdd})
 vc3 c3s 0 pwl(0 0 9u 0 '9u+tr' {vdd})
-vb0 b0s 0 pwl(0 0 9u 0 '9u+tr' {vdd})
+vb0 b0s 0 pwl(0 {vdd} 7u {vdd} '7u+tr' 0 9u 0 '9u+tr' {vdd})
 vb1 b1s 0 pwl(0 {vdd} 9u {vdd} '9u+tr' 0)
 rc0 c0s c0 200
 rc1 c1s c1 200

@@ -7,8 +7,8 @@
 .param b5v={vdd*(floor(code/32)-2*floor(code/64))}
 .param b6v={vdd*(floor(code/64)-2*floor(code/128))}
 .param b7v={vdd*(floor(code/128)-2*floor(code/256))}
-.param beta1v={code < 8 ? vdd : 0}
-.param beta0v={(code >= 8) && (code < 64) ? vdd : 0}
+.param beta1v={code < 16 ? vdd : 0}
+.param beta0v={(code < 4) || ((code >= 16) && (code < 64)) ? vdd : 0}
 
 vsupply vdda 0 {vdd}
 ibias 0 ibias_pin 1u
@@ -31,7 +31,7 @@ vdb4 db4 0 {vdd-b4v}
 vdb5 db5 0 {vdd-b5v}
 vdb6 db6 0 {vdd-b6v}
 vdb7 db7 0 {vdd-b7v}
-xbias vdda 0 ibias_pin nb nc ibo ibc vcm bias
+xbias vdda 0 ibias_pin nb nc ibo ibc ibg vcm bias
 xarray vdda 0 vin dump nb nc d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 array
 
 * CORE WITH THE LOOP BROKEN AT THE OTA OUTPUT
@@ -42,7 +42,8 @@ vbp0 bp0 0 {beta0v}
 vbp1 bp1 0 {beta1v}
 xmirror vdda 0 pg vin x mirror
 xtrim vdda 0 pg x dump tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
-xccii vdda 0 vin pg ibc bp0 bp1 ccii
+xgamp vdda 0 vin pg vc ibg bp0 bp1 gate_amp
+xccii vdda 0 vin vc ibc bp0 bp1 ccii
 xota vdda 0 vin x cg_ota pg ibo ota
 lbreak cg_ota cg 1e12
 cbreak cg inj 1

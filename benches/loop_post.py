@@ -1,4 +1,4 @@
-"""Phase margin and crossover of the regulated-cascode loop."""
+"""Phase margin and crossover of a loop gain written by a deck (the cascode loop, the gate loop)."""
 import os
 import sys
 
@@ -10,10 +10,14 @@ import measure  # noqa: E402
 
 def main():
     data = measure.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.txt"), ["re", "im"])
-    margin, crossing = measure.phase_margin(data["t"], data["re"] + 1j * data["im"])
+    # the gate loop integrates, so its margin is taken from the folded crossover phase
+    margin, crossing = measure.phase_margin(data["t"], data["re"] + 1j * data["im"], wrapped="--integrating" in sys.argv[1:])
     print(f"pm_deg = {margin:.4g}")
     print(f"ugf_mhz = {crossing / 1e6:.4g}")
     print(f"a0_db = {20 * np.log10(np.hypot(data['re'][0], data['im'][0])):.4g}")
+    # closed-loop time constant of a loop dominated by one integrator
+    if "--integrating" in sys.argv[1:]:
+        print(f"tau_ns = {1e9 / (2 * np.pi * crossing):.4g}")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ riref iref_pin 0 1meg
 .param tr=0.2n
 vc0 c0s 0 pwl(0 0 3u 0 '3u+tr' {vdd})
 vc1 c1s 0 pwl(0 0 5u 0 '5u+tr' {vdd} 7u {vdd} '7u+tr' 0)
-vb0 b0s 0 0
+vb0 b0s 0 pwl(0 {vdd} 5u {vdd} '5u+tr' 0 7u 0 '7u+tr' {vdd})
 vb1 b1s 0 pwl(0 {vdd} 5u {vdd} '5u+tr' 0 7u 0 '7u+tr' {vdd})
 vt vts 0 {vdd}
 vt4 t4s 0 0
@@ -41,21 +41,51 @@ rirefen lows iref_en 200
 rsumrst vts sum_rst 200
 rstb lows stb 200
 
+* SENSE
+* A copy of M20 sees the DUT's PG, VDDA and VIN through ideal buffers, so its current is I(M20)
+* without loading the DUT. PG takes an AC current for C(PG) after the transient.
+epgs pgs 0 xdut.xcore.pg 0 1
+evdds vdds 0 vdda 0 1
+evins vins 0 xdut.vin 0 1
+xm20s m20d pgs vdds vdds sg13_lv_pmos w=24u l=0.6u ng=4 m=1
+vm20 m20d vins 0
+ipgac 0 xdut.xcore.pg dc 0 ac 0
+
 xdut vdda 0 ibias_pin iref_pin out_pin
 + c0 c1 c1 c1 c1 c1 c1 c1 t0 t1 t2 t3 t4 half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
 .control
 set num_threads=1
-save v(out) i(vmeas) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg)
+save v(out) i(vmeas) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg) i(vm20) v(vs)
 + v(xdut.xcore.xccii.vh) v(xdut.xcore.xccii.vl)
 tran 0.5n 9u
-wrdata step.txt i(vmeas) v(out) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg)
+wrdata step.txt i(vmeas) v(out) v(xdut.vin) v(xdut.xcore.x) v(xdut.xcore.pg) i(vm20)
 + v(xdut.xcore.xccii.vh) v(xdut.xcore.xccii.vl)
-meas tran vin_min_rise_v min v(xdut.vin) from=5u to=5.2u
 meas tran i1 avg i(vmeas) from=4.5u to=5u
 meas tran i255 avg i(vmeas) from=6.5u to=7u
 let i_code1_ua = i1*1e6
 let i_code255_ua = i255*1e6
-print vin_min_rise_v i_code1_ua i_code255_ua
+let vv = v(vs)[length(v(vs))-1]
+print i_code1_ua i_code255_ua
+
+* C(PG) AT CODES 255 AND 1
+* From the imaginary part of the admittance at 100 MHz, above the gate loop's crossover.
+alter @vc0[pwl] = [ 0 $&vv 1 $&vv ]
+alter @vc1[pwl] = [ 0 $&vv 1 $&vv ]
+alter @vb0[pwl] = [ 0 0 1 0 ]
+alter @vb1[pwl] = [ 0 0 1 0 ]
+alter @vsupply[pwl] = [ 0 $&vv 1 $&vv ]
+alter @ibias[pwl] = [ 0 1u 1 1u ]
+alter ipgac acmag = 1
+ac lin 1 100meg 100meg
+let c_pg255_pf = imag(1/v(xdut.xcore.pg))/(2*pi*100e6)*1e12
+print c_pg255_pf
+setplot tran1
+alter @vc1[pwl] = [ 0 0 1 0 ]
+alter @vb0[pwl] = [ 0 $&vv 1 $&vv ]
+alter @vb1[pwl] = [ 0 $&vv 1 $&vv ]
+ac lin 1 100meg 100meg
+let c_pg1_pf = imag(1/v(xdut.xcore.pg))/(2*pi*100e6)*1e12
+print c_pg1_pf
 .endc
 .end

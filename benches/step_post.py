@@ -1,4 +1,4 @@
-"""Settling, hold ripple and wake figures of the step bench."""
+"""Settling, hold ripple and wake figures of the step bench, and the phases of each edge in I(M20)."""
 import os
 import sys
 
@@ -10,20 +10,36 @@ import measure  # noqa: E402
 LSB = 0.5e-6
 BAND = 0.5 * LSB
 EDGES = {"wake": (3e-6, 5e-6), "rise": (5e-6, 7e-6), "fall": (7e-6, 9e-6)}
+# A handover error inside this band needs no linear tail, so no time constant is fitted.
+M20_BAND = BAND / 4
 
 
 def main():
     data = measure.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.txt"),
-                               ["iout", "vout", "vin", "x", "pg", "vh", "vl"])
+                               ["iout", "vout", "vin", "x", "pg", "im20", "vh", "vl"])
     t = data["t"]
     stop_margin = 2e-9
     figures = {}
     for edge, (start, stop) in EDGES.items():
-        figures[f"settle_{edge}_ns"] = measure.settle_time(t, data["iout"], start, stop - stop_margin, BAND) * 1e9
-        vout_ns = measure.settle_time(t, data["vout"], start, stop - stop_margin, BAND * 1e3) * 1e9
+        end = stop - stop_margin
+        current_ns = measure.settle_time(t, data["iout"], start, end, BAND) * 1e9
+        vout_ns = measure.settle_time(t, data["vout"], start, end, BAND * 1e3) * 1e9
+        figures[f"settle_{edge}_ns"] = max(current_ns, vout_ns)
+        figures[f"iout_{edge}_ns"] = current_ns
         figures[f"vout_{edge}_ns"] = vout_ns
-        release = measure.window_entry(t, data["vin"], data["vl"], data["vh"], start, stop - stop_margin)
+        release = measure.window_entry(t, data["vin"], data["vl"], data["vh"], start, end)
         figures[f"x_vin_{edge}_mv"] = float(np.interp(release, t, data["x"] - data["vin"])) * 1e3
+        if edge == "wake":
+            continue
+        final = float(np.interp(end, t, data["im20"]))
+        handover = float(np.interp(release, t, data["im20"])) - final
+        figures[f"im20_peak_{edge}_ua"] = measure.edge_peak(t, data["im20"], start, end, edge == "rise") * 1e6
+        figures[f"handover_{edge}_ua"] = handover * 1e6
+        figures[f"release_{edge}_ns"] = (release - start) * 1e9
+        tau = 0.0 if abs(handover) <= M20_BAND else measure.decay_time_constant(t, data["im20"], release, end)
+        figures[f"tau_lin_{edge}_ns"] = tau * 1e9
+        window = (t >= start) & (t <= end)
+        figures[f"vin_min_{edge}_v"] = float(data["vin"][window].min())
     figures["settle_ns"] = measure.worst([figures["settle_rise_ns"], figures["settle_fall_ns"]])
     # The hold after the wake from code 0 is still settling and is reported apart (the wake is not bound).
     ripples = {}

@@ -125,6 +125,28 @@ def test_phase_margin_sign_of_broken_loop():
     assert margin_a > 80
 
 
+def test_phase_margin_wrapped_integrator_and_pole():
+    freq = np.logspace(3, 10, 7001)
+    s = 2j * np.pi * freq
+    # crossover near 10 MHz with a pole at 20 MHz: 90 - atan(0.5 x 0.9) or so, checked against the formula
+    gain = 2 * np.pi * 9e6 / (s * (1 + s / (2 * np.pi * 20e6)))
+    margin, crossing = measure.phase_margin(freq, gain, wrapped=True)
+    expected = 90 - math.degrees(math.atan(crossing / 20e6))
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert 50 < margin < 70
+
+
+def test_phase_margin_wrapped_two_integrators_and_zero():
+    freq = np.logspace(3, 10, 7001)
+    s = 2j * np.pi * freq
+    zero = 2 * np.pi * 1e6
+    gain = (2 * np.pi * 10e6) ** 2 * (1 + s / zero) / (s ** 2) / 10
+    margin, crossing = measure.phase_margin(freq, gain, wrapped=True)
+    assert margin == pytest.approx(math.degrees(math.atan(crossing / 1e6)), abs=0.3)
+    # a sign error in the fold would give 180 minus this, or this plus 360
+    assert 45 < margin < 90
+
+
 def test_phase_margin_no_crossing_fails():
     freq = np.logspace(2, 6, 100)
     with pytest.raises(measure.MeasureError):
@@ -189,6 +211,39 @@ def test_window_entry_never_fails():
     t = np.linspace(0, 100e-9, 101)
     with pytest.raises(measure.MeasureError):
         measure.window_entry(t, np.full_like(t, 2.0), np.zeros_like(t), np.ones_like(t), 0.0, 100e-9)
+
+
+def test_decay_time_constant_known_answer():
+    t, y = first_order(12e-9)
+    assert measure.decay_time_constant(t, y, 20e-9, 400e-9) == pytest.approx(12e-9, rel=0.02)
+
+
+def test_decay_time_constant_catches_factor_two_and_falling_edge():
+    t, y = first_order(24e-9, final=-2.0)
+    assert measure.decay_time_constant(t, y, 20e-9, 400e-9) == pytest.approx(24e-9, rel=0.02)
+
+
+def test_decay_time_constant_ignores_late_ripple():
+    t, y = first_order(10e-9)
+    y = y + np.where(t > 200e-9, 0.01 * np.sin(2 * np.pi * 5e7 * t), 0.0)
+    assert measure.decay_time_constant(t, y, 10e-9, 400e-9) == pytest.approx(10e-9, rel=0.05)
+
+
+def test_decay_time_constant_flat_or_missing_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_time_constant(t, np.ones_like(t), 0.0, 90e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_time_constant(t, np.ones_like(t), 150e-9, 200e-9)
+
+
+def test_edge_peak_rising_and_falling():
+    t = np.linspace(0, 100e-9, 101)
+    y = np.sin(2 * np.pi * t / 100e-9)
+    assert measure.edge_peak(t, y, 0.0, 100e-9, True) == pytest.approx(1.0, abs=1e-3)
+    assert measure.edge_peak(t, y, 0.0, 100e-9, False) == pytest.approx(-1.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_peak(t, y, 200e-9, 300e-9, True)
 
 
 # HOLDS

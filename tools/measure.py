@@ -84,6 +84,45 @@ def window_entry(t, y, low, high, start, stop):
     return float(t[window][last + 1])
 
 
+def decay_time_constant(t, y, start, stop):
+    """Time constant of an exponential approach of y to its value at stop, fitted from start.
+
+    The fit takes ln|y - final| between start and the first time the error falls to a tenth of its
+    value at start, so a late ripple does not enter it.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size != y.size or t.size < 2:
+        raise MeasureError("decay_time_constant: unequal or empty vectors")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"decay_time_constant: window {start}..{stop} outside the data")
+    final = float(np.interp(stop, t, y))
+    window = (t >= start) & (t <= stop)
+    tw, error = t[window], np.abs(y[window] - final)
+    if tw.size < 3 or error[0] <= 0:
+        raise MeasureError("decay_time_constant: no error to fit at start")
+    below = np.nonzero(error <= error[0] / 10)[0]
+    if below.size == 0:
+        raise MeasureError("decay_time_constant: the error never falls to a tenth")
+    fit = slice(0, below[0] + 1)
+    if below[0] < 2 or np.any(error[fit] <= 0):
+        raise MeasureError("decay_time_constant: too few samples to fit")
+    slope = np.polyfit(tw[fit], np.log(error[fit]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("decay_time_constant: the error grows")
+    return -1.0 / slope
+
+
+def edge_peak(t, y, start, stop, rising):
+    """Largest value of y in the window for a rising edge, smallest for a falling one."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    window = (t >= start) & (t <= stop)
+    if t.size != y.size or window.sum() < 1:
+        raise MeasureError("edge_peak: no samples in the window")
+    return float(y[window].max() if rising else y[window].min())
+
+
 def hold_window(t, start, stop, margin):
     """Samples in the second half of a hold, short of the next edge by margin."""
     t = np.asarray(t, dtype=float)
@@ -139,8 +178,12 @@ def code_currents(bit_currents, offset=0.0):
 
 # STABILITY
 
-def phase_margin(freq, loop_gain):
-    """Phase margin in degrees at the first unity crossing of a complex loop gain T (feedback is -T)."""
+def phase_margin(freq, loop_gain, wrapped=False):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain T (feedback is -T).
+
+    The phase is referred to DC, where T is real. A loop with integrators has no real DC gain, so
+    wrapped=True takes the crossover phase itself, folded into (-180, 180] degrees.
+    """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(loop_gain, dtype=complex)
     if freq.size != gain.size or freq.size < 2 or not np.all(np.isfinite(gain)):
@@ -158,6 +201,9 @@ def phase_margin(freq, loop_gain):
     fraction = m1 / (m1 - m2)
     crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     crossing_freq = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+    if wrapped:
+        folded = math.remainder(crossing_phase, 2 * math.pi)
+        return 180.0 + math.degrees(folded), crossing_freq
     # phase referred to DC, where a negative feedback loop gain is real and positive (or negated by the probe)
     reference = round(phase[0] / math.pi) * math.pi
     margin = 180.0 + math.degrees(crossing_phase - reference)

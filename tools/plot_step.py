@@ -14,7 +14,7 @@ EDGES = [("code 0 to 1", 3e-6, 1.2e-6), ("code 1 to 255", 5e-6, 1.2e-6), ("code 
 
 
 def main(run_folder, png, run_name="a local run"):
-    data = measure.load_wrdata(Path(run_folder) / "step.txt", ["iout", "vout", "vin", "x", "pg", "vh", "vl"])
+    data = measure.load_wrdata(Path(run_folder) / "step.txt", ["iout", "vout", "vin", "x", "pg", "im20", "vh", "vl"])
     t = data["t"]
     figure, axes = plt.subplots(2, 3, figsize=(12, 5.5), sharex="col")
     for column, (title, start, span) in enumerate(EDGES):

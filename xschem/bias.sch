@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/bias_sch.py; edit that script, not this file} -300 -200 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -300 40 0 0 {name=p3 lab=IBIAS}
@@ -12,6 +11,7 @@ C {opin.sym} -300 60 0 0 {name=p4 lab=NB}
 C {opin.sym} -300 80 0 0 {name=p5 lab=NC}
 C {opin.sym} -300 100 0 0 {name=p6 lab=IB_OTA}
 C {opin.sym} -300 120 0 0 {name=p7 lab=IB_CCII}
+C {opin.sym} -300 160 0 0 {name=p9 lab=IB_GA}
 C {opin.sym} -300 140 0 0 {name=p8 lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MR l=56u w=10.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=REFD}
@@ -336,4 +336,10 @@ T {VCM route to the comparator} 1640 2900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 2860 0 0 {name=CPB model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2400 2830 0 1 {name=l205 lab=PB}
 C {lab_pin.sym} 2400 2890 0 1 {name=l206 lab=VSSA}
-T {PB route to 40 mirror units} 2440 2900 0 0 0.2 0.2 {}
+T {PB route to 48 mirror units} 2440 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 2860 0 0 {name=MGA l=1u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 2890 0 1 {name=l207 lab=IB_GA}
+C {lab_pin.sym} 3180 2860 0 0 {name=l208 lab=PB}
+C {lab_pin.sym} 3220 2830 0 1 {name=l209 lab=VDDA}
+C {lab_pin.sym} 3220 2860 0 1 {name=l210 lab=VDDA}
+T {2 uA to the gate amplifier} 3240 2900 0 0 0.2 0.2 {}
