@@ -54,6 +54,18 @@ vx xs x 0
 vdump dump 0 {vdd-0.21}
 xccii vdda 0 vin vc ibc bp0 bp1 ccii
 xdut vdga 0 gin pg vc ibg bp0 bp1 gate_amp
+ipgac 0 pg dc 0 ac 0
+ivinac 0 vin dc 0 ac 0
+
+* SENSE
+* A copy of M20 at the DUT's bias gives gm20 from a small signal on its own gate.
+epgs pgs 0 pg 0 1
+vgsac pgs pgac dc 0 ac 0
+evdds vdds 0 vdda 0 1
+evins vins 0 vin 0 1
+xm20s m20d pgac vdds vdds sg13_lv_pmos w=24u l=0.6u ng=4 m=1
+vm20s m20d vins 0
+
 lbreak vin gin 1e6
 cbreak gin inj 1
 vinj inj 0 dc 0 ac 1
@@ -68,5 +80,22 @@ ac dec 40 10k 2g
 let loop_re = real(-v(vin)/v(gin))
 let loop_im = imag(-v(vin)/v(gin))
 wrdata loop.txt loop_re loop_im
+
+* GM20, AND C(PG) AND C(VIN) WITH THE LOOP OPEN
+alter vinj acmag = 0
+alter vgsac acmag = 1
+ac lin 1 10k 10k
+let gm20_us = abs(i(vm20s))*1e6
+print gm20_us
+alter vgsac acmag = 0
+alter ipgac acmag = 1
+ac lin 1 100meg 100meg
+let c_pg_pf = imag(1/v(pg))/(2*pi*100e6)*1e12
+print c_pg_pf
+alter ipgac acmag = 0
+alter ivinac acmag = 1
+ac lin 1 100meg 100meg
+let c_vin_pf = imag(1/v(vin))/(2*pi*100e6)*1e12
+print c_vin_pf
 .endc
 .end

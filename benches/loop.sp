@@ -68,11 +68,12 @@ ac dec 40 1k 10g
 let loop_re = real(-v(cg_ota)/v(cg))
 let loop_im = imag(-v(cg_ota)/v(cg))
 wrdata loop.txt loop_re loop_im
-* node capacitances at 1 MHz, from the imaginary part of the admittance
+* node capacitances from the imaginary part of the admittance, C(PG) at 100 MHz, above the gate loop's crossover,
+* and C(X) at 1 MHz
 alter vinj acmag = 0
 alter ipgac acmag = 1
-ac lin 1 1meg 1meg
-let c_pg_pf = imag(1/v(pg))/(2*pi*1e6)*1e12
+ac lin 1 100meg 100meg
+let c_pg_pf = imag(1/v(pg))/(2*pi*100e6)*1e12
 print c_pg_pf
 alter ipgac acmag = 0
 alter ixac acmag = 1

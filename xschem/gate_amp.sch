@@ -125,24 +125,24 @@ C {lab_pin.sym} 3180 1040 0 0 {name=l68 lab=VI}
 C {lab_pin.sym} 3220 1070 0 1 {name=l69 lab=VS}
 C {lab_pin.sym} 3220 1040 0 1 {name=l70 lab=VSSA}
 T {level shift down, Vgs a little above the PMOS follower's Vsg so VI stays inside the stage's range} 3240 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNB l=4u w=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNB l=4u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l71 lab=VS}
 C {lab_pin.sym} -20 1300 0 0 {name=l72 lab=IB}
 C {lab_pin.sym} 20 1330 0 1 {name=l73 lab=VSSA}
 C {lab_pin.sym} 20 1300 0 1 {name=l74 lab=VSSA}
-T {3 uA, keeps the VS pole near 1 GHz} 40 1340 0 0 0.2 0.2 {}
+T {2 uA, keeps the VS pole near 1 GHz} 40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MPF l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l75 lab=PG}
 C {lab_pin.sym} 780 1300 0 0 {name=l76 lab=VS}
 C {lab_pin.sym} 820 1330 0 1 {name=l77 lab=VSSA}
 C {lab_pin.sym} 820 1300 0 1 {name=l78 lab=PG}
 T {PG follower, own well; sinks the slew of a rising step, low output resistance for the PG pole} 840 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPB l=1u w=2u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPB l=1u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l79 lab=VDDA}
 C {lab_pin.sym} 1580 1300 0 0 {name=l80 lab=PBG}
 C {lab_pin.sym} 1620 1330 0 1 {name=l81 lab=PG}
 C {lab_pin.sym} 1620 1300 0 1 {name=l82 lab=VDDA}
-T {20 uA pull-up, sets the PG slew on a falling step} 1640 1340 0 0 0.2 0.2 {}
+T {12 uA pull-up, sets the PG slew on a falling step (0.25 V in 10 ns on 0.46 pF)} 1640 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1300 0 0 {name=MPD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1270 0 1 {name=l83 lab=VDDA}
 C {lab_pin.sym} 2380 1300 0 0 {name=l84 lab=PBG}
