@@ -26,10 +26,10 @@ C {lab_pin.sym} 2380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 2420 30 0 1 {name=l7 lab=VSSA}
 C {lab_pin.sym} 2420 0 0 1 {name=l8 lab=VSSA}
 T {1 uA through RR} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=RR w=0.5u l=319u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=RR w=0.5u l=296u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -30 0 1 {name=l9 lab=VDDA}
 C {lab_pin.sym} 3200 30 0 1 {name=l10 lab=VREF}
-T {VREF about 215 mV below VDDA, the window's centre; rppd as in the CCII's window string} 3240 40 0 0 0.2 0.2 {}
+T {VREF 205 mV below VDDA at tt, so VIN's rest over the codes centres on the window; rppd as in the CCII's window string} 3240 40 0 0 0.2 0.2 {}
 T {INPUT STAGE} 0 260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 230 0 1 {name=l11 lab=D1}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1600 1010 0 1 {name=l65 lab=VC}
 C {lab_pin.sym} 1600 1070 0 1 {name=l66 lab=VSSA}
 T {integrator; the CCII's Z current enters here, so the integrator follows every slew} 1640 1080 0 0 0.2 0.2 {}
 T {BUFFER TO PG} 2400 1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1040 0 0 {name=MNF l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1040 0 0 {name=MNF l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1010 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 3180 1040 0 0 {name=l68 lab=VI}
 C {lab_pin.sym} 3220 1070 0 1 {name=l69 lab=VS}
