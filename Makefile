@@ -87,5 +87,16 @@ test: netlists rtl test-measure test-logic
 signoff: netlists rtl
 	signoff run signoff/dac.toml -j $(shell nproc)
 
+# CROSSINGS
+# The blocks' short benches at the corners of signoff/crossings.toml, outside CI. Every row line is kept,
+# missed or not, in build/crossings.txt.
+CROSS_BENCHES := bias array drivers comparator ccii gate_amp ota
+CROSS_CORNERS := ff_hot_low ss_cold_rc_fast ss_hot_rc_fast ff_cold_rc_slow
+crossings: netlists layout
+	@rm -f build/crossings.txt
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corner 2>&1 | grep -E '^(row|$$bench )' | tee -a build/crossings.txt; \
+	done; done
+
 clean:
 	rm -rf build

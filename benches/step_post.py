@@ -12,6 +12,7 @@ BAND = 0.5 * LSB
 EDGES = {"wake": (3e-6, 5e-6), "rise": (5e-6, 7e-6), "fall": (7e-6, 9e-6)}
 # A handover error inside this band needs no linear tail, so no time constant is fitted.
 M20_BAND = BAND / 4
+SUPPLY_UP = 1.1e-6
 
 
 def main():
@@ -41,6 +42,9 @@ def main():
         window = (t >= start) & (t <= end)
         figures[f"vin_min_{edge}_v"] = float(data["vin"][window].min())
     figures["settle_ns"] = measure.worst([figures["settle_rise_ns"], figures["settle_fall_ns"]])
+    # start-up of the self-biased core: VIN inside the CCII window for good after the supply ramp
+    figures["startup_ns"] = (measure.window_entry(t, data["vin"], data["vl"], data["vh"], SUPPLY_UP, 3e-6)
+                             - SUPPLY_UP) * 1e9
     # The hold after the wake from code 0 is still settling and is reported apart (the wake is not bound).
     ripples = {}
     for name, (start, stop) in [("zero", (1.5e-6, 3e-6))] + list(EDGES.items()):

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/ccii_sch.py; edit that script, not this file} -300 -200 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -300 40 0 0 {name=p3 lab=VIN}
