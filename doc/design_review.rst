@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. A second reading of the plan added five cases (C1 to C5), and the first whole-circuit runs added R10. The table keeps each finding, its fix and the run that covers it. Where the run does not exist yet, the table says so.
+The plan was reviewed before any design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. A second reading of the plan added five cases (C1 to C5), and the first whole-circuit runs added R10. The first cut's waveforms were then read against a revised settling budget (R11 to R22), and the gate amplifier with the CCII's Z output on its integrator was reviewed by a reviewer who had no part in it (G1 to G9). The table keeps each finding, its fix and the run that covers it. Where the run does not exist yet, or the fix is not made, the table says so.
 
 Findings
 --------
@@ -90,3 +90,108 @@ Findings
      - high
      - The logic holds the trim set-up for 32 cycles (3.2 us) after the release, and the function bench releases RST_N 0.5 us after the supply is up.
      - function bench, figure ``nb_search_error_mv`` and row ``function_typical``
+   * - R11
+     - On a step from 255 to 1 at tt, I(M20) follows a hyperbolic tail (3.3 uA at 100 ns, 0.57 uA at 300 ns), because C(PG) was 2.75 pF and the code-1 boost was limited to 0.5 uA. The band was entered at 675 ns.
+     - high
+     - The mirror is at L = 0.6 um near gm/ID = 12, and C(PG) is now 0.19 pF at code 1 and 0.56 pF at code 255. The CCII keeps its 0.5 uA boost limit: a four-group CCII with gains up to 16 and no such limit oscillated in the whole DAC (see R18).
+     - loop bench, row ``c_pg``; step bench, figures ``c_pg1_pf``, ``c_pg255_pf``, ``im20_peak_fall_ua``, ``handover_fall_ua`` and row ``settle`` (304 ns at tt, missed)
+   * - R12
+     - On a step from 1 to 255 at tt, PG overshot and the CCII let VIN go with about 2.5 uA of error, which then decayed through M20's output conductance for 500 ns.
+     - high
+     - The gate amplifier finishes the approach. It does so, but slowly: the handover error is 2.0 uA and the tail decays with 52 ns, because the gate amplifier's pair saturates at the handover and its integrator slews at its 125 nA tail (G1, G5).
+     - step bench, figures ``handover_rise_ua`` and ``tau_lin_rise_ns``; gate bench, rows ``gate_amp_tau_code255`` and ``gate_amp_margin``
+   * - R13
+     - On a step from 1 to 255, VIN dips to 0.675 V, under the array's 0.80 V floor, and the VIN-low half conveyed 13.7 uA at ss_hot against 32 uA.
+     - high
+     - Not fixed in the kept CCII: VIN still dips to 0.66 V at tt. The four-group CCII conveyed 38 uA to 125 uA at every corner, but was not kept (R18).
+     - step bench, figure ``vin_min_rise_v``; ccii bench, rows ``ccii_convey_low`` and ``ccii_convey_high``
+   * - R14
+     - In the loop bench at ss_cold at code 255 VIN rested at the window's lower edge, where the OTA's pair had no headroom, and the loop gain had no value.
+     - high
+     - With the gate amplifier VIN rests within 21 mV of the window centre at tt. The OTA's input stage is being reworked for inputs at 0.80 V.
+     - loop bench at all eight points; ota bench
+   * - R15
+     - Codes bench at code 7: a limit cycle of 5.6 LSB, because one CCII gain served codes 1 to 7.
+     - medium
+     - BETA now has four groups in the logic, and the gate amplifier holds VIN inside the window at every code, so no code rests at an edge.
+     - codes bench, rows ``code_holds`` and ``low_code_steps``
+   * - R16
+     - C(X) was 0.36 pF at code 1 and 1.7 pF at code 255, from the OTA's 96 um2 input pair.
+     - medium
+     - The OTA's input pair is being shrunk; the offset is then bounded through the mirror's edge-to-edge gain row.
+     - loop bench, row ``c_x`` (1.15 pF at code 255 at tt, missed)
+   * - R17
+     - settle_ns was taken from the output current alone, while the load voltage lags by the 2 ns pole of 1 kOhm and 2 pF.
+     - medium
+     - settle_ns is the later of the output current entering 0.25 uA and the load voltage entering 0.25 mV of their final values.
+     - step bench, figures ``iout_*_ns``, ``vout_*_ns`` and ``settle_*_ns``
+   * - R18
+     - With a Z gain of about 0.47 at code 255 the Z current shrinks with the error, so PG grows instead of slewing.
+     - high
+     - A four-group CCII with a fine and a coarse Z copy (gain 2 or more above 3 uA, Z up to 66 uA) met its static rows at every corner, but in the whole DAC it oscillated between the window edges, with Z on PG or on the gate amplifier's integrator: it wakes in 11 ns to 21 ns and conveys 48 times its rectified current. It was not kept.
+     - ccii bench; step bench. The kept CCII has no large-error gain row
+   * - R19
+     - The CCII's rectifier diode carries e/N on a slow node, so the handover error is about 2 uA at best and the dead zone cannot finish the approach.
+     - high
+     - The gate amplifier, an always-on linear path from VIN to PG, finishes it.
+     - step bench, figures ``handover_*_ua`` and ``tau_lin_*_ns``; gate bench
+   * - R20
+     - Finishing the code-255 tail through the dead zone needs gds20 of 62.5 uS or more, which makes the gain depend on VIN's rest position.
+     - high
+     - The dead-zone route is dropped; the gate amplifier finishes the tail and M20 stays at L = 0.6 um.
+     - step bench; the gain at either rest edge is not run yet (listed)
+   * - R21
+     - A mirror at gm/ID = 12 leaves saturation at the window's top edge at ss_hot, and binary trim fingers of 0.23 um2 miss the trim DNL over mismatch.
+     - medium
+     - X = VIN keeps the copy; trim DNL over 20 samples is a row of the trim bench. Unit fingers are not built.
+     - trim bench over 20 samples (not run in this change); compliance and gain at both rest edges not run yet (listed)
+   * - R22
+     - Two non-dominant CCII poles at 2.5 k leave 46 degrees, and three gain groups with a high gain at codes 1 to 7 ring.
+     - medium
+     - Four groups in the logic. The four-group CCII measured 28 to 61 degrees of lag at ff_cold against 30, three of its four groups over, and was not kept; the kept CCII's active-state margin is not measured.
+     - listed in signoff/pending
+   * - G1
+     - Step 1 to 255: the CCII's Z current into the integrator stops only when VIN re-enters the window, so VC undershoots its final value by 38 mV at tt (56 mV at ff_cold), and the integrator then recovers at its tail current over C_I, about 0.2 mV/ns for codes 64 to 255. In the reviewer's bench the output peaked at 299 LSB and settled in 239 ns.
+     - high
+     - Not fixed. The reviewer proposes a CCII that holds VIN at the edge for the whole error, so that Z ends with the error, or a proportional gate amplifier without an integrator. Half of C_I was tried: the step bench at tt gave 464 ns and 236 ns against 444 ns and 304 ns.
+     - step bench, figures ``im20_peak_rise_ua``, ``handover_rise_ua``, ``tau_lin_rise_ns``
+   * - G2
+     - At ss_cold at code 255, PG rests at 0.525 V and the PMOS follower needs 0.5 V, so VS sits at 12 mV, the follower's sink and the pair's output side leave saturation, and the CCII holds VIN in DC. The output is compressed to 240.5 LSB at code 255.
+     - high
+     - Not fixed. A common-source pull-down on PG with Miller compensation to VC is proposed.
+     - gate bench at ss_cold (no margin at code 255); step bench at ss_cold
+   * - G3
+     - At 105 C the CCII has no dead zone: at tt and code 0 its high side sinks 0.70 uA from VIN, so codes 0 to 4 are non-monotonic; its Z leak into VC is close to the gate amplifier's tail at ff 105 C.
+     - high
+     - Not fixed in the kept CCII. A standing current that sets a dead zone and long devices in its mirror chains are proposed.
+     - crossing runs of the ccii bench (row ``ccii_idle`` 298 nA at ff 105 C 1.08 V); dnl bench at ss_hot
+   * - G4
+     - A code step switches BETA at once, so the gain of codes 0 to 3 acts while M20 still carries tens of microamps. Frozen at code 255 with the group of codes 0 to 3, a 1 LSB kick grows into a limit cycle of 58 to 774 LSB.
+     - high
+     - Not fixed. The reviewer proposes holding BETA at the old group until both CCII detectors are idle and then stepping one group at a time. A tail or load biased from a replica of I(M20) would follow the current itself.
+     - step bench falling edge; not tested on its own
+   * - G5
+     - The PI zero at 58 ns leaves a slow doublet: 255 to 1 still 4.2 LSB off at 60 ns in the reviewer's bench.
+     - medium
+     - Not fixed (same as G1).
+     - step bench, figure ``tau_lin_*_ns``
+   * - G6
+     - Closing a BETA switch kicks the tail node, which sits at VSSA while its leg is off, and VIN's rest point moves by 45 mV across the codes; 1 LSB steps across a group boundary take 115 ns to 207 ns.
+     - medium
+     - The rest point now moves by 21 mV at tt. The idle tail legs are not yet steered.
+     - codes bench, row ``low_code_steps``; gate bench, row ``gate_amp_offset``
+   * - G7
+     - The gate amplifier's offset (about 20 mV at 3 sigma) and the CCII's soft edge leave VIN 12 mV to 40 mV from an edge, so a 10 mV to 20 mV offset makes code 1 read 1.19 to 1.76 LSB at tt.
+     - medium
+     - Not fixed (same as G3 and G6).
+     - gate bench, row ``gate_amp_offset``; mismatch runs not made
+   * - G8
+     - Bias bookkeeping: the tail is 153 nA and not 125 nA, and the pull-up 25 uA; the gate amplifier took 33 uA at code 255.
+     - low
+     - The pull-up is now 12 uA and the NMOS follower 2 uA; the gate amplifier takes 21 uA at code 255 at tt.
+     - gate bench, row ``gate_amp_supply``
+   * - G9
+     - Power-up ends in the faulty states of G2 and G3 at ss_cold, ss_hot and ff 105 C.
+     - low
+     - Follows G2 and G3.
+     - step bench, row ``core_startup`` at every corner
