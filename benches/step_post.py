@@ -15,9 +15,10 @@ M20_BAND = BAND / 4
 SUPPLY_UP = 1.1e-6
 
 
-def main():
-    data = measure.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.txt"),
-                               ["iout", "vout", "vin", "x", "pg", "im20", "vh", "vl"])
+COLUMNS = ["iout", "vout", "vin", "x", "pg", "im20", "vh", "vl"]
+
+
+def figures_of(data):
     t = data["t"]
     stop_margin = 2e-9
     figures = {}
@@ -28,7 +29,15 @@ def main():
         figures[f"settle_{edge}_ns"] = max(current_ns, vout_ns)
         figures[f"iout_{edge}_ns"] = current_ns
         figures[f"vout_{edge}_ns"] = vout_ns
-        release = measure.window_entry(t, data["vin"], data["vl"], data["vh"], start, end)
+        window = (t >= start) & (t <= end)
+        if edge != "wake":
+            figures[f"vin_min_{edge}_v"] = float(data["vin"][window].min())
+        # VIN left outside the CCII window at the end of a hold has no handover; that is printed as such
+        try:
+            release = measure.window_entry(t, data["vin"], data["vl"], data["vh"], start, end)
+        except measure.MeasureError:
+            figures[f"vin_outside_{edge}"] = 1
+            continue
         figures[f"x_vin_{edge}_mv"] = float(np.interp(release, t, data["x"] - data["vin"])) * 1e3
         if edge == "wake":
             continue
@@ -39,19 +48,26 @@ def main():
         figures[f"release_{edge}_ns"] = (release - start) * 1e9
         tau = 0.0 if abs(handover) <= M20_BAND else measure.decay_time_constant(t, data["im20"], release, end)
         figures[f"tau_lin_{edge}_ns"] = tau * 1e9
-        window = (t >= start) & (t <= end)
-        figures[f"vin_min_{edge}_v"] = float(data["vin"][window].min())
     figures["settle_ns"] = measure.worst([figures["settle_rise_ns"], figures["settle_fall_ns"]])
-    # start-up of the self-biased core: VIN inside the CCII window for good after the supply ramp
-    figures["startup_ns"] = (measure.window_entry(t, data["vin"], data["vl"], data["vh"], SUPPLY_UP, 3e-6)
-                             - SUPPLY_UP) * 1e9
+    # start-up of the self-biased core: VIN inside the CCII window for good after the supply ramp;
+    # a core that never gets there has no figure, so its row is not met
+    try:
+        figures["startup_ns"] = (measure.window_entry(t, data["vin"], data["vl"], data["vh"], SUPPLY_UP, 3e-6)
+                                 - SUPPLY_UP) * 1e9
+    except measure.MeasureError:
+        figures["vin_outside_startup"] = 1
     # The hold after the wake from code 0 is still settling and is reported apart (the wake is not bound).
     ripples = {}
     for name, (start, stop) in [("zero", (1.5e-6, 3e-6))] + list(EDGES.items()):
         ripples[name] = measure.hold_ripple(t, data["iout"], start, stop, stop_margin) / LSB
     figures["hold_ripple_lsb"] = measure.worst([ripples["zero"], ripples["rise"], ripples["fall"]])
     figures["wake_ripple_lsb"] = ripples["wake"]
-    for name, value in figures.items():
+    return figures
+
+
+def main():
+    data = measure.load_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.txt"), COLUMNS)
+    for name, value in figures_of(data).items():
         print(f"{name} = {value:.4g}")
 
 
