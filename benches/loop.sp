@@ -10,6 +10,12 @@
 .param beta1v={code < 8 ? vdd : 0}
 .param beta0v={(code >= 8) && (code < 64) ? vdd : 0}
 
+* The DC solution at ss_cold and code 255 is fragile. It needs a 1 TOhm shunt on
+* every node and more Newton iterations than the default, and small changes to the
+* circuit can still break it. When it fails, ngspice falls back to a transient op,
+* which leaves the loop break open and CG at 0 V.
+.option itl1=5000 itl6=5000 rshunt=1e12
+
 vsupply vdda 0 {vdd}
 ibias 0 ibias_pin 1u
 rbias ibias_pin 0 50meg

@@ -34,7 +34,7 @@ Findings
      - At code 1 the pole at X falls near 5 MHz, and the lag of X behind VIN returns through C(X) as output current for 65 ns to 80 ns.
      - high
      - C(X) at most 0.25 pF, and the OTA slews 0.24 V in 15 ns at its floor bias.
-     - loop bench, rows ``c_x`` and ``loop_pm``; ota bench, row ``ota_slew``; step bench, figures ``x_vin_*_mv``. C(X) and the slew are missed (the OTA input alone adds 0.26 pF)
+     - loop bench, rows ``c_x`` and ``loop_pm``; ota bench, row ``ota_slew``; step bench, figures ``x_vin_*_mv``. C(X) and the slew are missed (the OTA input now adds 16 fF, and C(X) at code 255 is 0.7 pF to 1.05 pF)
    * - R5
      - An MSB-first search truncates, so with IREF just below a code boundary it returns the code below.
      - high

@@ -47,7 +47,7 @@ Every figure is from the schematic netlists with estimated wire loads (no layout
 | Worst setup slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 
-The loop phase margin was measured at seven of its eight points, from 53.9 deg to 66.8 deg, and is under 55 deg at code 255 at ss_hot and ff_cold. At ss_cold and code 255 the operating point leaves VIN at the window's lower edge, where the OTA loses its input headroom, so that point and the row give no value. The project's own rows on the blocks are in the [datasheet](doc/datasheet.md), with its plots, which `make plots` draws from a sign-off run.
+The loop phase margin was measured at all eight of its points on the schematic, one `signoff sim` of the loop bench per corner, from 60.8 deg (ff_cold, code 255) to 71.9 deg (ss_cold, code 1). At ss_cold and code 255 the DC solution is fragile, and the loop bench gives it a 1 TOhm shunt on every node and more Newton iterations. The loop post script reports 435 deg at that point, because it unwraps the phase through a sharp resonance near 10 kHz. The phase at the 41 MHz crossing is -105 deg, a margin of 75 deg. The project's own rows on the blocks are in the [datasheet](doc/datasheet.md), with its plots, which `make plots` draws from a sign-off run.
 
 ## Ports
 
@@ -98,7 +98,7 @@ make test        # the tests: measurement code and the Icarus test of the trim l
 | tests | tests of the measurement code (pytest) and of the logic (Icarus) |
 | doc | the design review, design notes and plots |
 
-Most schematics were typed out by a short script beside them (`xschem/CELL_sch.py`), which lists each device with its reason. The mirror schematic is hand-written.
+Most schematics were typed out by a short script beside them (`xschem/CELL_sch.py`), which lists each device with its reason. The mirror schematic is hand-written, and the OTA schematic has no typing script and is edited directly.
 
 ## CPU time
 
