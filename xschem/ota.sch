@@ -35,7 +35,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l13 lab=VS}
 C {lab_pin.sym} 2380 0 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 2420 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 2420 0 0 1 {name=l16 lab=VSSA}
-T {floor tail, one unit: keeps the code 1 crossing below the pole at X} 2440 40 0 0 0.2 0.2 {}
+T {floor tail, one unit, keeps the code 1 crossing below the pole at X} 2440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MTR w=1u l=2u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l17 lab=VS}
 C {lab_pin.sym} 3180 0 0 0 {name=l18 lab=NR}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 4020 -30 0 1 {name=l21 lab=PB}
 C {lab_pin.sym} 3980 0 0 0 {name=l22 lab=IB}
 C {lab_pin.sym} 4020 30 0 1 {name=l23 lab=VSSA}
 C {lab_pin.sym} 4020 0 0 1 {name=l24 lab=VSSA}
-T {PB floor, one unit: a larger fold floor lets the mirror mismatch saturate the pair at code 1} 4040 40 0 0 0.2 0.2 {}
+T {PB floor, one unit, since a larger fold floor lets mirror mismatch saturate the pair at code 1} 4040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MPR w=1u l=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=PB}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=NR}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 3220 750 0 1 {name=l85 lab=E1}
 C {lab_pin.sym} 3180 780 0 0 {name=l86 lab=E1}
 C {lab_pin.sym} 3220 810 0 1 {name=l87 lab=VSSA}
 C {lab_pin.sym} 3220 780 0 1 {name=l88 lab=VSSA}
-T {mirror, 2.25 um2: larger for offset costs margin at ff_cold} 3240 820 0 0 0.2 0.2 {}
+T {mirror, 2.25 um2, since a larger one for offset costs margin at ff_cold} 3240 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 780 0 0 {name=MM2 w=1.5u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 750 0 1 {name=l89 lab=E2}
 C {lab_pin.sym} 3980 780 0 0 {name=l90 lab=E1}
