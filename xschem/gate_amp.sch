@@ -26,10 +26,10 @@ C {lab_pin.sym} 2380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 2420 30 0 1 {name=l7 lab=VSSA}
 C {lab_pin.sym} 2420 0 0 1 {name=l8 lab=VSSA}
 T {1 uA through RR} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=RR w=0.5u l=296u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=RR w=0.5u l=303u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -30 0 1 {name=l9 lab=VDDA}
 C {lab_pin.sym} 3200 30 0 1 {name=l10 lab=VREF}
-T {VREF 205 mV below VDDA at tt, so VIN's rest over the codes centres on the window; rppd as in the CCII's window string} 3240 40 0 0 0.2 0.2 {}
+T {sets VREF so that VIN's rest points over the codes straddle the window's centre; rppd as in the CCII's window string} 3240 40 0 0 0.2 0.2 {}
 T {INPUT STAGE} 0 260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 230 0 1 {name=l11 lab=D1}
@@ -94,10 +94,10 @@ C {lab_pin.sym} 820 780 0 1 {name=l50 lab=VSSA}
 T {BETA 2 or 3} 840 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=MT3 l=4u w=1u ng=1 m=51 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 750 0 1 {name=l51 lab=T3}
-C {lab_pin.sym} 1580 780 0 0 {name=l52 lab=IB}
+C {lab_pin.sym} 1580 780 0 0 {name=l52 lab=NB3}
 C {lab_pin.sym} 1620 810 0 1 {name=l53 lab=VSSA}
 C {lab_pin.sym} 1620 780 0 1 {name=l54 lab=VSSA}
-T {codes 0 to 3, 7.5 uA in all} 1640 820 0 0 0.2 0.2 {}
+T {codes 0 to 3, 6.4 uA at rest, gone once I(M20) passes 4 uA} 1640 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 780 0 0 {name=MS3A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 750 0 1 {name=l55 lab=TAIL}
 C {lab_pin.sym} 2380 780 0 0 {name=l56 lab=BP1}
@@ -154,3 +154,34 @@ C {lab_pin.sym} 3180 1300 0 0 {name=l88 lab=IB}
 C {lab_pin.sym} 3220 1330 0 1 {name=l89 lab=VSSA}
 C {lab_pin.sym} 3220 1300 0 1 {name=l90 lab=VSSA}
 T {1 uA into the pull-up mirror} 3240 1340 0 0 0.2 0.2 {}
+T {CODES 0 TO 3 BOOST, LIMITED BY I(M20)} 0 1560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=MBP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1530 0 1 {name=l91 lab=VDDA}
+C {lab_pin.sym} 780 1560 0 0 {name=l92 lab=PBG}
+C {lab_pin.sym} 820 1590 0 1 {name=l93 lab=NB3}
+C {lab_pin.sym} 820 1560 0 1 {name=l94 lab=VDDA}
+T {0.25 uA, a quarter of MPD} 840 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MD3 l=4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1530 0 1 {name=l95 lab=NB3}
+C {lab_pin.sym} 1580 1560 0 0 {name=l96 lab=NB3}
+C {lab_pin.sym} 1620 1590 0 1 {name=l97 lab=VSSA}
+C {lab_pin.sym} 1620 1560 0 1 {name=l98 lab=VSSA}
+T {boost diode, two tail units: what MRS leaves of 0.25 uA} 1640 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=MRP l=0.6u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1530 0 1 {name=l99 lab=VDDA}
+C {lab_pin.sym} 2380 1560 0 0 {name=l100 lab=PG}
+C {lab_pin.sym} 2420 1590 0 1 {name=l101 lab=RD}
+C {lab_pin.sym} 2420 1560 0 1 {name=l102 lab=VDDA}
+T {replica of an M20 finger at a quarter, I(M20)/16} 2440 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1560 0 0 {name=MRD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1530 0 1 {name=l103 lab=RD}
+C {lab_pin.sym} 3180 1560 0 0 {name=l104 lab=RD}
+C {lab_pin.sym} 3220 1590 0 1 {name=l105 lab=VSSA}
+C {lab_pin.sym} 3220 1560 0 1 {name=l106 lab=VSSA}
+T {replica diode} 3240 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MRS l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l107 lab=NB3}
+C {lab_pin.sym} -20 1820 0 0 {name=l108 lab=RD}
+C {lab_pin.sym} 20 1850 0 1 {name=l109 lab=VSSA}
+C {lab_pin.sym} 20 1820 0 1 {name=l110 lab=VSSA}
+T {takes the replica out of the boost; the codes 0 to 3 gain must not act while M20 still carries a large current} 40 1860 0 0 0.2 0.2 {}
