@@ -2,6 +2,10 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/dac_analog.spice
 
+* The operating points at power-up and of the C(PG) points need more iterations than the default and
+* a shunt on nodes that every device leaves open at zero supply.
+.option itl1=5000 itl6=5000 rshunt=1e12
+
 * SUPPLY AND BIAS
 vsupply vs 0 pwl(0 0 0.1u 0 1.1u {vdd})
 rsupply vs vdda 10

@@ -82,10 +82,10 @@ C {lab_pin.sym} 3220 520 0 1 {name=l42 lab=VSSA}
 T {BETA 2 or 3} 3240 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MT2 l=4u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l43 lab=T2}
-C {lab_pin.sym} -20 780 0 0 {name=l44 lab=IB}
+C {lab_pin.sym} -20 780 0 0 {name=l44 lab=NB3}
 C {lab_pin.sym} 20 810 0 1 {name=l45 lab=VSSA}
 C {lab_pin.sym} 20 780 0 1 {name=l46 lab=VSSA}
-T {added from code 4 down} 40 820 0 0 0.2 0.2 {}
+T {added from code 4 down, fades with I(M20) as MT3 does} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 780 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 750 0 1 {name=l47 lab=TAIL}
 C {lab_pin.sym} 780 780 0 0 {name=l48 lab=BP1}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 3180 1300 0 0 {name=l88 lab=IB}
 C {lab_pin.sym} 3220 1330 0 1 {name=l89 lab=VSSA}
 C {lab_pin.sym} 3220 1300 0 1 {name=l90 lab=VSSA}
 T {1 uA into the pull-up mirror} 3240 1340 0 0 0.2 0.2 {}
-T {CODES 0 TO 3 BOOST, LIMITED BY I(M20)} 0 1560 0 0 0.3 0.3 {}
+T {CODES 0 TO 15 BOOST, LIMITED BY I(M20)} 0 1560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=MBP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 1 {name=l91 lab=VDDA}
 C {lab_pin.sym} 780 1560 0 0 {name=l92 lab=PBG}
@@ -167,21 +167,21 @@ C {lab_pin.sym} 1580 1560 0 0 {name=l96 lab=NB3}
 C {lab_pin.sym} 1620 1590 0 1 {name=l97 lab=VSSA}
 C {lab_pin.sym} 1620 1560 0 1 {name=l98 lab=VSSA}
 T {boost diode, two tail units: what MRS leaves of 0.25 uA} 1640 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=MRP l=0.6u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=MRP l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1530 0 1 {name=l99 lab=VDDA}
 C {lab_pin.sym} 2380 1560 0 0 {name=l100 lab=PG}
 C {lab_pin.sym} 2420 1590 0 1 {name=l101 lab=RD}
 C {lab_pin.sym} 2420 1560 0 1 {name=l102 lab=VDDA}
-T {replica of an M20 finger at a quarter, I(M20)/16} 2440 1600 0 0 0.2 0.2 {}
+T {replica of M20 at a 48th, I(M20)/48} 2440 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1560 0 0 {name=MRD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1530 0 1 {name=l103 lab=RD}
 C {lab_pin.sym} 3180 1560 0 0 {name=l104 lab=RD}
 C {lab_pin.sym} 3220 1590 0 1 {name=l105 lab=VSSA}
 C {lab_pin.sym} 3220 1560 0 1 {name=l106 lab=VSSA}
 T {replica diode} 3240 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MRS l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MRS l=1u w=0.5u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l107 lab=NB3}
 C {lab_pin.sym} -20 1820 0 0 {name=l108 lab=RD}
 C {lab_pin.sym} 20 1850 0 1 {name=l109 lab=VSSA}
 C {lab_pin.sym} 20 1820 0 1 {name=l110 lab=VSSA}
-T {takes the replica out of the boost; the codes 0 to 3 gain must not act while M20 still carries a large current} 40 1860 0 0 0.2 0.2 {}
+T {takes three replicas, I(M20)/16, out of the boost; the low-code gain must not act while M20 still carries a large current} 40 1860 0 0 0.2 0.2 {}

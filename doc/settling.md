@@ -1,0 +1,55 @@
+# Settling
+
+A step of the code changes the array's sink current at VIN at once, while the mirror gate PG still holds the old current in M20. The difference, the error e = I(M20) − code × 125 nA, flows into VIN and moves it out of the CCII's window. Three mechanisms then bring PG to its new level, one after the other. Every figure below is from the schematics of the CCII, the gate amplifier and the OTA with the extracted mirror, trim DAC and cascode, unless it says otherwise, and names the run that made it.
+
+## The three phases
+
+- Slew. With VIN outside the window, the CCII conveys its largest current and its Z output drives the gate amplifier's integrator node VC, so VC moves at about β·e/C_I (C_I = 0.75 pF, the 20 um × 25 um MIM). PG follows VC through the level shift and the PMOS follower. On a rising code step the follower sinks PG's charge with no limit of its own. On a falling step the 12 uA pull-up (MPB) charges C(PG), so PG moves about 0.25 V in 10 ns at code 255's C(PG).
+- Active approach. While VIN is held at a window edge, de/dt = −k·e, with k = β·g_b·gm20/C_I, where g_b is the small-signal gain from VC to PG (just under 1, the follower). With weak-inversion gm20 the rate k spans a factor of about 4 across each group of codes, so BETA[1:0] selects the CCII's gain in four groups (codes 0 to 3, 4 to 15, 16 to 63 and 64 to 255) and the gate amplifier's tail in the same groups.
+- Linear tail. Once VIN re-enters the window, the CCII goes idle and the gate amplifier finishes the approach. Its loop has one integrator at VIN and a PI network (R_Z = 77 kOhm with C_I, zero at 1/(2π·R_Z·C_I), about 2.7 MHz). The closed-loop time constant is τ_lin = C(VIN)/(A·g_b·gm20), where A is the gate amplifier's transconductance times R_Z. The tail takes τ_lin·ln(e_h/62.5 nA) from the handover error e_h.
+
+The output then follows M20 through the regulated cascode into 1 kOhm and 2 pF, a 2 ns pole. The settle figure is the later of the output current entering 0.25 uA and the load voltage entering 0.25 mV of its final value.
+
+## Block figures
+
+Gate amplifier bench, loop broken at the gate amplifier's input, `signoff sim signoff/dac.toml gate_amp --corner tt` on the design of commit 7554530 (schematic gate amplifier and CCII, extracted mirror).
+
+| Code | gm20 (uS) | C(PG) (pF) | C(VIN) (pF) | Crossover (MHz) | Margin (deg) | τ (ns) | VIN offset from the window's centre (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | 5.15 | 0.172 | 0.282 | 5.97 | 63.9 | 26.7 | 20.0 |
+| 3 | 11.8 | 0.188 | 0.284 | 13.3 | 62.7 | 12.0 | 16.6 |
+| 4 | 14.9 | 0.188 | 0.287 | 6.76 | 61.2 | 23.6 | 3.1 |
+| 15 | 49.1 | 0.261 | 0.292 | 20.1 | 54.5 | 7.9 | 0.5 |
+| 16 | 51.8 | 0.264 | 0.292 | 7.54 | 60.9 | 21.1 | 4.0 |
+| 63 | 151 | 0.383 | 0.307 | 18.9 | 54.0 | 8.4 | 8.4 |
+| 64 | 153 | 0.384 | 0.307 | 10.9 | 61.4 | 14.6 | 9.8 |
+| 255 | 377 | 0.501 | 0.358 | 21.2 | 54.8 | 7.5 | 23.7 |
+
+The crossover rises by 2 to 3 times across each group, because the tail steps only at the group's boundary while gm20 grows by 4. The margin therefore falls to 54 deg at the fastest code of each group, under the 60 deg of the gate amplifier's margin row, and τ_lin at code 1 (26.7 ns) is 2.7 times the 10 ns of the settling budget. The gate amplifier draws 23.4 uA at code 255.
+
+The CCII bench at the same corner and commit (`signoff sim signoff/dac.toml ccii --corner tt`) gives 33.1 uA into VIN 20 mV below the lower edge and 43.3 uA out of VIN 40 mV above the upper edge, 4.4 nA into VIN at the window's centre and 8.6 uA of supply. The active-state margin of the CCII at each group (Σ atan(k/p) over its internal poles) is not measured yet; it is listed in signoff/pending.
+
+## Attempts
+
+Step bench, `signoff sim signoff/dac.toml step --corner tt` unless the row names another corner. The first two rows were run with the mirror still schematic.
+
+| Attempt | Design | Rise (ns) | Fall (ns) | Hold ripple (LSB) | What it showed |
+|---|---|---|---|---|---|
+| 0 | First cut, commit 438e249: rectified CCII into PG, C(PG) 2.75 pF, no gate amplifier | 987 | 675 | 0.74 | Hyperbolic tail on the fall (code-1 boost limited to 0.5 uA), creep through M20's output conductance on the rise |
+| 1 | Mirror at L = 0.6 um, gate amplifier with the CCII's Z on its integrator, first-cut OTA (commit d9e8e09 and its tuning) | 428 | 325 | 0.097 | Every edge now ends in the linear loop. ss_hot 666/679 ns with a code-1 output of 1.19 uA (CCII leak at 105 C), ss_cold 446/425 ns with VIN outside the window after the rise, ff_cold 380/269 ns |
+| 2 | Four-group CCII with Z gains up to 16 and no boost limit (separate branch, not merged) | none | none | none | The whole DAC cycled between the window edges, with Z on VC or on PG, with or without the gate amplifier, and even with BETA forced to 0. Its own block rows were met at every corner (38.5 uA to 125 uA conveyed, 3.4 nA idle, 9.3 uA supply). The wake of 11 ns to 21 ns and a CCII gain of 48 at X left 28 deg to 61 deg of lag in the active state at ff_cold |
+| 3 | Half C_I: 464/236 ns. Z on PG with the first-cut CCII: 1780/294 ns. New two-stage OTA: the rise settled fast, but the fall cycled at code 1, because the codes 0 to 3 tail acted while gm20 was still large | 165 | 513 | | A code-1 tail of 12 units gave 165/513 ns; 25 units and C_I of 1.5 pF cycled |
+| 4 | Kept (commit 7554530): the codes 0 to 3 tail fades as a quarter-size replica of M20 passes 4 uA, RR set for the new OTA | 163 | 244 | 0.062 | Rise hands over at 0.30 uA with τ_lin 19.7 ns, fall at 1.2 uA with τ_lin 57 ns. VIN dips to 0.62 V on the rise. Code 1 gives 0.71 uA, the CCII's soft edge leaking into VIN |
+
+The best settle figure is therefore 244 ns at tt, against 60 ns. The fall is the longer edge. Its handover error of 1.2 uA is 19 times the band, and with τ_lin of 57 ns at code 1 the tail alone takes τ_lin·ln(1.2 uA/62.5 nA) ≈ 170 ns. Reaching the budget needs both e_h under 0.5 uA and τ_lin near 10 ns at code 1, so the code-1 loop needs four times its present crossover at 60 deg of margin.
+
+## Corners of the kept design
+
+`signoff sim signoff/dac.toml step --corner CORNER` on commit 7554530 with the step bench's operating-point option (see below).
+
+| Corner | Rise (ns) | Fall (ns) | Hold ripple (LSB) | Start-up (ns) | Code 1 (uA) | Code 255 (uA) | Notes |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 562 | 386 | 0.097 | 220 | 1.11 | 124.7 | Rise hands over at −5.1 uA, fall at 0.62 uA with τ_lin 69 ns; the code-1 output is the CCII's leak at 105 C |
+| ss_cold | 306 | 254 | 0.037 | 243 | 0.49 | 120.0 | VIN stays outside the window after the rise, so code 255 is compressed by the gate amplifier's headroom (review finding G2) |
+
+At ff_cold the first run stopped in the operating point of the C(PG) points after the transient. The step bench now raises the iteration limits of the operating point, as the loop bench already did.
