@@ -35,12 +35,14 @@ netlists: $(NETLISTS)
 # LAYOUT
 # Magic runs each cell's script in batch mode and writes build/layout/CELL.gds, with the .mag
 # views in build/layout/CELL/. Its own DRC count is printed as a guide; sign-off uses the kit deck.
-build/layout/%.gds: xschem/%_layout.tcl xschem/layout_common.tcl
+# Magic leaves EXTBlock out of the rppd it writes, so tools/add_extblock.py draws it into the GDS.
+build/layout/%.gds: xschem/%_layout.tcl xschem/layout_common.tcl tools/add_extblock.py
 	@mkdir -p build/layout
 	@rm -f $@
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@grep "^$*:" build/layout/$*.log
 	@test -s $@ || { echo "no layout for $*, see build/layout/$*.log"; exit 1; }
+	$(PYTHON_EXE) tools/add_extblock.py $@
 
 layout: $(LAYOUTS)
 
