@@ -1,8 +1,8 @@
-# Layout of the mirror, trim DAC and cascode
+# Layout of the drawn cells
 
-The mirror, its trim DAC and the regulated-cascode pair are drawn as three leaf cells, each by a short Magic Tcl script beside its schematic (`xschem/CELL_layout.tcl`). The scripts place the kit's own MOS generators from the Magic tech of the PDK and paint every wire, via, tie and label by hand. `xschem/layout_common.tcl` holds the few procedures that they share (rectangles, vias, tie strips, port labels and the placing of a generated device by the centre of its diffusion). `make layout` runs the scripts and writes `build/layout/CELL.gds`, with the Magic views in `build/layout/CELL/`. The CCII and the gate amplifier are not drawn yet, so they stay schematic in every bench.
+The mirror, its trim DAC, the regulated-cascode pair and the gate amplifier are drawn as four leaf cells, each by a short Magic Tcl script beside its schematic (`xschem/CELL_layout.tcl`). The scripts place the kit's own MOS, rppd and cap_cmim generators from the Magic tech of the PDK and paint every wire, via, tie and label by hand. `xschem/layout_common.tcl` holds the few procedures that they share (rectangles, vias, tie strips, port labels and the placing of a generated device by the centre of its diffusion). `make layout` runs the scripts and writes `build/layout/CELL.gds`, with the Magic views in `build/layout/CELL/`. Magic leaves the EXTBlock layer (111/0) out of the rppd it writes, so `tools/add_extblock.py` draws it into the GDS over each resistor's poly, 0.18 um wider on every side, as the Magic tech's own output rule would. The CCII is not drawn yet, so it stays schematic in every bench.
 
-Every device keeps the orientation of its neighbours, and every row is closed by a dummy at each end whose gate, source and drain sit on VDDA. A P+ substrate ring on VSSA surrounds each cell, and an N+ ring on VDDA runs round the inside edge of its N-well.
+Every device keeps the orientation of its neighbours, and every matched row is closed by a dummy at each end whose gate, source and drain sit on the supply of its well or substrate. A P+ substrate ring on VSSA surrounds each cell, and an N+ ring on VDDA runs round the inside edge of its N-well.
 
 ## Mirror
 
@@ -26,21 +26,39 @@ M23O and M23S are made of 16 units of two 4u/0.25u fingers each, in ABBA order (
 
 ![cascode layout](cascode_layout.png)
 
+## Gate amplifier
+
+Every device of the gate amplifier stands in a row of one kind of device. A row is built from the bottom up as a tie strip, the source and drain rails on Metal2, the devices, and the gate rails on Metal2 above them. Contacts on the tie's own net go straight down to the strip. Every net that leaves a row runs on its own vertical Metal3 trunk in a spine along the right edge, where the rails drop onto it with a via.
+
+The 1u/4u NMOS on IB are all one unit, 108 of them, in rows that end together next to the spine. Four bias rows of eight hold MB, MR and MPS, each row symmetric about its centre with MB in four places. Five tail rows of twelve hold MT3, with MT0, MT1 and MT2 at the right-hand end of the top rows, next to the five BETA switches. MNB has two rows of eight of its own, below the follower. Every row of units has a dummy at each end.
+
+M1 and M2 sit side by side between two dummies, with MNF beside them. Above them, in one N-well on VDDA, MPD takes the middle of the twelve MPB fingers, and M3 and M4 stand between two dummies directly over the pair. MPF (four 10u fingers) has an N-well of its own tied to PG, its source. RR is eight 37 um segments and RZ four 38 um segments of the 0.5 um rppd, joined in series at alternate ends so that their terminals face the rows. The series segments are merged by LVS into the schematic's single resistors. CI (20 um × 25 um) leaves its top plate (VC) on TopMetal1 and its bottom plate (VSSA) on Metal5, each with its via stack 2.5 um clear of the MIM.
+
+The loop's low-current nodes set the floorplan. D1, VI, VS and TAIL carry the poles of the gate loop, and at code 255 one femtofarad on D1 costs about a degree of phase margin. A first draw, with MNB spread over the bias rows and RZ at the far end of the resistor block, put 112 fF of wiring on VS, 48 fF on VI and 25 fF on D1, and the margin at code 255 fell to 18.5 deg (failure note `gate-amp-layout-wiring`). The present draw gives D1 a short trunk of its own beside the pair, puts RZ beside the spine, gives MNB its own rows and spaces the rails of these rows 1.2 um to 1.6 um apart.
+
+![gate amplifier layout](gate_amp_layout.png)
+
+The cell is 92.0 um × 149.8 um. The resistor block and the rows above the bank leave much of the left half empty, so the area can still shrink.
+
 ## Kit rules
 
-- LU.b. The only N+ diffusion outside a well is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. The kit's deck checks the rule in every cell.
+- LU.b. The only N+ diffusion outside a well in the first three cells is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. In the gate amplifier every NMOS row has its own P+ tie strip on VSSA directly below its rails, and every PMOS row its own N+ strip. The kit's deck checks the rule in every cell.
 - Wide metal. The wide lines are the VDDA rails on Metal2 (1.5 um in the mirror, 0.6 um in the trim DAC). Every Metal2 rail keeps at least 0.3 um to its neighbours, above the 0.24 um that M2.e asks beside a line wider than 0.39 um. Metal1 is at most 0.3 um wide, except for the short straps over the gate pads of the end dummies (about 0.37 um by 1.3 um) and one pad of the same height in the trim DAC.
-- No script of our own measures these two rules as well. The kit's deck, run by the drc check of `signoff run signoff/core.toml`, measures both.
+- MIM. Via4 must stay 0.81 um and TopVia1 1.12 um from the MIM area. The gate amplifier's stacks stand 3.1 um away.
+- No script of our own measures these rules as well. The kit's deck, run by the drc check of `signoff run signoff/core.toml`, measures both.
 
 ## Sign-off
 
-`signoff/core.toml` lists the three cells for DRC, LVS and extraction, with the four corners of the DAC's limits and three rows on the drawn cells alone. Its benches hold VIN and X together below VDDA, feed PG from a diode copy of M20 that gives the array's full scale (31.9 uA) in M20, and stand a replica of M23O in for the OTA at the cascode gate. `signoff/dac.toml` gives each drawn cell its layout, so every bench there simulates the extracted netlists of these three cells and the schematics of the others.
+`signoff/core.toml` lists the four cells for DRC, LVS and extraction, with the four corners of the DAC's limits and four rows on the drawn cells alone. Its benches hold VIN and X together below VDDA, feed PG from a diode copy of M20 that gives the array's full scale (31.9 uA) in M20, and stand a replica of M23O in for the OTA at the cascode gate. `signoff/dac.toml` gives each drawn cell its layout, so every bench there simulates the extracted netlists of these three cells and the schematics of the others.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Ratio of M21 to M20 with every trim finger on DUMP (`mirror_ratio`) | 3.7425 to 3.7575 | 3.750 | 3.750 | 3.750 | 3.750 |
 | Change of the ratio at trim code 15 between the two window edges (`mirror_edges`) | at most 0.1 % | 0.040 % | 0.029 % | 0.061 % | 0.056 % |
 | Rise of X per volt of OUT at 127.5 uA and OUT at 0.70 V (`cascode_saturation`) | at most 0.1 | 0.025 | 0.054 | 0.043 | 0.020 |
+| VDDA current of the gate amplifier alone at code 255, 2 uA into IB (`gate_amp_alone_supply`) | at most 25 uA | 19.99 uA | 18.81 uA | 17.78 uA | 21.40 uA |
+
+The gate amplifier's row bench (`benches/gate_amp_alone.sp`) feeds IB from a supply of its own, holds VIN at the window centre and both BETA lines low. It prints the drop of VREF below VDDA without a row: 205.2 mV at tt, 217.9 mV at ss_hot, 211.3 mV at ss_cold and 193.6 mV at ff_cold. The limit of 25 uA is that of the DAC's own `gate_amp_supply` row.
 
 The ratio at trim code 15 is printed as `mirror.trim_ratio` without a row. It is 4.001 at tt, 3.979 at ss_hot, 3.975 at ss_cold and 4.049 at ff_cold, so the narrow trim fingers carry the corner spread of the untrimmed gain. Without the OTA the full-scale current moves by 0.5 LSB (ff_cold) to 1.2 LSB (ss_hot) over the output range in the cascode bench, against 0.05 LSB in the compliance bench with the loop closed.
 
