@@ -7,8 +7,11 @@ set pair [make_device sg13_lv_nmos w 1 l 1 nf 1 topc 1 botc 0]
 set switch [make_device sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0]
 set load [make_device sg13_lv_pmos w 2 l 0.3 nf 1 topc 1 botc 0]
 set pullup [make_device sg13_lv_pmos w 2 l 1 nf 1 topc 1 botc 0]
+set boost [make_device sg13_lv_pmos w 0.5 l 1 nf 1 topc 1 botc 0]
+set replica [make_device sg13_lv_pmos w 1.5 l 0.6 nf 1 topc 1 botc 0]
+set replica_load [make_device sg13_lv_nmos w 0.5 l 1 nf 1 topc 1 botc 0]
 set follower [make_device sg13_lv_pmos w 10 l 0.13 nf 4 topc 1 botc 0 conn_gates 1]
-set segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 37 nx 1 m 1 guard 0 vias 0 bar 0]
+set segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 37.875 nx 1 m 1 guard 0 vias 0 bar 0]
 set short_segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 38 nx 1 m 1 guard 0 vias 0 bar 0]
 set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 20 l 25]
 load $::top
@@ -22,9 +25,9 @@ load $::top
 # just left of the pair.
 set spine_left 72.0
 set spine_pitch 1.0
-set spine_nets {VI VS PG VC VIN TAIL VREF IB PBG T1 T2 T3 BP0 BP1 VDDA VSSA}
+set spine_nets {VI VS PG VC VIN TAIL VREF IB PBG T1 T2 T3 NB3 RD BP0 BP1 VDDA VSSA}
 set local_trunk(D1) 61.6
-set ring_left -3.0
+set ring_left -8.0
 set ring_right [expr {$spine_left + [llength $spine_nets] * $spine_pitch + 1.0}]
 proc trunk_x {net} {
     if {[info exists ::local_trunk($net)]} {
@@ -157,38 +160,65 @@ proc row {bottom entries below above tie_kind tie_net tie_x1 tie_x2 {pitch 0.66}
 }
 
 # CURRENT SOURCES
-# Every 1u/4u device on IB is one unit, in rows that end at the same place on the right with a
-# dummy at each end. Four bias rows of eight hold MB, MR and MPS, each symmetric about the row
-# centre, and five tail rows of twelve hold MT3, with MT0, MT1 and MT2 at the right-hand end of
-# the top rows, next to the switches. MNB has two rows of its own below the follower.
-set drain_of {MB IB MR VREF MNB VS MPS PBG MT0 TAIL MT1 T1 MT2 T2 MT3 T3}
-proc bank_row {bottom name order {pitch 0.66}} {
+# Every 1u/4u device on IB or NB3 is one unit, in rows that end at the same place on the right
+# with a dummy at each end. Four bias rows of eight hold MB, MR and MPS, each symmetric about the
+# row centre. Five tail rows hold MT3, with MD3 in the middle of the two lowest and MT0, MT1 and
+# MT2 at the right-hand end of the top rows, next to the switches. MNB has two rows of its own
+# below the follower.
+set drain_of {MB IB MR VREF MNB VS MPS PBG MT0 TAIL MT1 T1 MT2 T2 MT3 T3 MD3 NB3}
+set gate_of {MT3 NB3 MD3 NB3}
+proc bank_row {bottom name order {pitch 0.66} {extra {}}} {
     set first [expr {13 - [llength $order]}]
-    set entries [list [list DUMMY_${name}_0 $::unit [expr {2.5 + 5.0 * ($first - 1)}] {} {}]]
-    set nets {}
+    set entries [concat $extra [list [list DUMMY_${name}_0 $::unit [expr {2.5 + 5.0 * ($first - 1)}] {} {}]]]
     set place $first
     foreach device $order {
-        set drain [dict get $::drain_of $device]
-        lappend entries [list ${device}_${name}_$place $::unit [expr {2.5 + 5.0 * $place}] IB [list $drain VSSA]]
-        if {$drain ni $nets} {
-            lappend nets $drain
+        set gate IB
+        if {[dict exists $::gate_of $device]} {
+            set gate [dict get $::gate_of $device]
         }
+        lappend entries [list ${device}_${name}_$place $::unit [expr {2.5 + 5.0 * $place}] $gate [list [dict get $::drain_of $device] VSSA]]
         incr place
     }
     lappend entries [list DUMMY_${name}_1 $::unit 67.5 {} {}]
-    return [expr {[row $bottom $entries $nets IB psd VSSA $::ring_left $::ring_right $pitch] + 0.5}]
+
+    set nets {}
+    set gates {}
+    foreach entry $entries {
+        lassign $entry name cell x gate contacts
+        if {$gate ne {} && $gate ni $gates} {
+            lappend gates $gate
+        }
+        foreach net $contacts {
+            if {$net ne "VSSA" && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return [expr {[row $bottom $entries $nets $gates psd VSSA $::ring_left $::ring_right $pitch] + 0.5}]
 }
+
+# The replica diode MRD and its copy MRS stand left of the top bias row, between dummies of
+# their own, so RD and NB3 meet the tail rows without crossing the loop's rows.
+set replica_entries [list \
+    [list DUMMY_REPLICA_0 $replica_load 12.5 {} {}] \
+    [list MRD $replica_load 14.5 RD {RD VSSA}] \
+    [list MRS $replica_load 16.5 RD {NB3 VSSA}] \
+    [list DUMMY_REPLICA_1 $replica_load 18.5 {} {}]]
 set bias_order {MB MR MPS MB MB MPS MR MB}
 set tail_rows {
-    {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3}
-    {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3}
+    {MT3 MT3 MT3 MT3 MT3 MT3 MD3 MT3 MT3 MT3 MT3 MT3 MT3}
+    {MT3 MT3 MT3 MT3 MT3 MT3 MD3 MT3 MT3 MT3 MT3 MT3 MT3}
     {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2}
     {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2}
     {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2 MT2 MT1 MT0}
 }
 set bottom 0.0
-set row_index 0
-foreach order [concat [lrepeat 4 $bias_order] $tail_rows] {
+foreach row_index {0 1 2} {
+    set bottom [bank_row $bottom $row_index $bias_order]
+}
+set bottom [bank_row $bottom 3 $bias_order 0.66 $replica_entries]
+set row_index 4
+foreach order $tail_rows {
     set bottom [bank_row $bottom $row_index $order]
     incr row_index
 }
@@ -214,10 +244,14 @@ set bottom [row $bottom $entries {D1 VI TAIL VS VDDA} {VIN VREF VI} psd VSSA $ri
 
 # PMOS LOADS AND PULL-UP
 # MPD in the middle of the twelve MPB fingers, then M3 and M4 between two dummies nearest the
-# spine, all in one N-well on VDDA.
+# spine, all in one N-well on VDDA. MBP and the M20 replica MRP close the row on the left, so
+# MRP's gate joins PG in the row that already carries it.
 set well_bottom [expr {$bottom + 1.5}]
 set bottom [expr {$well_bottom + 0.5}]
-set entries [list [list DUMMY_PULLUP_0 $pullup 30.0 {} {}]]
+set entries [list \
+    [list MRP $replica 25.3 PG {RD VDDA}] \
+    [list MBP $boost 27.6 PBG {NB3 VDDA}] \
+    [list DUMMY_PULLUP_0 $pullup 30.0 {} {}]]
 for {set place 1} {$place <= 13} {incr place} {
     set x [expr {30.0 + 2.2 * $place}]
     if {$place == 7} {
@@ -232,9 +266,9 @@ lappend entries \
     [list M3 $load 64.8 D1 {D1 VDDA}] \
     [list M4 $load 66.4 D1 {VI VDDA}] \
     [list DUMMY_LOAD_1 $load 68.0 {} {}]
-set band_top [row $bottom $entries {D1 VI PG PBG} {D1 PBG} nsd VDDA 28.8 69.2 1.2]
+set band_top [row $bottom $entries {D1 VI PG PBG NB3 RD} {D1 PBG PG} nsd VDDA 24.0 69.2 1.2]
 set well_top [expr {$row_y + 2.0}]
-rect nwell 28.3 $well_bottom 69.7 $well_top
+rect nwell 23.5 $well_bottom 69.7 $well_top
 set bottom [expr {[substrate_strip [expr {max($band_top, $well_top) + 1.2}]] + 1.2}]
 
 # FOLLOWER BIAS
