@@ -128,6 +128,189 @@ proc tie_ring {kind x1 y1 x2 y2} {
     tie $kind [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
+# SPINE
+# Every net that leaves a row runs on its own vertical Metal3 trunk at the right edge of the
+# cell. A cell script sets spine_nets, spine_left, spine_pitch and ring_left and ring_right,
+# and may give a net a trunk of its own elsewhere in local_trunk.
+proc trunk_x {net} {
+    if {[info exists ::local_trunk($net)]} {
+        return $::local_trunk($net)
+    }
+    set index [lsearch -exact $::spine_nets $net]
+    if {$index < 0} {
+        return {}
+    }
+    return [expr {$::spine_left + $index * $::spine_pitch}]
+}
+proc drop {net y} {
+    via2 [trunk_x $net] $y
+    lappend ::drops($net) $y
+}
+
+# A Metal1 tie onto its trunk, with the Metal2 between the vias stretched to its minimum area
+proc tie_drop {net y} {
+    set x [trunk_x $net]
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    drop $net $y
+}
+
+proc via3 {x y} {
+    lappend ::vias [list via3 m3 m4 $x $y]
+}
+
+proc via4 {x y} {
+    lappend ::vias [list via4 m4 m5 $x $y]
+}
+
+proc relative {cell key} {
+    return [dict get $::device_info($cell) $key]
+}
+
+# A tie strip of VSSA across the whole cell, joined to its trunk
+proc substrate_strip {bottom} {
+    tie psd $::ring_left $bottom $::ring_right [expr {$bottom + 0.44}]
+    tie_drop VSSA [expr {$bottom + 0.22}]
+    return [expr {$bottom + 0.44}]
+}
+
+# ROWS
+# A row is a tie strip, the source and drain rails, the devices and the gate rails, from the
+# bottom up. Each entry is {name cell x gate {net of contact 0, net of contact 1, ...}}, and
+# pitch is the spacing of the rails.
+# Contacts on the tie's own net go straight down to the strip, and dummies are tied off to it
+# by gate, source and drain.
+proc row {bottom entries below above tie_kind tie_net tie_x1 tie_x2 {pitch 0.66}} {
+    set contact_low 0
+    set pad_high 0
+    foreach entry $entries {
+        set cell [lindex $entry 1]
+        set contact_low [expr {min($contact_low, [relative $cell contact_bottom])}]
+        set pad_high [expr {max($pad_high, [lindex [relative $cell pad] 3])}]
+    }
+
+    tie $tie_kind $tie_x1 $bottom $tie_x2 [expr {$bottom + 0.44}]
+    set tie_y [expr {$bottom + 0.22}]
+    if {[trunk_x $tie_net] ne {}} {
+        set x [trunk_x $tie_net]
+        if {$x > $tie_x2} {
+            rect m1 [expr {$tie_x2 - 0.2}] [expr {$tie_y - 0.15}] [expr {$x + 0.15}] [expr {$tie_y + 0.15}]
+        }
+        tie_drop $tie_net $tie_y
+    }
+
+    set count [llength $below]
+    set lowest [expr {$bottom + 0.97}]
+    foreach net $below {
+        incr count -1
+        set rail_y($net) [expr {$lowest + $count * $pitch}]
+    }
+    set y [expr {$lowest + ([llength $below] - 1) * $pitch + 0.55 - $contact_low}]
+    set count 0
+    foreach net $above {
+        set gate_y($net) [expr {$y + $pad_high + 0.6 + $count * $pitch}]
+        incr count
+    }
+
+    foreach entry $entries {
+        lassign $entry name cell x gate nets
+        place $cell $name $x $y
+        set top [contact_top $cell $y]
+        lassign [pad $cell $x $y] px1 py1 px2 py2
+        if {[string match DUMMY* $name]} {
+            rect m1 [expr {[contact_x $cell $x 0] - 0.15}] $top [expr {[contact_x $cell $x 1] + 0.15}] $py2
+            foreach k {0 1} {
+                strap [contact_x $cell $x $k] $top $tie_y
+            }
+            continue
+        }
+        set k 0
+        foreach net $nets {
+            set cx [contact_x $cell $x $k]
+            incr k
+            if {$net eq $tie_net} {
+                strap $cx $top $tie_y
+                continue
+            }
+            strap $cx $top [expr {$rail_y($net) - 0.15}]
+            via1 $cx $rail_y($net)
+            lappend reach($net) $cx
+        }
+        strap $x $py1 [expr {$gate_y($gate) + 0.15}]
+        via1 $x $gate_y($gate)
+        lappend gate_reach($gate) $x
+    }
+
+    foreach {side lines} [list rail_y reach gate_y gate_reach] {
+        foreach {net line_y} [array get $side] {
+            set xs [lsort -real [set ${lines}($net)]]
+            set x1 [expr {[lindex $xs 0] - 0.3}]
+            set x2 [expr {[lindex $xs end] + 0.3}]
+            if {[trunk_x $net] ne {}} {
+                set x1 [expr {min($x1, [trunk_x $net] - 0.18)}]
+                set x2 [expr {max($x2, [trunk_x $net] + 0.18)}]
+                drop $net $line_y
+            }
+            rect m2 $x1 [expr {$line_y - 0.18}] $x2 [expr {$line_y + 0.18}]
+        }
+    }
+
+    set ::row_y $y
+    if {[llength $above] == 0} {
+        return [expr {$y + 1.5}]
+    }
+    return [expr {$y + $pad_high + 0.78 + ([llength $above] - 1) * $pitch}]
+}
+
+# RESISTOR CHAINS
+# Segments of one rppd cell side by side at a 1.5 um pitch, joined in series at alternate ends.
+# Returns the height of the lower ends, where both outer terminals land for an even count.
+proc chain {cell name x0 count centre} {
+    lassign [bbox_of_cell $cell m1] x1 y1 x2 y2
+    set head $y2
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x0 + 1.5 * $k}]
+        getcell $cell child 0 0 parent [um $x] [um $centre]
+        identify ${name}_$k
+        select clear
+        if {$k == 0} {
+            continue
+        }
+        set end [expr {$k % 2 ? $head : -$head}]
+        set y [expr {$centre + $end}]
+        rect m1 [expr {$x - 1.73}] [expr {$y - 0.3 * ($end > 0)}] [expr {$x + 0.23}] [expr {$y + 0.3 * ($end < 0)}]
+    }
+    return [expr {$centre - $head}]
+}
+proc bbox_of_cell {cell types} {
+    load $cell
+    set box [bbox_of $types]
+    load $::top
+    return $box
+}
+
+# TRUNKS
+proc draw_trunks {} {
+    set nets $::spine_nets
+    if {[array exists ::local_trunk]} {
+        set nets [concat $nets [array names ::local_trunk]]
+    }
+    foreach net $nets {
+        set ys [lsort -real $::drops($net)]
+        set x [trunk_x $net]
+        rect m3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.6}]
+    }
+}
+
+# A port label on Metal3 just above the top drop of each trunk
+proc spine_pins {nets} {
+    foreach net $nets {
+        set x [trunk_x $net]
+        set y [lindex [lsort -real $::drops($net)] end]
+        pin $net m3 [expr {$x - 0.15}] [expr {$y + 0.2}] [expr {$x + 0.15}] [expr {$y + 0.6}]
+    }
+}
+
 # PORTS AND OUTPUT
 proc pin {name layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]

@@ -22,7 +22,7 @@ A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a P
 
 Every figure in the table is from the schematic netlists with estimated wire loads, at the four corners tt, ss_hot, ss_cold and ff_cold. The table is copied from `spec/table.md` of the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), as signoff wrote it, before any cell was drawn. Rows that are missed or not measured are listed with their reasons in `signoff/pending`.
 
-Since then the mirror, the trim DAC, the cascode and the gate amplifier have been drawn in Magic. They pass the kit's DRC and match their schematics in `signoff/core.toml`, and every bench of `signoff/dac.toml` now simulates their extracted netlists. Their layouts, rows and extracted figures are in the [layout note](doc/layout.md). The whole sign-off has not been rerun on them.
+Since then the mirror, the trim DAC, the cascode, the gate amplifier and the CCII have been drawn in Magic. They pass the kit's DRC and match their schematics in `signoff/core.toml` (the CCII apart from two wire-load estimates in its schematic), and every bench of `signoff/dac.toml` now simulates their extracted netlists. Their layouts, rows and extracted figures are in the [layout note](doc/layout.md). The whole sign-off has not been rerun on them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -124,6 +124,6 @@ The whole sign-off took 11 minutes on 8 cores. It was not run on 2 cores; from t
 
 ## Notes on the specification
 
-- The mirror, trim DAC, cascode and gate amplifier are simulated from their extracted layouts. The CCII and every other block are still schematics with estimated wire loads.
+- The mirror, trim DAC, cascode, gate amplifier and CCII are simulated from their extracted layouts. Every other block is still a schematic with estimated wire loads.
 - The specification asks for two of the kit's rules (LU.b and the wide-metal spacing) to be measured by a script of our own as well. No such script is written, because sign-off checks are not duplicated in the project. The kit's own deck, run by the drc check of `signoff/core.toml`, measures both on every drawn cell. This is listed in signoff/pending.
 - The supply-current row counts both supply pins (VDDA and VDDD), less the output current.

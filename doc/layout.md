@@ -1,6 +1,6 @@
 # Layout of the drawn cells
 
-The mirror, its trim DAC, the regulated-cascode pair and the gate amplifier are drawn as four leaf cells, each by a short Magic Tcl script beside its schematic (`xschem/CELL_layout.tcl`). The scripts place the kit's own MOS, rppd and cap_cmim generators from the Magic tech of the PDK and paint every wire, via, tie and label by hand. `xschem/layout_common.tcl` holds the few procedures that they share (rectangles, vias, tie strips, port labels and the placing of a generated device by the centre of its diffusion). `make layout` runs the scripts and writes `build/layout/CELL.gds`, with the Magic views in `build/layout/CELL/`. Magic leaves the EXTBlock layer (111/0) out of the rppd it writes, so `tools/add_extblock.py` draws it into the GDS over each resistor's poly, 0.18 um wider on every side, as the Magic tech's own output rule would. The CCII is not drawn yet, so it stays schematic in every bench.
+The mirror, its trim DAC, the regulated-cascode pair, the gate amplifier and the CCII are drawn as five leaf cells, each by a short Magic Tcl script beside its schematic (`xschem/CELL_layout.tcl`). The scripts place the kit's own MOS, rppd and cap_cmim generators from the Magic tech of the PDK and paint every wire, via, tie and label by hand. `xschem/layout_common.tcl` holds the few procedures that they share (rectangles, vias, tie strips, port labels, the placing of a generated device by the centre of its diffusion, and the rows, resistor chains and Metal3 spine of the gate amplifier and the CCII). `make layout` runs the scripts and writes `build/layout/CELL.gds`, with the Magic views in `build/layout/CELL/`. Magic leaves the EXTBlock layer (111/0) out of the rppd it writes, so `tools/add_extblock.py` draws it into the GDS over each resistor's poly, 0.18 um wider on every side, as the Magic tech's own output rule would.
 
 Every device keeps the orientation of its neighbours, and every matched row is closed by a dummy at each end whose gate, source and drain sit on the supply of its well or substrate. A P+ substrate ring on VSSA surrounds each cell, and an N+ ring on VDDA runs round the inside edge of its N-well.
 
@@ -44,16 +44,48 @@ The boost devices add two rails below the PMOS row and one above it, which makes
 
 The cell is 99.0 um × 158.6 um (15,720 um²). The thirteen-place tail rows and the two new trunks made it 7 um wider. The resistor block and the rows above the bank leave much of the left half empty, so the area can still shrink.
 
+## CCII
+
+The CCII is built from rows in the same way as the gate amplifier, with a spine of 23 trunks along the right edge and VIN and PG on the trunks nearest the devices. From the bottom up the rows are:
+
+- the bias bank, nine 2u/2u units on IB in one row (MB2 MB1 MB0 MB2 MB3 MB1 MB0 MB1 MB2), with MB0 symmetric about MB3 in the middle,
+- the two input pairs, each 8u device drawn as two 4u fingers in A B B A order, with a dummy at both ends and one between the pairs,
+- one N-well on VDDA with two PMOS rows. The lower holds the loads (two 3u fingers each, A B B A) and the PDU mirror (MPDU and MZU, two 2u fingers each, A B B A). The upper holds the conveyor copies, with MLD in the middle of MPL (two devices of 16 fingers) and MPLB at both ends, and MUD in the middle of MZC with MHC at both ends,
+- the Z mirrors, each diode (MDL, MDU, MDZ) at the head of the devices that copy it, with MLL and MLU beside them,
+- the BETA switches MZLS1, MZLS2, MCUS1 and MCUS2.
+
+The ratioed mirrors keep the unit width of the schematic (0.5 um PMOS and 1 um NMOS fingers) in multi-finger devices, and the 62-unit devices are two devices of 31 fingers. Every group of fingers has a dummy at each end. RH is six segments of 40.27 um and RL four of 37.795 um. Each segment adds the resistance of its two heads (about 140 ohm at tt), so the segments are 0.6 % shorter than an even split of 243 um and 152 um, which keeps the window where the schematic puts it. An even split moved VL 1.4 mV lower and cost 1.5 uA of the current conveyed below the window. CH and CL (10 um × 10 um) have their top plates on VDDA in TopMetal1 and their bottom plates on Metal5, with the via stacks 3.1 um from the MIM as in the gate amplifier.
+
+![CCII layout](ccii_layout.png)
+
+The cell is 113.0 um × 117.5 um (13,296 um²). The Z mirror and switch rows are the widest, and the rows of the pairs and PMOS leave the left half of their band empty.
+
+The schematic holds two cparasitic elements (C1 and C2, 3 fF on GL and GU), which stand for wiring. LVS refuses them as ideal elements, so the `lvs` item of the CCII stays open in `signoff/pending`. Netgen matches the other 47 devices of the drawn cell, and in a scratch copy of the schematic without C1 and C2 the item passes. The extracted wiring is 36 fF on GL and 30 fF on GU, well above the estimates, and 54 fF on VIN and 86 fF on PG (extracted netlist of the ccii bench at tt). Most of it is in the Metal2 rails that cross the Z mirror and switch rows to reach the spine.
+
+From `signoff sim signoff/dac.toml ccii --corner tt -j 1`, once as the configuration stands and once from a copy of it without the CCII's layout key:
+
+| Figure | Row | Extracted | Schematic |
+|---|---|---|---|
+| Current into VIN, 40 mV below the window | at least 32 uA | 32.89 uA | 33.15 uA |
+| Current out of VIN, 40 mV above the window | at least 32 uA | 49.71 uA | 43.25 uA |
+| Current at VIN, window centre | at most 20 nA | 4.30 nA | 4.38 nA |
+| Current at PG, window centre | | 1.44 nA | 1.47 nA |
+| Gain to PG, BETA0 set, above the window | | -0.1847 | -0.1855 |
+| Gain to PG, BETA0 set, below the window | | 0.4316 | 0.4310 |
+| Supply current, idle | at most 10 uA | 8.60 uA | 8.64 uA |
+
+The current above the window rises by 15 %, because the model gives a 4 um finger of the input pair a threshold about 17 mV higher than an 8 um one. A copy of the schematic with the pairs as two 4u devices gives 49.8 uA as well (failure note `ccii-pair-fingers`).
+
 ## Kit rules
 
-- LU.b. The only N+ diffusion outside a well in the first three cells is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. In the gate amplifier every NMOS row has its own P+ tie strip on VSSA directly below its rails, and every PMOS row its own N+ strip. The kit's deck checks the rule in every cell.
+- LU.b. The only N+ diffusion outside a well in the first three cells is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. In the gate amplifier and the CCII every NMOS row has its own P+ tie strip on VSSA directly below its rails, and every PMOS row its own N+ strip. The kit's deck checks the rule in every cell.
 - Wide metal. The wide lines are the VDDA rails on Metal2 (1.5 um in the mirror, 0.6 um in the trim DAC). Every Metal2 rail keeps at least 0.3 um to its neighbours, above the 0.24 um that M2.e asks beside a line wider than 0.39 um. Metal1 is at most 0.3 um wide, except for the short straps over the gate pads of the end dummies (about 0.37 um by 1.3 um) and one pad of the same height in the trim DAC.
-- MIM. Via4 must stay 0.81 um and TopVia1 1.12 um from the MIM area. The gate amplifier's stacks stand 3.1 um away.
+- MIM. Via4 must stay 0.81 um and TopVia1 1.12 um from the MIM area. The stacks of the gate amplifier and the CCII stand 3.1 um away.
 - No script of our own measures these rules as well. The kit's deck, run by the drc check of `signoff run signoff/core.toml`, measures both.
 
 ## Sign-off
 
-`signoff/core.toml` lists the four cells for DRC, LVS and extraction, with the four corners of the DAC's limits and four rows on the drawn cells alone. Its benches hold VIN and X together below VDDA, feed PG from a diode copy of M20 that gives the array's full scale (31.9 uA) in M20, and stand a replica of M23O in for the OTA at the cascode gate. `signoff/dac.toml` gives each drawn cell its layout, so every bench there simulates the extracted netlists of these four cells and the schematics of the others.
+`signoff/core.toml` lists the five cells for DRC, LVS and extraction, with the four corners of the DAC's limits and four rows on the drawn cells alone. Its benches hold VIN and X together below VDDA, feed PG from a diode copy of M20 that gives the array's full scale (31.9 uA) in M20, and stand a replica of M23O in for the OTA at the cascode gate. `signoff/dac.toml` gives each drawn cell its layout, so every bench there simulates the extracted netlists of these five cells and the schematics of the others.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -142,6 +174,7 @@ The layout costs 2.3 deg to 8.3 deg, most at the fast codes 15, 63 and 255. The 
 
 ## Not done yet
 
-- The CCII is not drawn.
+- The CCII's LVS item stays open until C1 and C2 leave its schematic.
+- The CCII's spine and long rails put 86 fF on PG and 54 fF on VIN, which no DAC bench has been judged on yet.
 - The trim fingers are drawn in their own row in the trim DAC, not inside the mirror's array, and the two cells are not yet placed together. A gradient between the trim fingers and M20 is therefore not cancelled.
 - Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.
