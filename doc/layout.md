@@ -76,6 +76,8 @@ From `signoff sim signoff/dac.toml ccii --corner tt -j 1`, once as the configura
 
 The current above the window rises by 15 %, because the model gives a 4 um finger of the input pair a threshold about 17 mV higher than an 8 um one. A copy of the schematic with the pairs as two 4u devices gives 49.8 uA as well (failure note `ccii-pair-fingers`).
 
+The gate bench (`signoff sim signoff/dac.toml gate_amp --corner tt -j 1`) was run again with the CCII extracted as well. C(VIN) at code 255 rose from 0.354 pF to 0.399 pF, C(PG) stayed at 0.570 pF, and the phase margins rose by 1 deg to 4 deg, to 63.0 deg at code 1, 52.5 deg at code 63 and 50.6 deg at code 255.
+
 ## Kit rules
 
 - LU.b. The only N+ diffusion outside a well in the first three cells is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. In the gate amplifier and the CCII every NMOS row has its own P+ tie strip on VSSA directly below its rails, and every PMOS row its own N+ strip. The kit's deck checks the rule in every cell.
@@ -175,6 +177,6 @@ The layout costs 2.3 deg to 8.3 deg, most at the fast codes 15, 63 and 255. The 
 ## Not done yet
 
 - The CCII's LVS item stays open until C1 and C2 leave its schematic.
-- The CCII's spine and long rails put 86 fF on PG and 54 fF on VIN, which no DAC bench has been judged on yet.
+- The CCII's spine and long rails put 86 fF on PG and 54 fF on VIN. Only the ccii and gate benches have been run with the CCII extracted.
 - The trim fingers are drawn in their own row in the trim DAC, not inside the mirror's array, and the two cells are not yet placed together. A gradient between the trim fingers and M20 is therefore not cancelled.
 - Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.
