@@ -1,0 +1,212 @@
+source [file join [file dirname [info script]] layout_common.tcl]
+start_cell gate_amp
+
+# DEVICES
+set unit [make_device sg13_lv_nmos w 1 l 4 nf 1 topc 1 botc 0]
+set pair [make_device sg13_lv_nmos w 1 l 1 nf 1 topc 1 botc 0]
+set switch [make_device sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0]
+set load [make_device sg13_lv_pmos w 2 l 0.3 nf 1 topc 1 botc 0]
+set pullup [make_device sg13_lv_pmos w 2 l 1 nf 1 topc 1 botc 0]
+set boost [make_device sg13_lv_pmos w 0.5 l 1 nf 1 topc 1 botc 0]
+set replica [make_device sg13_lv_pmos w 1.5 l 0.6 nf 1 topc 1 botc 0]
+set replica_load [make_device sg13_lv_nmos w 0.5 l 1 nf 1 topc 1 botc 0]
+set follower [make_device sg13_lv_pmos w 10 l 0.13 nf 4 topc 1 botc 0 conn_gates 1]
+set segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 37.875 nx 1 m 1 guard 0 vias 0 bar 0]
+set short_segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 38 nx 1 m 1 guard 0 vias 0 bar 0]
+set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 20 l 25]
+load $::top
+
+# SPINE
+# Every net that leaves a row runs on its own vertical Metal3 trunk at the right edge. Rows
+# bring their rails across on Metal2 and drop onto the trunk with a via.
+# D1, VI, VS and TAIL carry the loop's low-current poles, and each femtofarad on D1 costs about
+# a degree of phase margin at code 255. Their trunks are nearest the devices, and the rows
+# that carry them space their rails wider than the bank does. D1 runs on a trunk of its own
+# just left of the pair.
+set spine_left 72.0
+set spine_pitch 1.0
+set spine_nets {VI VS PG VC VIN TAIL VREF IB PBG T1 T2 T3 NB3 RD BP0 BP1 VDDA VSSA}
+set local_trunk(D1) 61.6
+set ring_left -8.0
+set ring_right [expr {$spine_left + [llength $spine_nets] * $spine_pitch + 1.0}]
+# CURRENT SOURCES
+# Every 1u/4u device on IB or NB3 is one unit, in rows that end at the same place on the right
+# with a dummy at each end. Four bias rows of eight hold MB, MR and MPS, each symmetric about the
+# row centre. Five tail rows hold MT3, with MD3 in the middle of the two lowest and MT0, MT1 and
+# MT2 at the right-hand end of the top rows, next to the switches. MNB has two rows of its own
+# below the follower.
+set drain_of {MB IB MR VREF MNB VS MPS PBG MT0 TAIL MT1 T1 MT2 T2 MT3 T3 MD3 NB3}
+set gate_of {MT3 NB3 MD3 NB3}
+proc bank_row {bottom name order {pitch 0.66} {extra {}}} {
+    set first [expr {13 - [llength $order]}]
+    set entries [concat $extra [list [list DUMMY_${name}_0 $::unit [expr {2.5 + 5.0 * ($first - 1)}] {} {}]]]
+    set place $first
+    foreach device $order {
+        set gate IB
+        if {[dict exists $::gate_of $device]} {
+            set gate [dict get $::gate_of $device]
+        }
+        lappend entries [list ${device}_${name}_$place $::unit [expr {2.5 + 5.0 * $place}] $gate [list [dict get $::drain_of $device] VSSA]]
+        incr place
+    }
+    lappend entries [list DUMMY_${name}_1 $::unit 67.5 {} {}]
+
+    set nets {}
+    set gates {}
+    foreach entry $entries {
+        lassign $entry name cell x gate contacts
+        if {$gate ne {} && $gate ni $gates} {
+            lappend gates $gate
+        }
+        foreach net $contacts {
+            if {$net ne "VSSA" && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return [expr {[row $bottom $entries $nets $gates psd VSSA $::ring_left $::ring_right $pitch] + 0.5}]
+}
+
+# The replica diode MRD and its copy MRS stand left of the top bias row, between dummies of
+# their own, so RD and NB3 meet the tail rows without crossing the loop's rows.
+set replica_entries [list \
+    [list DUMMY_REPLICA_0 $replica_load 12.5 {} {}] \
+    [list MRD $replica_load 14.5 RD {RD VSSA}] \
+    [list MRS $replica_load 16.5 RD {NB3 VSSA}] \
+    [list DUMMY_REPLICA_1 $replica_load 18.5 {} {}]]
+set bias_order {MB MR MPS MB MB MPS MR MB}
+set tail_rows {
+    {MT3 MT3 MT3 MT3 MT3 MT3 MD3 MT3 MT3 MT3 MT3 MT3 MT3}
+    {MT3 MT3 MT3 MT3 MT3 MT3 MD3 MT3 MT3 MT3 MT3 MT3 MT3}
+    {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2}
+    {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2}
+    {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2 MT2 MT1 MT0}
+}
+set bottom 0.0
+foreach row_index {0 1 2} {
+    set bottom [bank_row $bottom $row_index $bias_order]
+}
+set bottom [bank_row $bottom 3 $bias_order 0.66 $replica_entries]
+set row_index 4
+foreach order $tail_rows {
+    set bottom [bank_row $bottom $row_index $order]
+    incr row_index
+}
+
+# BETA SWITCHES
+set entries [list \
+    [list MS1A $switch 64.6 BP0 {TAIL T1}] \
+    [list MS1B $switch 65.8 BP1 {TAIL T1}] \
+    [list MS2 $switch 67.0 BP1 {TAIL T2}] \
+    [list MS3A $switch 68.2 BP1 {TAIL S3}] \
+    [list MS3B $switch 69.4 BP0 {S3 T3}]]
+set bottom [expr {[row $bottom $entries {TAIL T1 T2 S3 T3} {BP0 BP1} psd VSSA $ring_left $ring_right 1.2] + 0.5}]
+
+# INPUT PAIR AND LEVEL SHIFT
+# M1 and M2 sit side by side between two dummies, both drawn the same way round.
+set entries [list \
+    [list DUMMY_PAIR_0 $pair 61.0 {} {}] \
+    [list M1 $pair 63.0 VIN {D1 TAIL}] \
+    [list M2 $pair 65.0 VREF {VI TAIL}] \
+    [list DUMMY_PAIR_1 $pair 67.0 {} {}] \
+    [list MNF $pair 69.0 VI {VDDA VS}]]
+set bottom [row $bottom $entries {D1 VI TAIL VS VDDA} {VIN VREF VI} psd VSSA $ring_left $ring_right 1.2]
+
+# PMOS LOADS AND PULL-UP
+# MPD in the middle of the twelve MPB fingers, then M3 and M4 between two dummies nearest the
+# spine, all in one N-well on VDDA. MBP and the M20 replica MRP close the row on the left, so
+# MRP's gate joins PG in the row that already carries it.
+set well_bottom [expr {$bottom + 1.5}]
+set bottom [expr {$well_bottom + 0.5}]
+set entries [list \
+    [list MRP $replica 25.3 PG {RD VDDA}] \
+    [list MBP $boost 27.6 PBG {NB3 VDDA}] \
+    [list DUMMY_PULLUP_0 $pullup 30.0 {} {}]]
+for {set place 1} {$place <= 13} {incr place} {
+    set x [expr {30.0 + 2.2 * $place}]
+    if {$place == 7} {
+        lappend entries [list MPD $pullup $x PBG {PBG VDDA}]
+    } else {
+        lappend entries [list MPB_$place $pullup $x PBG {PG VDDA}]
+    }
+}
+lappend entries \
+    [list DUMMY_PULLUP_1 $pullup [expr {30.0 + 2.2 * 14}] {} {}] \
+    [list DUMMY_LOAD_0 $load 63.2 {} {}] \
+    [list M3 $load 64.8 D1 {D1 VDDA}] \
+    [list M4 $load 66.4 D1 {VI VDDA}] \
+    [list DUMMY_LOAD_1 $load 68.0 {} {}]
+set band_top [row $bottom $entries {D1 VI PG PBG NB3 RD} {D1 PBG PG} nsd VDDA 24.0 69.2 1.2]
+set well_top [expr {$row_y + 2.0}]
+rect nwell 23.5 $well_bottom 69.7 $well_top
+set bottom [expr {[substrate_strip [expr {max($band_top, $well_top) + 1.2}]] + 1.2}]
+
+# FOLLOWER BIAS
+set mnb_order [lrepeat 8 MNB]
+foreach name {F0 F1} {
+    set bottom [bank_row $bottom $name $mnb_order 1.6]
+}
+
+# PG FOLLOWER
+# MPF has a well of its own, tied to its source PG.
+set well_bottom [expr {$bottom + 0.7}]
+set bottom [expr {$well_bottom + 0.5}]
+set entries [list [list MPF $follower 68.0 VS {PG VSSA PG VSSA PG}]]
+set band_top [row $bottom $entries VSSA VS nsd PG 65.5 70.5 1.2]
+set well_top [expr {$row_y + 6.0}]
+rect nwell 65.0 $well_bottom 71.0 $well_top
+set bottom [expr {[substrate_strip [expr {max($band_top, $well_top) + 1.2}]] + 1.5}]
+
+# RESISTORS
+# RR is eight 37.875 um segments and RZ four 38 um segments of the 0.5 um rppd, joined in series
+# at alternate ends, so every outer terminal lands at the bottom, next to the rows. RZ stands
+# beside the spine, so VI reaches it in a few microns.
+set rails_bottom [expr {$bottom + 0.3}]
+set centre [expr {$rails_bottom + 4 * 0.66 + 0.6 + 19.5}]
+set rr_head [chain $segment RR 20.0 8 $centre]
+set rz_head [chain $short_segment RZ 65.5 4 $centre]
+set terminals [list VDDA 20.0 $rr_head VREF 30.5 $rr_head VC 65.5 $rz_head VI 70.0 $rz_head]
+set count 0
+foreach {net x end} $terminals {
+    set y [expr {$rails_bottom + $count * 0.66}]
+    strap $x [expr {$end + 0.3}] [expr {$y - 0.15}]
+    via1 $x $y
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.18}] [expr {[trunk_x $net] + 0.18}] [expr {$y + 0.18}]
+    drop $net $y
+    incr count
+}
+set cell_top [expr {$centre + 20.5}]
+
+# INTEGRATING CAPACITOR
+# The top plate (VC) leaves on TopMetal1 and the bottom plate (VSSA) on Metal5, each well clear
+# of the MIM area, because Via4 and TopVia1 may not land near it.
+set cap_x 50.0
+getcell $capacitor child 0 0 parent [um $cap_x] [um $centre]
+identify CI
+select clear
+set plate_right [expr {$cap_x + 10.6}]
+set stack_x [expr {$plate_right + 2.5}]
+set y [expr {$centre + 8.0}]
+rect m6 [expr {$cap_x}] [expr {$y - 1.0}] [expr {$stack_x + 1.0}] [expr {$y + 1.0}]
+rect m5 [expr {$stack_x - 0.5}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
+rect via5 [expr {$stack_x - 0.35}] [expr {$y - 0.35}] [expr {$stack_x + 0.35}] [expr {$y + 0.35}]
+via4 $stack_x $y
+rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x VC] + 0.15}] [expr {$y + 0.15}]
+via3 [trunk_x VC] $y
+lappend drops(VC) $y
+set y [expr {$centre - 8.0}]
+rect m5 [expr {$plate_right - 1.0}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
+via4 $stack_x $y
+rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x VSSA] + 0.15}] [expr {$y + 0.15}]
+via3 [trunk_x VSSA] $y
+lappend drops(VSSA) $y
+
+# TRUNKS AND RING
+draw_trunks
+tie_ring psd $ring_left -2.0 $ring_right $cell_top
+
+# PORTS
+spine_pins {VDDA VSSA VIN PG VC IB BP0 BP1}
+
+finish_cell $env(LAYOUT_DIR)
+quit -noprompt

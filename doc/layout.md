@@ -1,8 +1,8 @@
-# Layout of the mirror, trim DAC and cascode
+# Layout of the drawn cells
 
-The mirror, its trim DAC and the regulated-cascode pair are drawn as three leaf cells, each by a short Magic Tcl script beside its schematic (`xschem/CELL_layout.tcl`). The scripts place the kit's own MOS generators from the Magic tech of the PDK and paint every wire, via, tie and label by hand. `xschem/layout_common.tcl` holds the few procedures that they share (rectangles, vias, tie strips, port labels and the placing of a generated device by the centre of its diffusion). `make layout` runs the scripts and writes `build/layout/CELL.gds`, with the Magic views in `build/layout/CELL/`. The CCII and the gate amplifier are not drawn yet, so they stay schematic in every bench.
+The mirror, its trim DAC, the regulated-cascode pair, the gate amplifier and the CCII are drawn as five leaf cells, each by a short Magic Tcl script beside its schematic (`xschem/CELL_layout.tcl`). The scripts place the kit's own MOS, rppd and cap_cmim generators from the Magic tech of the PDK and paint every wire, via, tie and label by hand. `xschem/layout_common.tcl` holds the few procedures that they share (rectangles, vias, tie strips, port labels, the placing of a generated device by the centre of its diffusion, and the rows, resistor chains and Metal3 spine of the gate amplifier and the CCII). `make layout` runs the scripts and writes `build/layout/CELL.gds`, with the Magic views in `build/layout/CELL/`. Magic leaves the EXTBlock layer (111/0) out of the rppd it writes, so `tools/add_extblock.py` draws it into the GDS over each resistor's poly, 0.18 um wider on every side, as the Magic tech's own output rule would.
 
-Every device keeps the orientation of its neighbours, and every row is closed by a dummy at each end whose gate, source and drain sit on VDDA. A P+ substrate ring on VSSA surrounds each cell, and an N+ ring on VDDA runs round the inside edge of its N-well.
+Every device keeps the orientation of its neighbours, and every matched row is closed by a dummy at each end whose gate, source and drain sit on the supply of its well or substrate. A P+ substrate ring on VSSA surrounds each cell, and an N+ ring on VDDA runs round the inside edge of its N-well.
 
 ## Mirror
 
@@ -26,21 +26,79 @@ M23O and M23S are made of 16 units of two 4u/0.25u fingers each, in ABBA order (
 
 ![cascode layout](cascode_layout.png)
 
+## Gate amplifier
+
+Every device of the gate amplifier stands in a row of one kind of device. A row is built from the bottom up as a tie strip, the source and drain rails on Metal2, the devices, and the gate rails on Metal2 above them. Contacts on the tie's own net go straight down to the strip. Every net that leaves a row runs on its own vertical Metal3 trunk in a spine along the right edge, where the rails drop onto it with a via.
+
+The 1u/4u NMOS on IB and NB3 are all one unit, 110 of them, in rows that end together next to the spine. Four bias rows of eight hold MB, MR and MPS, each row symmetric about its centre with MB in four places. Five tail rows hold MT3. The two lowest have thirteen places with one unit of the boost diode MD3 in the middle, so MD3 sits inside the 51 units that copy it. The three above have twelve places, with MT0, MT1 and MT2 at the right-hand end next to the five BETA switches. MNB has two rows of eight of its own, below the follower. Every row of units has a dummy at each end.
+
+The replica diode MRD and its copy MRS (0.5u/1u) stand between two dummies of their own at the left end of the top bias row. RD and NB3 therefore stay in the bank, below the rows of the loop, and reach the PMOS row on trunks of their own in the spine.
+
+M1 and M2 sit side by side between two dummies, with MNF beside them. Above them, in one N-well on VDDA, MPD takes the middle of the twelve MPB fingers, and M3 and M4 stand between two dummies directly over the pair. The boost source MBP (0.5u/1u, a quarter of MPD) and the M20 replica MRP (1.5u/0.6u) close the same row on the left, where PBG and PG already have rails. MRP has the drain on the left like the M20 fingers, and its gate rail on PG runs above the row to the spine. MPF (four 10u fingers) has an N-well of its own tied to PG, its source. RR is eight 37.875 um segments (303 um) and RZ four 38 um segments of the 0.5 um rppd, joined in series at alternate ends so that their terminals face the rows. The series segments are merged by LVS into the schematic's single resistors. CI (20 um × 25 um) leaves its top plate (VC) on TopMetal1 and its bottom plate (VSSA) on Metal5, each with its via stack 2.5 um clear of the MIM.
+
+The loop's low-current nodes set the floorplan. D1, VI, VS and TAIL carry the poles of the gate loop, and at code 255 one femtofarad on D1 costs about a degree of phase margin. A first draw, with MNB spread over the bias rows and RZ at the far end of the resistor block, put 112 fF of wiring on VS, 48 fF on VI and 25 fF on D1, and the margin at code 255 fell to 18.5 deg (failure note `gate-amp-layout-wiring`). The present draw gives D1 a short trunk of its own beside the pair, puts RZ beside the spine, gives MNB its own rows and spaces the rails of these rows 1.2 um to 1.6 um apart.
+
+The boost devices add two rails below the PMOS row and one above it, which makes the D1, VI and VS trunks 2.4 um to 3.6 um longer. Against the draw before them, the extracted wiring went from 3.4 fF to 3.6 fF on D1, 9.8 fF to 10.2 fF on VI and 22.8 fF to 23.3 fF on VS, while TAIL stayed at 12.3 fF and PG rose from 25.1 fF to 30.7 fF (extracted netlists of the gate bench at tt, code 255). The figures are the extracted capacitance of each net to every other net, junctions excluded.
+
+![gate amplifier layout](gate_amp_layout.png)
+
+The cell is 99.0 um × 158.6 um (15,720 um²). The thirteen-place tail rows and the two new trunks made it 7 um wider. The resistor block and the rows above the bank leave much of the left half empty, so the area can still shrink.
+
+## CCII
+
+The CCII is built from rows in the same way as the gate amplifier, with a spine of 23 trunks along the right edge and VIN and PG on the trunks nearest the devices. From the bottom up the rows are:
+
+- the bias bank, nine 2u/2u units on IB in one row (MB2 MB1 MB0 MB2 MB3 MB1 MB0 MB1 MB2), with MB0 symmetric about MB3 in the middle,
+- the two input pairs, each 8u device drawn as two 4u fingers in A B B A order, with a dummy at both ends and one between the pairs,
+- one N-well on VDDA with two PMOS rows. The lower holds the loads (two 3u fingers each, A B B A) and the PDU mirror (MPDU and MZU, two 2u fingers each, A B B A). The upper holds the conveyor copies, with MLD in the middle of MPL (two devices of 16 fingers) and MPLB at both ends, and MUD in the middle of MZC with MHC at both ends,
+- the Z mirrors, each diode (MDL, MDU, MDZ) at the head of the devices that copy it, with MLL and MLU beside them,
+- the BETA switches MZLS1, MZLS2, MCUS1 and MCUS2.
+
+The ratioed mirrors keep the unit width of the schematic (0.5 um PMOS and 1 um NMOS fingers) in multi-finger devices, and the 62-unit devices are two devices of 31 fingers. Every group of fingers has a dummy at each end. RH is six segments of 40.27 um and RL four of 37.795 um. Each segment adds the resistance of its two heads (about 140 ohm at tt), so the segments are 0.6 % shorter than an even split of 243 um and 152 um, which keeps the window where the schematic puts it. An even split moved VL 1.4 mV lower and cost 1.5 uA of the current conveyed below the window. CH and CL (10 um × 10 um) have their top plates on VDDA in TopMetal1 and their bottom plates on Metal5, with the via stacks 3.1 um from the MIM as in the gate amplifier.
+
+![CCII layout](ccii_layout.png)
+
+The cell is 113.0 um × 117.5 um (13,296 um²). The Z mirror and switch rows are the widest, and the rows of the pairs and PMOS leave the left half of their band empty.
+
+The schematic holds two cparasitic elements (C1 and C2, 3 fF on GL and GU), which stand for wiring. LVS refuses them as ideal elements, so the `lvs` item of the CCII stays open in `signoff/pending`. Netgen matches the other 47 devices of the drawn cell, and in a scratch copy of the schematic without C1 and C2 the item passes. The extracted wiring is 36 fF on GL and 30 fF on GU, well above the estimates, and 54 fF on VIN and 86 fF on PG (extracted netlist of the ccii bench at tt). Most of it is in the Metal2 rails that cross the Z mirror and switch rows to reach the spine.
+
+From `signoff sim signoff/dac.toml ccii --corner tt -j 1`, once as the configuration stands and once from a copy of it without the CCII's layout key:
+
+| Figure | Row | Extracted | Schematic |
+|---|---|---|---|
+| Current into VIN, 40 mV below the window | at least 32 uA | 32.89 uA | 33.15 uA |
+| Current out of VIN, 40 mV above the window | at least 32 uA | 49.71 uA | 43.25 uA |
+| Current at VIN, window centre | at most 20 nA | 4.30 nA | 4.38 nA |
+| Current at PG, window centre | | 1.44 nA | 1.47 nA |
+| Gain to PG, BETA0 set, above the window | | -0.1847 | -0.1855 |
+| Gain to PG, BETA0 set, below the window | | 0.4316 | 0.4310 |
+| Supply current, idle | at most 10 uA | 8.60 uA | 8.64 uA |
+
+The current above the window rises by 15 %, because the model gives a 4 um finger of the input pair a threshold about 17 mV higher than an 8 um one. A copy of the schematic with the pairs as two 4u devices gives 49.8 uA as well (failure note `ccii-pair-fingers`).
+
+The gate bench (`signoff sim signoff/dac.toml gate_amp --corner tt -j 1`) was run again with the CCII extracted as well. C(VIN) at code 255 rose from 0.354 pF to 0.399 pF, C(PG) stayed at 0.570 pF, and the phase margins rose by 1 deg to 4 deg, to 63.0 deg at code 1, 52.5 deg at code 63 and 50.6 deg at code 255.
+
 ## Kit rules
 
-- LU.b. The only N+ diffusion outside a well is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. The kit's deck checks the rule in every cell.
+- LU.b. The only N+ diffusion outside a well in the first three cells is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. In the gate amplifier and the CCII every NMOS row has its own P+ tie strip on VSSA directly below its rails, and every PMOS row its own N+ strip. The kit's deck checks the rule in every cell.
 - Wide metal. The wide lines are the VDDA rails on Metal2 (1.5 um in the mirror, 0.6 um in the trim DAC). Every Metal2 rail keeps at least 0.3 um to its neighbours, above the 0.24 um that M2.e asks beside a line wider than 0.39 um. Metal1 is at most 0.3 um wide, except for the short straps over the gate pads of the end dummies (about 0.37 um by 1.3 um) and one pad of the same height in the trim DAC.
-- No script of our own measures these two rules as well. The kit's deck, run by the drc check of `signoff run signoff/core.toml`, measures both.
+- MIM. Via4 must stay 0.81 um and TopVia1 1.12 um from the MIM area. The stacks of the gate amplifier and the CCII stand 3.1 um away.
+- No script of our own measures these rules as well. The kit's deck, run by the drc check of `signoff run signoff/core.toml`, measures both.
 
 ## Sign-off
 
-`signoff/core.toml` lists the three cells for DRC, LVS and extraction, with the four corners of the DAC's limits and three rows on the drawn cells alone. Its benches hold VIN and X together below VDDA, feed PG from a diode copy of M20 that gives the array's full scale (31.9 uA) in M20, and stand a replica of M23O in for the OTA at the cascode gate. `signoff/dac.toml` gives each drawn cell its layout, so every bench there simulates the extracted netlists of these three cells and the schematics of the others.
+`signoff/core.toml` lists the five cells for DRC, LVS and extraction, with the four corners of the DAC's limits and four rows on the drawn cells alone. Its benches hold VIN and X together below VDDA, feed PG from a diode copy of M20 that gives the array's full scale (31.9 uA) in M20, and stand a replica of M23O in for the OTA at the cascode gate. `signoff/dac.toml` gives each drawn cell its layout, so every bench there simulates the extracted netlists of these five cells and the schematics of the others.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Ratio of M21 to M20 with every trim finger on DUMP (`mirror_ratio`) | 3.7425 to 3.7575 | 3.750 | 3.750 | 3.750 | 3.750 |
 | Change of the ratio at trim code 15 between the two window edges (`mirror_edges`) | at most 0.1 % | 0.040 % | 0.029 % | 0.061 % | 0.056 % |
 | Rise of X per volt of OUT at 127.5 uA and OUT at 0.70 V (`cascode_saturation`) | at most 0.1 | 0.025 | 0.054 | 0.043 | 0.020 |
+| VDDA current of the gate amplifier alone at code 255, 2 uA into IB (`gate_amp_alone_supply`) | at most 25 uA | 20.49 uA | 18.95 uA | 17.97 uA | 25.58 uA |
+
+The gate amplifier's row bench (`benches/gate_amp_alone.sp`) feeds IB from a supply of its own, holds VIN at the window centre and both BETA lines low. It prints the drop of VREF below VDDA without a row: 209.7 mV at tt, 222.7 mV at ss_hot, 215.9 mV at ss_cold and 198.0 mV at ff_cold. The limit of 25 uA is that of the DAC's own `gate_amp_supply` row. Both rows are from `signoff run signoff/core.toml -j 2` on the commit that added the boost devices to the layout.
+
+The supply row is missed at ff_cold, and the schematic misses it as well (25.74 uA in the same bench with `--schematic`). The replica MRP carries 3.9 uA there, because with no M20 on PG the open loop leaves PG only 0.5 V below VDDA, and MBP adds 0.45 uA. In the gate bench of `signoff/dac.toml` at code 255 the schematic alone reads 25.87 uA at ff_cold against 22.93 uA before the boost devices. The row stands in `signoff/pending`, so the configuration ends with SIGNOFF OPEN (failure note `gate-amp-replica-supply`).
 
 The ratio at trim code 15 is printed as `mirror.trim_ratio` without a row. It is 4.001 at tt, 3.979 at ss_hot, 3.975 at ss_cold and 4.049 at ff_cold, so the narrow trim fingers carry the corner spread of the untrimmed gain. Without the OTA the full-scale current moves by 0.5 LSB (ff_cold) to 1.2 LSB (ss_hot) over the output range in the cascode bench, against 0.05 LSB in the compliance bench with the loop closed.
 
@@ -48,7 +106,7 @@ The planted layout fault (`tests/faults/mirror_extra_finger.patch`) adds place 9
 
 ## Results
 
-From `signoff run signoff/core.toml -j 2` on a fresh clone of commit 1c6bd9c after `make netlists layout`. The layout scripts have not changed since that commit. The verdict was SIGNOFF PASS, and a second run in the working clone, where the lock is compared as well, gave the same items. Capacitances are the extracted wiring of each cell to every other net, junctions excluded, summed from the extracted netlists of that run.
+From `signoff run signoff/core.toml -j 2` on a fresh clone of commit 1c6bd9c after `make netlists layout`. The scripts of these three cells have not changed since that commit. The verdict was SIGNOFF PASS, and a second run in the working clone, where the lock is compared as well, gave the same items. Capacitances are the extracted wiring of each cell to every other net, junctions excluded, summed from the extracted netlists of that run.
 
 | Cell | Size | Area | DRC | LVS | Devices matched |
 |---|---|---|---|---|---|
@@ -97,8 +155,28 @@ The compliance figure follows where VIN comes to rest inside the CCII window. Th
 
 The step bench no longer records the drain current of M20, because the extracted mirror splits M20 into four devices with new names. Both step runs miss the settling and hold rows by far, as they did before the layout, and the extracted one misses them by more. Its lower C(PG) and higher C(X) move the CCII's rest cycle, so any change to the CCII should be judged on the extracted cells.
 
+## Gate amplifier, extracted against schematic
+
+Run with `signoff sim signoff/dac.toml gate_amp --corner tt -j 1` on the commit that added the boost devices to the layout, once as the configuration stands and once from a copy of it without the gate amplifier's layout key. Only the gate amplifier changes between the two runs, and the mirror, trim DAC and cascode are extracted in both.
+
+| Code | Phase margin, extracted | Phase margin, schematic | Crossover, extracted | Crossover, schematic |
+|---|---|---|---|---|
+| 1 | 61.2 deg | 63.9 deg | 5.52 MHz | 5.97 MHz |
+| 3 | 58.8 deg | 62.7 deg | 12.4 MHz | 13.3 MHz |
+| 4 | 58.9 deg | 61.2 deg | 6.66 MHz | 6.76 MHz |
+| 15 | 50.8 deg | 54.5 deg | 19.2 MHz | 20.1 MHz |
+| 16 | 58.6 deg | 60.9 deg | 7.45 MHz | 7.54 MHz |
+| 63 | 48.7 deg | 54.0 deg | 18.6 MHz | 18.9 MHz |
+| 64 | 57.6 deg | 61.4 deg | 10.8 MHz | 10.9 MHz |
+| 255 | 46.4 deg | 54.8 deg | 20.7 MHz | 21.2 MHz |
+
+At code 255 the extracted run gives C(PG) 0.571 pF against 0.501 pF, a VIN offset of 24.7 mV against 23.7 mV and 23.42 uA of supply in both. The schematic misses the 60 deg margin row at codes 15, 63 and 255, and the extracted cell misses it at every code but 1.
+
+The layout costs 2.3 deg to 8.3 deg, most at the fast codes 15, 63 and 255. The draw before the boost devices lost 7.6 deg at code 255 in the same bench (47.8 deg against 55.5 deg with the schematic of that time), so the new devices cost about 0.7 deg more. Almost all of the loss is on the four loop nodes. With the extracted wiring of D1, VI, VS and TAIL taken out of the code 255 deck the margin is 58.8 deg, and taking out one net at a time gives back 3.5 deg (D1), 1.8 deg (VI), 3.4 deg (VS) and 4.3 deg (TAIL). The largest single part on TAIL is 4.0 fF to T1, whose rails run beside it in the top tail row and in the switch row (failure note `gate-amp-layout-wiring`).
+
 ## Not done yet
 
-- The CCII and the gate amplifier are not drawn.
+- The CCII's LVS item stays open until C1 and C2 leave its schematic.
+- The CCII's spine and long rails put 86 fF on PG and 54 fF on VIN. Only the ccii and gate benches have been run with the CCII extracted.
 - The trim fingers are drawn in their own row in the trim DAC, not inside the mirror's array, and the two cells are not yet placed together. A gradient between the trim fingers and M20 is therefore not cancelled.
 - Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.
