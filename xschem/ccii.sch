@@ -237,10 +237,3 @@ C {sg13g2_pr/cap_cmim.sym} 2400 2860 0 0 {name=CL model=cap_cmim w=10u l=10u m=1
 C {lab_pin.sym} 2400 2830 0 1 {name=l151 lab=VDDA}
 C {lab_pin.sym} 2400 2890 0 1 {name=l152 lab=VL}
 T {holds the lower edge} 2440 2900 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 3120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 800 3120 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 3090 0 1 {name=l153 lab=GL}
-C {lab_pin.sym} 800 3150 0 1 {name=l154 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1600 3120 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 3090 0 1 {name=l155 lab=GU}
-C {lab_pin.sym} 1600 3150 0 1 {name=l156 lab=VSSA}
