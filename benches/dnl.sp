@@ -20,9 +20,10 @@ bdb4 db4 0 v={vdd}-v(d4)
 bdb5 db5 0 v={vdd}-v(d5)
 bdb6 db6 0 v={vdd}-v(d6)
 bdb7 db7 0 v={vdd}-v(d7)
-xbias vdda 0 ibias_pin nb nc ibo ibc vcm bias
+xbias vdda 0 ibias_pin nb nc ibo ibc ibg vcm bias
 rota ibo 0 200k
 rccii ibc 0 200k
+rgamp ibg 0 200k
 xarray vdda 0 vin dump nb nc d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 array
 
 .control
