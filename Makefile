@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 DRAWN := $(patsubst xschem/%_layout.tcl,%,$(wildcard xschem/*_layout.tcl))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all deps netlists layout layout-plots rtl function plots test test-measure test-logic signoff clean
+.PHONY: all deps netlists layout layout-plots rtl function plots test test-measure test-logic signoff clean crossings mismatch
 
 all: netlists layout rtl
 
@@ -99,6 +99,11 @@ crossings: netlists layout
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 	  signoff sim signoff/crossings.toml $$bench --corner $$corner 2>&1 | grep -E '^(row|$$bench )' | tee -a build/crossings.txt; \
 	done; done
+
+# MISMATCH
+# The whole-circuit rows over 20 mismatch samples at tt, outside CI. Every row line is kept in build/mismatch.txt.
+mismatch: netlists layout rtl
+	signoff sim signoff/mismatch.toml step loop compliance --corner tt -j $(shell nproc) 2>&1 | grep -E '^row' | tee build/mismatch.txt
 
 clean:
 	rm -rf build

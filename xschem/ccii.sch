@@ -104,7 +104,7 @@ C {lab_pin.sym} 20 1270 0 1 {name=l57 lab=NL1}
 C {lab_pin.sym} -20 1300 0 0 {name=l58 lab=NDL}
 C {lab_pin.sym} 20 1330 0 1 {name=l59 lab=SLL}
 C {lab_pin.sym} 20 1300 0 1 {name=l60 lab=VSSA}
-T {beta 1 at codes 8 to 63} 40 1340 0 0 0.2 0.2 {}
+T {beta 1 with BP0: codes 16 to 63 and 0 to 3} 40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=MZLS1 l=0.13u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l61 lab=PG}
 C {lab_pin.sym} 780 1300 0 0 {name=l62 lab=BP0}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 1620 1270 0 1 {name=l65 lab=NL2}
 C {lab_pin.sym} 1580 1300 0 0 {name=l66 lab=NDL}
 C {lab_pin.sym} 1620 1330 0 1 {name=l67 lab=SLL}
 C {lab_pin.sym} 1620 1300 0 1 {name=l68 lab=VSSA}
-T {beta 8 at codes 1 to 7} 1640 1340 0 0 0.2 0.2 {}
+T {beta 8 with BP1: codes 0 to 15} 1640 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=MZLS2 l=0.13u w=1u ng=1 m=62 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1270 0 1 {name=l69 lab=PG}
 C {lab_pin.sym} 2380 1300 0 0 {name=l70 lab=BP1}

@@ -39,17 +39,20 @@ Step bench, `signoff sim signoff/dac.toml step --corner tt` unless the row names
 | 1 | Mirror at L = 0.6 um, gate amplifier with the CCII's Z on its integrator, first-cut OTA (commit d9e8e09 and its tuning) | 428 | 325 | 0.097 | Every edge now ends in the linear loop. ss_hot 666/679 ns with a code-1 output of 1.19 uA (CCII leak at 105 C), ss_cold 446/425 ns with VIN outside the window after the rise, ff_cold 380/269 ns |
 | 2 | Four-group CCII with Z gains up to 16 and no boost limit (separate branch, not merged) | none | none | none | The whole DAC cycled between the window edges, with Z on VC or on PG, with or without the gate amplifier, and even with BETA forced to 0. Its own block rows were met at every corner (38.5 uA to 125 uA conveyed, 3.4 nA idle, 9.3 uA supply). The wake of 11 ns to 21 ns and a CCII gain of 48 at X left 28 deg to 61 deg of lag in the active state at ff_cold |
 | 3 | Half C_I: 464/236 ns. Z on PG with the first-cut CCII: 1780/294 ns. New two-stage OTA: the rise settled fast, but the fall cycled at code 1, because the codes 0 to 3 tail acted while gm20 was still large | 165 | 513 | | A code-1 tail of 12 units gave 165/513 ns; 25 units and C_I of 1.5 pF cycled |
-| 4 | Kept (commit 7554530): the codes 0 to 3 tail fades as a quarter-size replica of M20 passes 4 uA, RR set for the new OTA | 163 | 244 | 0.062 | Rise hands over at 0.30 uA with τ_lin 19.7 ns, fall at 1.2 uA with τ_lin 57 ns. VIN dips to 0.62 V on the rise. Code 1 gives 0.71 uA, the CCII's soft edge leaking into VIN |
+| 4 | The codes 0 to 3 tail fades as a quarter-size replica of M20 passes 4 uA, RR set for the new OTA (commit 7554530) | 163 | 244 | 0.062 | Rise hands over at 0.30 uA with τ_lin 19.7 ns, fall at 1.2 uA with τ_lin 57 ns. VIN dips to 0.62 V on the rise. Code 1 gives 0.71 uA, the CCII's soft edge leaking into VIN. At ff_cold the hold after the fall cycled with an 11 ns period (failure note gate-amp-ff-cold-limit-cycle) |
+| 5 | Kept (commit 747a05d): MT2 fades with MT3, a replica of a 48th of M20 | 165 | 311 | 0.069 | No cycle at any corner. The fall hands over at 0.75 uA with τ_lin 65 ns at tt, so it is slower than in attempt 4 |
 
-The best settle figure is therefore 244 ns at tt, against 60 ns. The fall is the longer edge. Its handover error of 1.2 uA is 19 times the band, and with τ_lin of 57 ns at code 1 the tail alone takes τ_lin·ln(1.2 uA/62.5 nA) ≈ 170 ns. Reaching the budget needs both e_h under 0.5 uA and τ_lin near 10 ns at code 1, so the code-1 loop needs four times its present crossover at 60 deg of margin.
+The best settle figure is 244 ns at tt (attempt 4), against 60 ns, and the kept design gives 311 ns. The fall is the longer edge. Its handover error of 0.75 uA is 12 times the band, and with τ_lin of 65 ns at code 1 the tail alone takes τ_lin·ln(0.75 uA/62.5 nA) ≈ 160 ns. Reaching the budget needs both e_h under 0.5 uA and τ_lin near 10 ns at code 1, so the code-1 gate loop needs about four times its present crossover at 60 deg of margin. The rise overshoots to 38 uA in M20 and hands over at 1.5 uA with τ_lin of 20 ns, which the same change would serve.
 
 ## Corners of the kept design
 
-`signoff sim signoff/dac.toml step --corner CORNER` on commit 7554530 with the step bench's operating-point option (see below).
+`signoff sim signoff/dac.toml step --corner CORNER` on the design of commit 747a05d (schematic gate amplifier and CCII, extracted mirror, trim DAC and cascode).
 
 | Corner | Rise (ns) | Fall (ns) | Hold ripple (LSB) | Start-up (ns) | Code 1 (uA) | Code 255 (uA) | Notes |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 562 | 386 | 0.097 | 220 | 1.11 | 124.7 | Rise hands over at −5.1 uA, fall at 0.62 uA with τ_lin 69 ns; the code-1 output is the CCII's leak at 105 C |
-| ss_cold | 306 | 254 | 0.037 | 243 | 0.49 | 120.0 | VIN stays outside the window after the rise, so code 255 is compressed by the gate amplifier's headroom (review finding G2) |
+| tt | 165 | 311 | 0.069 | 137 | 0.73 | 125.7 | Fall hands over at 0.75 uA, τ_lin 65 ns |
+| ss_hot | 556 | 720 | 0.190 | 225 | 1.13 | 124.7 | The code-1 output is the CCII's leak at 105 C (design review G3); the fall hands over at 6.1 uA |
+| ss_cold | 305 | 395 | 0.155 | 337 | 0.49 | 120.0 | VIN stays outside the window after the rise, so code 255 is compressed by the gate amplifier's headroom (G2) |
+| ff_cold | 220 | 270 | 0.047 | 25 | 0.65 | 127.4 | Fall hands over at 0.89 uA, τ_lin 57 ns |
 
-At ff_cold the first run stopped in the operating point of the C(PG) points after the transient. The step bench now raises the iteration limits of the operating point, as the loop bench already did.
+The step bench's operating points at power-up and at the C(PG) points did not converge at ff_cold with the default limits, so the bench raises the iteration limits and puts a 1 TOhm shunt on every node, as the loop bench does.
