@@ -8,7 +8,7 @@ set switch [make_device sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0]
 set load [make_device sg13_lv_pmos w 2 l 0.3 nf 1 topc 1 botc 0]
 set pullup [make_device sg13_lv_pmos w 2 l 1 nf 1 topc 1 botc 0]
 set boost [make_device sg13_lv_pmos w 0.5 l 1 nf 1 topc 1 botc 0]
-set replica [make_device sg13_lv_pmos w 1.5 l 0.6 nf 1 topc 1 botc 0]
+set replica [make_device sg13_lv_pmos w 0.5 l 0.6 nf 1 topc 1 botc 0]
 set replica_load [make_device sg13_lv_nmos w 0.5 l 1 nf 1 topc 1 botc 0]
 set follower [make_device sg13_lv_pmos w 10 l 0.13 nf 4 topc 1 botc 0 conn_gates 1]
 set segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 37.875 nx 1 m 1 guard 0 vias 0 bar 0]
@@ -36,7 +36,7 @@ set ring_right [expr {$spine_left + [llength $spine_nets] * $spine_pitch + 1.0}]
 # MT2 at the right-hand end of the top rows, next to the switches. MNB has two rows of its own
 # below the follower.
 set drain_of {MB IB MR VREF MNB VS MPS PBG MT0 TAIL MT1 T1 MT2 T2 MT3 T3 MD3 NB3}
-set gate_of {MT3 NB3 MD3 NB3}
+set gate_of {MT3 NB3 MT2 NB3 MD3 NB3}
 proc bank_row {bottom name order {pitch 0.66} {extra {}}} {
     set first [expr {13 - [llength $order]}]
     set entries [concat $extra [list [list DUMMY_${name}_0 $::unit [expr {2.5 + 5.0 * ($first - 1)}] {} {}]]]
@@ -67,12 +67,14 @@ proc bank_row {bottom name order {pitch 0.66} {extra {}}} {
     return [expr {[row $bottom $entries $nets $gates psd VSSA $::ring_left $::ring_right $pitch] + 0.5}]
 }
 
-# The replica diode MRD and its copy MRS stand left of the top bias row, between dummies of
-# their own, so RD and NB3 meet the tail rows without crossing the loop's rows.
+# The replica diode MRD and the three fingers of its copy MRS stand left of the top bias row,
+# between dummies of their own, so RD and NB3 meet the tail rows without crossing the loop's rows.
 set replica_entries [list \
-    [list DUMMY_REPLICA_0 $replica_load 12.5 {} {}] \
-    [list MRD $replica_load 14.5 RD {RD VSSA}] \
-    [list MRS $replica_load 16.5 RD {NB3 VSSA}] \
+    [list DUMMY_REPLICA_0 $replica_load 8.5 {} {}] \
+    [list MRS_0 $replica_load 10.5 RD {NB3 VSSA}] \
+    [list MRD $replica_load 12.5 RD {RD VSSA}] \
+    [list MRS_1 $replica_load 14.5 RD {NB3 VSSA}] \
+    [list MRS_2 $replica_load 16.5 RD {NB3 VSSA}] \
     [list DUMMY_REPLICA_1 $replica_load 18.5 {} {}]]
 set bias_order {MB MR MPS MB MB MPS MR MB}
 set tail_rows {

@@ -30,19 +30,21 @@ M23O and M23S are made of 16 units of two 4u/0.25u fingers each, in ABBA order (
 
 Every device of the gate amplifier stands in a row of one kind of device. A row is built from the bottom up as a tie strip, the source and drain rails on Metal2, the devices, and the gate rails on Metal2 above them. Contacts on the tie's own net go straight down to the strip. Every net that leaves a row runs on its own vertical Metal3 trunk in a spine along the right edge, where the rails drop onto it with a via.
 
-The 1u/4u NMOS on IB and NB3 are all one unit, 110 of them, in rows that end together next to the spine. Four bias rows of eight hold MB, MR and MPS, each row symmetric about its centre with MB in four places. Five tail rows hold MT3. The two lowest have thirteen places with one unit of the boost diode MD3 in the middle, so MD3 sits inside the 51 units that copy it. The three above have twelve places, with MT0, MT1 and MT2 at the right-hand end next to the five BETA switches. MNB has two rows of eight of its own, below the follower. Every row of units has a dummy at each end.
+The 1u/4u NMOS on IB and NB3 are all one unit, 110 of them, in rows that end together next to the spine. Four bias rows of eight hold MB, MR and MPS, each row symmetric about its centre with MB in four places. Five tail rows hold MT3. The two lowest have thirteen places with one unit of the boost diode MD3 in the middle, so MD3 sits inside the 51 units that copy it. The three above have twelve places, with MT0, MT1 and MT2 at the right-hand end next to the five BETA switches. MT2 shares NB3 with MT3, so the two middle tail rows carry no IB rail and only the top one carries both gates. MNB has two rows of eight of its own, below the follower. Every row of units has a dummy at each end.
 
-The replica diode MRD and its copy MRS (0.5u/1u) stand between two dummies of their own at the left end of the top bias row. RD and NB3 therefore stay in the bank, below the rows of the loop, and reach the PMOS row on trunks of their own in the spine.
+The replica diode MRD and the three fingers of its copy MRS (0.5u/1u each) stand between two dummies of their own at the left end of the top bias row, in the order MRS MRD MRS MRS. RD and NB3 therefore stay in the bank, below the rows of the loop, and reach the PMOS row on trunks of their own in the spine.
 
-M1 and M2 sit side by side between two dummies, with MNF beside them. Above them, in one N-well on VDDA, MPD takes the middle of the twelve MPB fingers, and M3 and M4 stand between two dummies directly over the pair. The boost source MBP (0.5u/1u, a quarter of MPD) and the M20 replica MRP (1.5u/0.6u) close the same row on the left, where PBG and PG already have rails. MRP has the drain on the left like the M20 fingers, and its gate rail on PG runs above the row to the spine. MPF (four 10u fingers) has an N-well of its own tied to PG, its source. RR is eight 37.875 um segments (303 um) and RZ four 38 um segments of the 0.5 um rppd, joined in series at alternate ends so that their terminals face the rows. The series segments are merged by LVS into the schematic's single resistors. CI (20 um × 25 um) leaves its top plate (VC) on TopMetal1 and its bottom plate (VSSA) on Metal5, each with its via stack 2.5 um clear of the MIM.
+M1 and M2 sit side by side between two dummies, with MNF beside them. Above them, in one N-well on VDDA, MPD takes the middle of the twelve MPB fingers, and M3 and M4 stand between two dummies directly over the pair. The boost source MBP (0.5u/1u, a quarter of MPD) and the M20 replica MRP (0.5u/0.6u) close the same row on the left, where PBG and PG already have rails. MRP has the drain on the left like the M20 fingers, and its gate rail on PG runs above the row to the spine. MPF (four 10u fingers) has an N-well of its own tied to PG, its source. RR is eight 37.875 um segments (303 um) and RZ four 38 um segments of the 0.5 um rppd, joined in series at alternate ends so that their terminals face the rows. The series segments are merged by LVS into the schematic's single resistors. CI (20 um × 25 um) leaves its top plate (VC) on TopMetal1 and its bottom plate (VSSA) on Metal5, each with its via stack 2.5 um clear of the MIM.
 
 The loop's low-current nodes set the floorplan. D1, VI, VS and TAIL carry the poles of the gate loop, and at code 255 one femtofarad on D1 costs about a degree of phase margin. A first draw, with MNB spread over the bias rows and RZ at the far end of the resistor block, put 112 fF of wiring on VS, 48 fF on VI and 25 fF on D1, and the margin at code 255 fell to 18.5 deg (failure note `gate-amp-layout-wiring`). The present draw gives D1 a short trunk of its own beside the pair, puts RZ beside the spine, gives MNB its own rows and spaces the rails of these rows 1.2 um to 1.6 um apart.
 
 The boost devices add two rails below the PMOS row and one above it, which makes the D1, VI and VS trunks 2.4 um to 3.6 um longer. Against the draw before them, the extracted wiring went from 3.4 fF to 3.6 fF on D1, 9.8 fF to 10.2 fF on VI and 22.8 fF to 23.3 fF on VS, while TAIL stayed at 12.3 fF and PG rose from 25.1 fF to 30.7 fF (extracted netlists of the gate bench at tt, code 255). The figures are the extracted capacitance of each net to every other net, junctions excluded.
 
+The narrower replica, the two extra MRS fingers and MT2 on NB3 leave the loop nodes where they were. The extracted netlist of `signoff run signoff/core.toml -j 2` on the commit that made these changes gives 3.6 fF on D1, 10.2 fF on VI, 23.3 fF on VS, 12.3 fF on TAIL and 30.6 fF on PG. NB3 carries 172 fF and RD 50 fF.
+
 ![gate amplifier layout](gate_amp_layout.png)
 
-The cell is 99.0 um × 158.6 um (15,720 um²). The thirteen-place tail rows and the two new trunks made it 7 um wider. The resistor block and the rows above the bank leave much of the left half empty, so the area can still shrink.
+The cell is 99.0 um × 157.3 um (15,589 um²). The thirteen-place tail rows and the two new trunks made it 7 um wider, and the IB rails that left the two middle tail rows made it 1.3 um lower. The resistor block and the rows above the bank leave much of the left half empty, so the area can still shrink.
 
 ## CCII
 
@@ -60,7 +62,7 @@ The ratioed mirrors keep the unit width of the schematic (0.5 um PMOS and 1 um N
 
 The cell is 113.0 um × 117.5 um (13,296 um²). The Z mirror and switch rows are the widest, and the rows of the pairs and PMOS leave the left half of their band empty.
 
-The schematic holds two cparasitic elements (C1 and C2, 3 fF on GL and GU), which stand for wiring. LVS refuses them as ideal elements, so the `lvs` item of the CCII stays open in `signoff/pending`. Netgen matches the other 47 devices of the drawn cell, and in a scratch copy of the schematic without C1 and C2 the item passes. The extracted wiring is 36 fF on GL and 30 fF on GU, well above the estimates, and 54 fF on VIN and 86 fF on PG (extracted netlist of the ccii bench at tt). Most of it is in the Metal2 rails that cross the Z mirror and switch rows to reach the spine.
+The schematic no longer holds the two wire-load estimates of 3 fF on GL and GU, which LVS refused as ideal elements, and the drawn cell matches it (40 devices and 7 ports in `signoff run signoff/core.toml -j 2`). The extracted wiring stands in for them. It is 36 fF on GL and 30 fF on GU, and 54 fF on VIN and 86 fF on PG (extracted netlist of the ccii bench at tt). Most of it is in the Metal2 rails that cross the Z mirror and switch rows to reach the spine.
 
 From `signoff sim signoff/dac.toml ccii --corner tt -j 1`, once as the configuration stands and once from a copy of it without the CCII's layout key:
 
@@ -76,7 +78,7 @@ From `signoff sim signoff/dac.toml ccii --corner tt -j 1`, once as the configura
 
 The current above the window rises by 15 %, because the model gives a 4 um finger of the input pair a threshold about 17 mV higher than an 8 um one. A copy of the schematic with the pairs as two 4u devices gives 49.8 uA as well (failure note `ccii-pair-fingers`).
 
-The gate bench (`signoff sim signoff/dac.toml gate_amp --corner tt -j 1`) was run again with the CCII extracted as well. C(VIN) at code 255 rose from 0.354 pF to 0.399 pF, C(PG) stayed at 0.570 pF, and the phase margins rose by 1 deg to 4 deg, to 63.0 deg at code 1, 52.5 deg at code 63 and 50.6 deg at code 255.
+On the commit that drew the CCII, the gate bench (`signoff sim signoff/dac.toml gate_amp --corner tt -j 1`) was run again with the CCII extracted as well. C(VIN) at code 255 rose from 0.354 pF to 0.399 pF, C(PG) stayed at 0.570 pF, and the phase margins rose by 1 deg to 4 deg, to 63.0 deg at code 1, 52.5 deg at code 63 and 50.6 deg at code 255.
 
 ## Kit rules
 
@@ -94,11 +96,11 @@ The gate bench (`signoff sim signoff/dac.toml gate_amp --corner tt -j 1`) was ru
 | Ratio of M21 to M20 with every trim finger on DUMP (`mirror_ratio`) | 3.7425 to 3.7575 | 3.750 | 3.750 | 3.750 | 3.750 |
 | Change of the ratio at trim code 15 between the two window edges (`mirror_edges`) | at most 0.1 % | 0.040 % | 0.029 % | 0.061 % | 0.056 % |
 | Rise of X per volt of OUT at 127.5 uA and OUT at 0.70 V (`cascode_saturation`) | at most 0.1 | 0.025 | 0.054 | 0.043 | 0.020 |
-| VDDA current of the gate amplifier alone at code 255, 2 uA into IB (`gate_amp_alone_supply`) | at most 25 uA | 20.49 uA | 18.95 uA | 17.97 uA | 25.58 uA |
+| VDDA current of the gate amplifier alone at code 255, 2 uA into IB (`gate_amp_alone_supply`) | at most 25 uA | 20.37 uA | 18.95 uA | 17.97 uA | 23.29 uA |
 
-The gate amplifier's row bench (`benches/gate_amp_alone.sp`) feeds IB from a supply of its own, holds VIN at the window centre and both BETA lines low. It prints the drop of VREF below VDDA without a row: 209.7 mV at tt, 222.7 mV at ss_hot, 215.9 mV at ss_cold and 198.0 mV at ff_cold. The limit of 25 uA is that of the DAC's own `gate_amp_supply` row. Both rows are from `signoff run signoff/core.toml -j 2` on the commit that added the boost devices to the layout.
+The gate amplifier's row bench (`benches/gate_amp_alone.sp`) feeds IB from a supply of its own, holds VIN at the window centre and both BETA lines low. It prints the drop of VREF below VDDA without a row: 209.7 mV at tt, 222.7 mV at ss_hot, 215.9 mV at ss_cold and 198.0 mV at ff_cold. The limit of 25 uA is that of the DAC's own `gate_amp_supply` row. The rows are from `signoff run signoff/core.toml -j 2` on the commit that narrows the replica in the layout, which ended with SIGNOFF PASS.
 
-The supply row is missed at ff_cold, and the schematic misses it as well (25.74 uA in the same bench with `--schematic`). The replica MRP carries 3.9 uA there, because with no M20 on PG the open loop leaves PG only 0.5 V below VDDA, and MBP adds 0.45 uA. In the gate bench of `signoff/dac.toml` at code 255 the schematic alone reads 25.87 uA at ff_cold against 22.93 uA before the boost devices. The row stands in `signoff/pending`, so the configuration ends with SIGNOFF OPEN (failure note `gate-amp-replica-supply`).
+With the first replica (1.5u/0.6u) the supply row was missed at ff_cold, at 25.58 uA extracted and 25.74 uA on the schematic, because with no M20 on PG the open loop leaves PG only 0.5 V below VDDA and MRP carried 3.9 uA there. The schematic now has a replica a third as wide with three MRS, and the row reads 23.29 uA extracted and 23.35 uA on the schematic at ff_cold (failure note `gate-amp-replica-supply`).
 
 The ratio at trim code 15 is printed as `mirror.trim_ratio` without a row. It is 4.001 at tt, 3.979 at ss_hot, 3.975 at ss_cold and 4.049 at ff_cold, so the narrow trim fingers carry the corner spread of the untrimmed gain. Without the OTA the full-scale current moves by 0.5 LSB (ff_cold) to 1.2 LSB (ss_hot) over the output range in the cascode bench, against 0.05 LSB in the compliance bench with the loop closed.
 
@@ -157,26 +159,25 @@ The step bench no longer records the drain current of M20, because the extracted
 
 ## Gate amplifier, extracted against schematic
 
-Run with `signoff sim signoff/dac.toml gate_amp --corner tt -j 1` on the commit that added the boost devices to the layout, once as the configuration stands and once from a copy of it without the gate amplifier's layout key. Only the gate amplifier changes between the two runs, and the mirror, trim DAC and cascode are extracted in both.
+Run with `signoff sim signoff/dac.toml gate_amp --corner tt -j 1` on the commit that narrows the replica in the layout, once as the configuration stands and once from a copy of it without the gate amplifier's layout key. Only the gate amplifier changes between the two runs. The mirror, trim DAC, cascode and CCII are extracted in both.
 
 | Code | Phase margin, extracted | Phase margin, schematic | Crossover, extracted | Crossover, schematic |
 |---|---|---|---|---|
-| 1 | 61.2 deg | 63.9 deg | 5.52 MHz | 5.97 MHz |
-| 3 | 58.8 deg | 62.7 deg | 12.4 MHz | 13.3 MHz |
-| 4 | 58.9 deg | 61.2 deg | 6.66 MHz | 6.76 MHz |
-| 15 | 50.8 deg | 54.5 deg | 19.2 MHz | 20.1 MHz |
-| 16 | 58.6 deg | 60.9 deg | 7.45 MHz | 7.54 MHz |
-| 63 | 48.7 deg | 54.0 deg | 18.6 MHz | 18.9 MHz |
-| 64 | 57.6 deg | 61.4 deg | 10.8 MHz | 10.9 MHz |
-| 255 | 46.4 deg | 54.8 deg | 20.7 MHz | 21.2 MHz |
+| 1 | 63.2 deg | 65.7 deg | 4.81 MHz | 5.10 MHz |
+| 3 | 60.8 deg | 65.2 deg | 11.3 MHz | 12.1 MHz |
+| 4 | 59.8 deg | 62.3 deg | 6.56 MHz | 6.65 MHz |
+| 15 | 54.5 deg | 58.3 deg | 16.2 MHz | 16.8 MHz |
+| 16 | 59.6 deg | 61.8 deg | 6.61 MHz | 6.66 MHz |
+| 63 | 52.2 deg | 57.2 deg | 16.7 MHz | 16.9 MHz |
+| 64 | 60.5 deg | 64.0 deg | 9.72 MHz | 9.76 MHz |
+| 255 | 50.3 deg | 58.5 deg | 19.2 MHz | 19.5 MHz |
 
-At code 255 the extracted run gives C(PG) 0.571 pF against 0.501 pF, a VIN offset of 24.7 mV against 23.7 mV and 23.42 uA of supply in both. The schematic misses the 60 deg margin row at codes 15, 63 and 255, and the extracted cell misses it at every code but 1.
+At code 255 the extracted run gives C(PG) 0.562 pF against 0.493 pF, a VIN offset of 24.7 mV against 23.7 mV and 21.94 uA of supply in both. The schematic misses the 60 deg margin row at codes 15, 63 and 255, and the extracted cell misses it at codes 4, 15, 16, 63 and 255.
 
-The layout costs 2.3 deg to 8.3 deg, most at the fast codes 15, 63 and 255. The draw before the boost devices lost 7.6 deg at code 255 in the same bench (47.8 deg against 55.5 deg with the schematic of that time), so the new devices cost about 0.7 deg more. Almost all of the loss is on the four loop nodes. With the extracted wiring of D1, VI, VS and TAIL taken out of the code 255 deck the margin is 58.8 deg, and taking out one net at a time gives back 3.5 deg (D1), 1.8 deg (VI), 3.4 deg (VS) and 4.3 deg (TAIL). The largest single part on TAIL is 4.0 fF to T1, whose rails run beside it in the top tail row and in the switch row (failure note `gate-amp-layout-wiring`).
+The layout costs 2.1 deg to 8.2 deg, most at the fast codes 15, 63 and 255. Almost all of the loss is on the four loop nodes, whose wiring the replica change left as it was. On the commit that added the boost devices, with the extracted wiring of D1, VI, VS and TAIL taken out of the code 255 deck the margin rose from 46.4 deg to 58.8 deg, and taking out one net at a time gave back 3.5 deg (D1), 1.8 deg (VI), 3.4 deg (VS) and 4.3 deg (TAIL). The largest single part on TAIL is 4.0 fF to T1, whose rails run beside it in the top tail row and in the switch row (failure note `gate-amp-layout-wiring`).
 
 ## Not done yet
 
-- The CCII's LVS item stays open until C1 and C2 leave its schematic.
 - The CCII's spine and long rails put 86 fF on PG and 54 fF on VIN. Only the ccii and gate benches have been run with the CCII extracted.
 - The trim fingers are drawn in their own row in the trim DAC, not inside the mirror's array, and the two cells are not yet placed together. A gradient between the trim fingers and M20 is therefore not cancelled.
 - Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.
