@@ -106,6 +106,25 @@ The ratio at trim code 15 is printed as `mirror.trim_ratio` without a row. It is
 
 The planted layout fault (`tests/faults/mirror_extra_finger.patch`) adds place 9 to the list of M20's places in the mirror script, a slip that gives M20 a fifth finger and M21 one fewer. The fault is applied to a copy of the project, which is rebuilt with `make layout`, and LVS must then fail on the mirror. In the run below it did, with M20 at W = 30 um against 24 um in the schematic and M21 at 84 um against 90 um.
 
+## Planted circuit fault
+
+Every bench of `signoff/dac.toml` simulates the extracted CCII, so a circuit fault in that cell must be planted in its layout script as well as in its schematic. `tests/faults/ccii_crossed_comparator.patch` crosses the inputs of the lower comparator in both, with VL on the two fingers of ML1 and VIN on the two fingers of ML2. The cell stays LVS-clean, as it would for a designer who made the slip in both views. The rectifier MLD then carries the difference current while VIN is above VL, not below it, so the VIN-low half conveys into VIN inside the window. The fault is listed in `signoff/dac.toml` with `make netlists layout` as its build and must fail `spec:ccii_idle`.
+
+The row was checked with `signoff sim signoff/dac.toml ccii --corner CORNER -j 1` on the clean design and on a copy of the project with the patch applied and rebuilt. In that copy `signoff run signoff/core.toml -j 1` ended with SIGNOFF PASS, with the CCII matching its patched schematic.
+
+| Figure | Row | Corner | Clean | Crossed comparator |
+|---|---|---|---|---|
+| Current at VIN, window centre (`ccii_idle`) | at most 20 nA | tt | 4.30 nA | 43.8 uA |
+| | | ss_hot | 16.56 nA | 32.6 uA |
+| | | ss_cold | 0.0075 nA | 39.4 uA |
+| | | ff_cold | 2.30 nA | 51.5 uA |
+| Supply current, idle (`ccii_supply`) | at most 10 uA | tt | 8.60 uA | 16.50 uA |
+| | | ss_hot | 8.18 uA | 13.53 uA |
+| | | ss_cold | 7.67 uA | 14.14 uA |
+| | | ff_cold | 9.18 uA | 19.57 uA |
+
+The supply row catches the fault as well, but `ccii_idle` is the direct figure of the slip. The two conveyance rows cannot serve, because they already miss at ss_hot and ss_cold on the clean design.
+
 ## Results
 
 From `signoff run signoff/core.toml -j 2` on a fresh clone of commit 1c6bd9c after `make netlists layout`. The scripts of these three cells have not changed since that commit. The verdict was SIGNOFF PASS, and a second run in the working clone, where the lock is compared as well, gave the same items. Capacitances are the extracted wiring of each cell to every other net, junctions excluded, summed from the extracted netlists of that run.
@@ -178,6 +197,7 @@ The layout costs 2.1 deg to 8.2 deg, most at the fast codes 15, 63 and 255. Almo
 
 ## Not done yet
 
+- The faults check of `signoff run signoff/dac.toml` runs the whole clean specification before the planted CCII fault, and it has not been run with that entry yet.
 - The CCII's spine and long rails put 86 fF on PG and 54 fF on VIN. Only the ccii and gate benches have been run with the CCII extracted.
 - The trim fingers are drawn in their own row in the trim DAC, not inside the mirror's array, and the two cells are not yet placed together. A gradient between the trim fingers and M20 is therefore not cancelled.
 - Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.
