@@ -24,37 +24,37 @@ C {ipin.sym} -300 300 0 0 {name=p16 lab=HP}
 C {ipin.sym} -300 320 0 0 {name=p17 lab=HN}
 T {TRIM DAC ON PG, STEERED AT THE DRAINS} 0 0 0 0 0.3 0.3 {}
 T {FINGERS} 800 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MT0 l=0.6u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MT0 l=0.6u w=0.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l1 lab=FD0}
 C {lab_pin.sym} 1580 0 0 0 {name=l2 lab=PG}
 C {lab_pin.sym} 1620 -30 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 1620 0 0 1 {name=l4 lab=VDDA}
-T {LSB, 0.016 x M20: narrower than the ratio of widths (0.38u), since a narrow finger carries more per micron} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MT1 l=0.6u w=0.32u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {LSB: narrower than the ratio of widths (0.38u), since a narrow finger carries more per micron; 0.33u keeps 5.5 % of range at ss_cold} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MT1 l=0.6u w=0.33u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 1 {name=l5 lab=FD1}
 C {lab_pin.sym} 2380 0 0 0 {name=l6 lab=PG}
 C {lab_pin.sym} 2420 -30 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 2420 0 0 1 {name=l8 lab=VDDA}
 T {bit 1, two LSB fingers} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MT2 l=0.6u w=0.32u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MT2 l=0.6u w=0.33u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=FD2}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=PG}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=VDDA}
 C {lab_pin.sym} 20 260 0 1 {name=l12 lab=VDDA}
 T {bit 2} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=MT3 l=0.6u w=0.32u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=MT3 l=0.6u w=0.33u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 1 {name=l13 lab=FD3}
 C {lab_pin.sym} 780 260 0 0 {name=l14 lab=PG}
 C {lab_pin.sym} 820 230 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} 820 260 0 1 {name=l16 lab=VDDA}
 T {bit 3} 840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MT4 l=0.6u w=0.32u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MT4 l=0.6u w=0.33u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 1 {name=l17 lab=FD4}
 C {lab_pin.sym} 1580 260 0 0 {name=l18 lab=PG}
 C {lab_pin.sym} 1620 230 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 1620 260 0 1 {name=l20 lab=VDDA}
 T {bit 4} 1640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 260 0 0 {name=MTH l=0.6u w=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 260 0 0 {name=MTH l=0.6u w=0.17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 290 0 1 {name=l21 lab=FDH}
 C {lab_pin.sym} 2380 260 0 0 {name=l22 lab=PG}
 C {lab_pin.sym} 2420 230 0 1 {name=l23 lab=VDDA}

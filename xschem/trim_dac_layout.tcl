@@ -3,9 +3,9 @@ start_cell trim_dac
 
 # DEVICES
 # The half-step finger's gate contact sits 0.03 um further out than the generator's default,
-# because at 0.16 um the default leaves its Metal1 under the spacing rule.
-set finger [make_device sg13_lv_pmos w 0.32 l 0.6 nf 1 topc 1 botc 0]
-set half_finger [make_device sg13_lv_pmos w 0.16 l 0.6 nf 1 topc 1 botc 0 gate_to_polycont 0.25]
+# because at 0.17 um the default leaves its Metal1 under the spacing rule.
+set finger [make_device sg13_lv_pmos w 0.33 l 0.6 nf 1 topc 1 botc 0]
+set half_finger [make_device sg13_lv_pmos w 0.17 l 0.6 nf 1 topc 1 botc 0 gate_to_polycont 0.25]
 foreach k {0 1 2 3 4} {
     set switch($k) [make_device sg13_lv_pmos w 0.5 l 0.13 nf [expr {1 << $k}] topc 0 botc 1 conn_gates 1]
 }

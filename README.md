@@ -2,14 +2,17 @@
 
 This IP is an 8-bit current-output DAC for a general-purpose microcontroller, built with the sg13_lv devices of the IHP SG13G2 PDK. It sources code × 0.5 uA (0.5 uA to 127.5 uA) into a load held between 0.45 V and 0.70 V, from a 1.08 V to 1.32 V supply, between -40 C and 105 C. After every reset it trims its own full-scale gain against a 127.5 uA reference.
 
-A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a PMOS mirror, which copies it 1:4 to the output through a regulated cascode. The mirror's gate line PG is driven by a non-linear current conveyor (CCII). It is idle while VIN rests inside a window 160 mV to 260 mV below VDDA and pumps PG only when a large step drives VIN out of that window. The OTA of the regulated cascode holds the output device's drain X at VIN, so the copy stays exact wherever VIN rests inside the window.
+A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a PMOS mirror, which copies it 1:4 to the output through a regulated cascode. A linear gate amplifier holds VIN near the centre of a window 160 mV to 260 mV below VDDA by driving the mirror's gate line PG, so small steps and the end of every step settle in a plain linear loop. A non-linear current conveyor (CCII) watches VIN as well. It is idle inside the window, and when a large step drives VIN out of it, it conveys the error current into VIN and its amplified copy onto the gate amplifier's integrator, so PG slews. The OTA of the regulated cascode holds the output device's drain X at VIN, so the copy stays exact wherever VIN rests inside the window.
 
 ```
  VDDA ──┬──────────────┬───────────────┬──────────────┐
         M20 (1)        M21 (3.752)     trim_dac       ota replica bias
         │  PG ─────────┴───────────────┘ (5 bits + half-step finger)
-  VIN ──┤                   X ──┬── ota(+VIN, -X) ──► cascode gates
-   │    └── ccii: X = VIN, Z = PG, gain set by BETA[1:0]
+  VIN ──┤   ▲
+   │    │   gate_amp: VIN ─► PI integrator VC ─► follower ─► PG, gain set by BETA[1:0]
+   │    │   ▲
+   │    └── ccii: X = VIN, Z = VC, gain set by BETA[1:0]
+   │                        X ──┬── ota(+VIN, -X) ──► cascode gates
    │                            ├── M23o ──► OUT  (1 kOhm ∥ 2 pF to 0.55 V)
  array: 255 × 125 nA units      └── M23s ──► SUM ◄── IREF (127.5 uA, trim only)
  in binary groups, steered                    │
@@ -17,6 +20,8 @@ A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a P
    ▲ NB, NC buffered ◄── bias ◄── IBIAS (1 uA)
  dac_ctrl (SystemVerilog): code register, BETA from the code, trim SAR, comparator phases
 ```
+
+The three phases of a step, their equations and the figures of each design that was tried are in the [settling note](doc/settling.md).
 
 ## Results
 
@@ -68,7 +73,7 @@ The loop phase margin was measured at all eight of its points on the schematic, 
 
 ## Operation
 
-In normal operation the code register drives the array once per clock, and the CCII gain follows the code's leading one: a quarter for codes 64 to 255, one for codes 8 to 63 and eight for codes 1 to 7 (the two higher settings through a boost path limited to 0.5 uA). While RST_N is low the IP holds the trim set-up: code 255, the output on M23s into SUM, IREF connected, SUM in reset and trim code 15. After the release of RST_N the set-up stays held for 32 cycles, so that a short reset still leaves the bias and a core woken from code 0 settled. The logic then sets the trim code MSB first, four cycles a bit (apply, settle with SUM in reset, integrate, strobe). The half-step finger is off during the comparisons and on otherwise, so the search rounds to the nearest code. The search takes 22 cycles, its start cycle included, and its last cycle applies the result, steers the output to OUT, opens IREF and raises READY, 53 cycles after the release.
+In normal operation the code register drives the array once per clock, and BETA[1:0] follows the code's leading one in four groups: codes 64 to 255, 16 to 63, 4 to 15 and 0 to 3. BETA sets the CCII's Z gain (a quarter at codes 64 to 255, with boost paths of gain one and eight added towards the low codes and limited together to 0.5 uA) and the gate amplifier's input tail, which grows towards the low codes. The two largest parts of that tail fade as a replica of I(M20) passes about 4 uA, so the low-code gain does not act while M20 still carries a large current after a falling step. While RST_N is low the IP holds the trim set-up: code 255, the output on M23s into SUM, IREF connected, SUM in reset and trim code 15. After the release of RST_N the set-up stays held for 32 cycles, so that a short reset still leaves the bias and a core woken from code 0 settled. The logic then sets the trim code MSB first, four cycles a bit (apply, settle with SUM in reset, integrate, strobe). The half-step finger is off during the comparisons and on otherwise, so the search rounds to the nearest code. The search takes 22 cycles, its start cycle included, and its last cycle applies the result, steers the output to OUT, opens IREF and raises READY, 53 cycles after the release.
 
 The trim fingers stay on PG, and only their drains are steered between X and the array's DUMP node, so a trim step does not disturb PG.
 
@@ -85,7 +90,7 @@ make function    # main job: the whole circuit at the typical corner, with its p
 make test        # the tests: measurement code and the Icarus test of the trim logic
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. Two longer records stay outside CI: `make crossings` runs the blocks' short benches at the crossing corners ([crossings note](doc/crossings.md)), and `make mismatch` runs the step, loop and compliance benches over 20 mismatch samples ([mismatch note](doc/mismatch.md)).
 
 ## Layout of the repository
 

@@ -14,7 +14,7 @@ The gates are joined by a Metal1 bar along the top of the row. Below the row, Me
 
 ## Trim DAC
 
-The 31 binary fingers are 0.32u/0.6u and sit in one row at the mirror's pitch and orientation. Bit 0 takes the centre place, and every other bit takes places in pairs symmetric about it, so all five bits share one centroid. The half-step finger (0.16u/0.6u) closes the row before the right-hand dummy. Its gate contact is drawn 0.03 um further from the gate than the generator's default, because the default leaves its Metal1 under the spacing rule at that width.
+The 31 binary fingers are 0.33u/0.6u and sit in one row at the mirror's pitch and orientation. Bit 0 takes the centre place, and every other bit takes places in pairs symmetric about it, so all five bits share one centroid. The half-step finger (0.17u/0.6u) closes the row before the right-hand dummy. Its gate contact is drawn 0.03 um further from the gate than the generator's default, because the default leaves its Metal1 under the spacing rule at that width.
 
 Each finger's drain goes down to the Metal2 rail of its bit (FD0 to FD4, FDH), and its source to VDDA. The steering switches (0.5u/0.13u, with as many fingers as their bit has) sit in a second row below the X and DUMP rails. Their finger-side contacts rise to the FD rails on Metal3, because the finger drains already fill the Metal1 columns over the rails. Every switch gate has its own Metal2 pin along the bottom edge.
 

@@ -1,6 +1,6 @@
 # Settling
 
-A step of the code changes the array's sink current at VIN at once, while the mirror gate PG still holds the old current in M20. The difference, the error e = I(M20) − code × 125 nA, flows into VIN and moves it out of the CCII's window. Three mechanisms then bring PG to its new level, one after the other. Every figure below is from the schematics of the CCII, the gate amplifier and the OTA with the extracted mirror, trim DAC and cascode, unless it says otherwise, and names the run that made it.
+A step of the code changes the array's sink current at VIN at once, while the mirror gate PG still holds the old current in M20. The difference, the error e = I(M20) − code × 125 nA, flows into VIN and moves it out of the CCII's window. Three mechanisms then bring PG to its new level, one after the other. Each table names the run that made it and which cells were extracted. The attempts were run before the gate amplifier and the CCII were drawn, so their figures are from those two schematics with the extracted mirror, trim DAC and cascode. The step figures of the drawn core at every corner are in the table of the last CI run in the README.
 
 ## The three phases
 
@@ -12,22 +12,22 @@ The output then follows M20 through the regulated cascode into 1 kOhm and 2 pF, 
 
 ## Block figures
 
-Gate amplifier bench, loop broken at the gate amplifier's input, `signoff sim signoff/dac.toml gate_amp --corner tt` on the design of commit 7554530 (schematic gate amplifier and CCII, extracted mirror).
+Gate amplifier bench, loop broken at the gate amplifier's input, `signoff sim signoff/dac.toml gate_amp ccii --corner tt` on commit b93e8d9 (extracted gate amplifier, CCII and mirror, schematic bias and array).
 
 | Code | gm20 (uS) | C(PG) (pF) | C(VIN) (pF) | Crossover (MHz) | Margin (deg) | τ (ns) | VIN offset from the window's centre (mV) |
 |---|---|---|---|---|---|---|---|
-| 1 | 5.15 | 0.172 | 0.282 | 5.97 | 63.9 | 26.7 | 20.0 |
-| 3 | 11.8 | 0.188 | 0.284 | 13.3 | 62.7 | 12.0 | 16.6 |
-| 4 | 14.9 | 0.188 | 0.287 | 6.76 | 61.2 | 23.6 | 3.1 |
-| 15 | 49.1 | 0.261 | 0.292 | 20.1 | 54.5 | 7.9 | 0.5 |
-| 16 | 51.8 | 0.264 | 0.292 | 7.54 | 60.9 | 21.1 | 4.0 |
-| 63 | 151 | 0.383 | 0.307 | 18.9 | 54.0 | 8.4 | 8.4 |
-| 64 | 153 | 0.384 | 0.307 | 10.9 | 61.4 | 14.6 | 9.8 |
-| 255 | 377 | 0.501 | 0.358 | 21.2 | 54.8 | 7.5 | 23.7 |
+| 1 | 4.96 | 0.217 | 0.324 | 4.81 | 63.2 | 33.1 | 19.6 |
+| 3 | 11.7 | 0.233 | 0.326 | 11.3 | 60.8 | 14.1 | 15.7 |
+| 4 | 14.9 | 0.248 | 0.328 | 6.56 | 59.8 | 24.3 | 2.6 |
+| 15 | 49.1 | 0.320 | 0.333 | 16.2 | 54.5 | 9.8 | 2.0 |
+| 16 | 51.8 | 0.327 | 0.333 | 6.61 | 59.6 | 24.1 | 5.3 |
+| 63 | 151 | 0.445 | 0.349 | 16.7 | 52.2 | 9.6 | 9.7 |
+| 64 | 153 | 0.448 | 0.349 | 9.72 | 60.5 | 16.4 | 11.1 |
+| 255 | 378 | 0.562 | 0.399 | 19.2 | 50.3 | 8.3 | 24.7 |
 
-The crossover rises by 2 to 3 times across each group, because the tail steps only at the group's boundary while gm20 grows by 4. The margin therefore falls to 54 deg at the fastest code of each group, under the 60 deg of the gate amplifier's margin row, and τ_lin at code 1 (26.7 ns) is 2.7 times the 10 ns of the settling budget. The gate amplifier draws 23.4 uA at code 255.
+The crossover rises by 2 to 3 times across each group, because the tail steps only at the group's boundary while gm20 grows by 4. The margin therefore falls to 50 deg to 54 deg at the fastest code of each group, under the 60 deg of the gate amplifier's margin row, and τ_lin at code 1 (33 ns) is more than three times the 10 ns of the settling budget. The drawn cell costs 8 deg at code 255 against its schematic (layout note). The gate amplifier draws 21.9 uA at code 255.
 
-The CCII bench at the same corner and commit (`signoff sim signoff/dac.toml ccii --corner tt`) gives 33.1 uA into VIN 20 mV below the lower edge and 43.3 uA out of VIN 40 mV above the upper edge, 4.4 nA into VIN at the window's centre and 8.6 uA of supply. The active-state margin of the CCII at each group (Σ atan(k/p) over its internal poles) is not measured yet; it is listed in signoff/pending.
+The CCII bench at the same corner and commit gives 32.9 uA into VIN 20 mV below the lower edge and 49.7 uA out of VIN 40 mV above the upper edge, 4.3 nA into VIN at the window's centre and 8.6 uA of supply. The active-state margin of the CCII at each group (Σ atan(k/p) over its internal poles), its loop rate k for each β group and the handover error at codes 1, 3 and 255 outside the step bench are not measured yet; they are listed in signoff/pending.
 
 ## Attempts
 

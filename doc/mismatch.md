@@ -1,0 +1,48 @@
+# Mismatch of the whole circuit
+
+The locked limits hold the gain error after trim and the DNL over 20 mismatch samples, and the project's rows hold the OTA offset and the array's unit matching. The settle, hold ripple, loop margin and compliance rows have no samples in the limits. `signoff/mismatch.toml` adds a sampled copy of each at tt, and `make mismatch` runs the step, loop and compliance benches over 20 samples outside CI, keeping every row line in `build/mismatch.txt`.
+
+## Results
+
+`signoff sim signoff/mismatch.toml step loop compliance --corner tt --schematic -j 4` on the design of commit 747a05d with the CCII's wire-load estimates removed, 2026-12-25, 42 CPU minutes. Every cell was simulated from its schematic, because the gate amplifier's layout did not yet follow its schematic at the time.
+
+| Row | Limit | Nominal | Over 20 samples | Samples outside |
+|---|---|---|---|---|
+| settle_mismatch | at most 60 ns | 355 ns | 274 ns to 1188 ns, one sample without a value | all |
+| hold_ripple_mismatch | at most 0.5 LSB | 0.069 LSB | 0.051 LSB to 0.543 LSB, one sample without a value | 1, and the one without a value |
+| loop_pm_mismatch (codes 1 and 255) | at least 55 deg | 72.2 deg | 67.5 deg to 77.1 deg | 0 |
+| compliance_mismatch | at most 0.25 LSB | 0.015 LSB | 0.0006 LSB to 0.036 LSB | 0 |
+
+The step bench also prints the output at code 1 and at code 255 before trim.
+
+| Sample | Code 1 (uA) | Code 255 (uA) | Rise (ns) | Fall (ns) | Hold ripple (LSB) |
+|---|---|---|---|---|---|
+| nominal | 0.727 | 125.70 | 163 | 355 | 0.069 |
+| 1 | 2.638 | 124.68 | 315 | 633 | 0.439 |
+| 2 | 0.891 | 126.37 | 166 | 477 | 0.165 |
+| 3 | 1.119 | 123.33 | 162 | 636 | 0.172 |
+| 4 | 1.030 | 124.73 | 223 | 386 | 0.154 |
+| 5 | 16.87 (average of a cycle) | 125.73 | | | |
+| 6 | 2.573 | 122.72 | 284 | 690 | 0.309 |
+| 7 | 2.555 | 124.05 | 287 | 630 | 0.445 |
+| 8 | 0.644 | 124.25 | 172 | 274 | 0.065 |
+| 9 | 0.520 | 124.68 | 632 | 292 | 0.054 |
+| 10 | 3.193 | 124.11 | 194 | 1188 | 0.543 |
+| 11 | 0.605 | 122.04 | 169 | 378 | 0.051 |
+| 12 | 0.542 | 124.41 | 161 | 384 | 0.079 |
+| 13 | 0.591 | 122.99 | 182 | 307 | 0.074 |
+| 14 | 1.090 | 125.85 | 155 | 575 | 0.175 |
+| 15 | 0.558 | 125.26 | 152 | 391 | 0.063 |
+| 16 | 0.775 | 125.01 | 190 | 278 | 0.064 |
+| 17 | 0.757 | 127.90 | 292 | 373 | 0.067 |
+| 18 | 0.756 | 126.00 | 173 | 417 | 0.084 |
+| 19 | 0.625 | 126.77 | 177 | 477 | 0.063 |
+| 20 | 0.668 | 126.02 | 161 | 504 | 0.070 |
+
+## Findings
+
+- In sample 5 the output cycles at codes 0 and 1 for the whole hold, between 3.5 uA and 60 uA, with VIN swinging from 0.81 V to 1.08 V across both window edges. The step post finds no settled value there. The window of that sample lies 17 mV to 27 mV below the nominal one.
+- At code 1 the output ranges from 0.52 uA to 3.19 uA in the other samples, against 0.5 uA. The gate amplifier holds VIN at its own reference, which is set by its own resistor string, while the CCII's window is set by another. With the two strings, the gate amplifier's input offset and the comparators' offsets apart, VIN can rest beyond a window edge, and the CCII's active half then draws current from VIN that M20 must supply. This is the design review's finding G7, now measured. The DNL bench holds VIN at a fixed voltage and does not see it.
+- The loop margin and the compliance hold over every sample.
+
+A gate amplifier whose reference is a tap in the middle of the CCII's own window string would remove the string-to-string part of this offset. It has not been built.
