@@ -183,15 +183,7 @@ set centre [expr {$rails_bottom + 4 * 0.66 + 0.6 + 21.0}]
 set rh_head [chain $rh_segment RH 2.0 6 $centre]
 set rl_head [chain $rl_segment RL 14.0 4 $centre]
 set terminals [list VDDA 2.0 $rh_head VH 9.5 $rh_head VH 14.0 $rl_head VL 18.5 $rl_head]
-set count 0
-foreach {net x end} $terminals {
-    set y [expr {$rails_bottom + $count * 0.66}]
-    strap $x [expr {$end + 0.3}] [expr {$y - 0.15}]
-    via1 $x $y
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.18}] [expr {[trunk_x $net] + 0.18}] [expr {$y + 0.18}]
-    drop $net $y
-    incr count
-}
+chain_terminals $terminals $rails_bottom
 set cell_top [expr {$centre + 22.0}]
 
 # HOLD CAPACITORS

@@ -168,15 +168,7 @@ set centre [expr {$rails_bottom + 4 * 0.66 + 0.6 + 19.5}]
 set rr_head [chain $segment RR 20.0 8 $centre]
 set rz_head [chain $short_segment RZ 65.5 4 $centre]
 set terminals [list VDDA 20.0 $rr_head VREF 30.5 $rr_head VC 65.5 $rz_head VI 70.0 $rz_head]
-set count 0
-foreach {net x end} $terminals {
-    set y [expr {$rails_bottom + $count * 0.66}]
-    strap $x [expr {$end + 0.3}] [expr {$y - 0.15}]
-    via1 $x $y
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.18}] [expr {[trunk_x $net] + 0.18}] [expr {$y + 0.18}]
-    drop $net $y
-    incr count
-}
+chain_terminals $terminals $rails_bottom
 set cell_top [expr {$centre + 20.5}]
 
 # INTEGRATING CAPACITOR

@@ -282,6 +282,19 @@ proc chain {cell name x0 count centre} {
     }
     return [expr {$centre - $head}]
 }
+# Each terminal (net, x, end of its chain) drops onto its own Metal2 rail, one pitch above the last,
+# and the rail runs right to the net's trunk.
+proc chain_terminals {terminals rails_bottom} {
+    set count 0
+    foreach {net x end} $terminals {
+        set y [expr {$rails_bottom + $count * 0.66}]
+        strap $x [expr {$end + 0.3}] [expr {$y - 0.15}]
+        via1 $x $y
+        rect m2 [expr {$x - 0.3}] [expr {$y - 0.18}] [expr {[trunk_x $net] + 0.18}] [expr {$y + 0.18}]
+        drop $net $y
+        incr count
+    }
+}
 proc bbox_of_cell {cell types} {
     load $cell
     set box [bbox_of $types]
