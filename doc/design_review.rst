@@ -108,7 +108,7 @@ Findings
    * - R14
      - In the loop bench at ss_cold at code 255 VIN rested at the window's lower edge, where the OTA's pair had no headroom, and the loop gain had no value.
      - high
-     - With the gate amplifier VIN rests within 21 mV of the window centre at tt. The OTA's input stage is being reworked for inputs at 0.80 V.
+     - With the gate amplifier VIN rests within 25 mV of the window centre at tt. The OTA is now a two-stage design with a small degenerated pair and a replica bias, and works with its inputs at 0.80 V.
      - loop bench at all eight points; ota bench
    * - R15
      - Codes bench at code 7: a limit cycle of 5.6 LSB, because one CCII gain served codes 1 to 7.
@@ -118,7 +118,7 @@ Findings
    * - R16
      - C(X) was 0.36 pF at code 1 and 1.7 pF at code 255, from the OTA's 96 um2 input pair.
      - medium
-     - The OTA's input pair is being shrunk; the offset is then bounded through the mirror's edge-to-edge gain row.
+     - The OTA's input pair is now 8 um2 and puts 16 fF on X. The rest of C(X) comes from the mirror and cascode devices on X, and the row is still missed. The OTA's offset (14 mV at 3 sigma) misses its own 2 mV row; the edge-to-edge gain row is not built.
      - loop bench, row ``c_x`` (1.15 pF at code 255 at tt, missed)
    * - R17
      - settle_ns was taken from the output current alone, while the load voltage lags by the 2 ns pole of 1 kOhm and 2 pF.
@@ -168,8 +168,8 @@ Findings
    * - G4
      - A code step switches BETA at once, so the gain of codes 0 to 3 acts while M20 still carries tens of microamps. Frozen at code 255 with the group of codes 0 to 3, a 1 LSB kick grows into a limit cycle of 58 to 774 LSB.
      - high
-     - Not fixed. The reviewer proposes holding BETA at the old group until both CCII detectors are idle and then stepping one group at a time. A tail or load biased from a replica of I(M20) would follow the current itself.
-     - step bench falling edge; not tested on its own
+     - The two largest tail legs of the gate amplifier (MT2 and MT3, codes 0 to 15) take their bias from NB3, which a replica of a 48th of M20 pulls down as I(M20) passes about 4 uA, so they act only once M20 has come down. With MT3 alone on NB3 the hold after the falling step still cycled at ff_cold (failure note gate-amp-ff-cold-limit-cycle).
+     - step bench falling edge at every corner, row ``hold_ripple``; not tested on its own
    * - G5
      - The PI zero at 58 ns leaves a slow doublet: 255 to 1 still 4.2 LSB off at 60 ns in the reviewer's bench.
      - medium
@@ -183,8 +183,8 @@ Findings
    * - G7
      - The gate amplifier's offset (about 20 mV at 3 sigma) and the CCII's soft edge leave VIN 12 mV to 40 mV from an edge, so a 10 mV to 20 mV offset makes code 1 read 1.19 to 1.76 LSB at tt.
      - medium
-     - Not fixed (same as G3 and G6).
-     - gate bench, row ``gate_amp_offset``; mismatch runs not made
+     - Not fixed. Measured over 20 mismatch samples at tt: code 1 reads 0.52 uA to 3.19 uA, and one sample cycles at codes 0 and 1 (mismatch note). VIN rests 20 mV below the upper edge at code 1 at tt, where the CCII's upper half already loads it: the gate loop's gain at 10 kHz is 1.1 dB with the CCII and 59 dB without it. A reference taken from the CCII's own window string was tried and did not help.
+     - gate bench, row ``gate_amp_offset``; ``make mismatch`` (outside CI)
    * - G8
      - Bias bookkeeping: the tail is 153 nA and not 125 nA, and the pull-up 25 uA; the gate amplifier took 33 uA at code 255.
      - low
