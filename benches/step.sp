@@ -85,9 +85,9 @@ ac lin 1 100meg 100meg
 let c_pg255_pf = imag(1/v(xdut.xcore.pg))/(2*pi*100e6)*1e12
 print c_pg255_pf
 setplot tran1
+* BETA stays at 0 for the code-1 point: at ff_cold the operating point at code 1 with BETA 3 does
+* not converge, and BETA moves only the gate amplifier's tail and the CCII's Z copies, none on PG.
 alter @vc1[pwl] = [ 0 0 1 0 ]
-alter @vb0[pwl] = [ 0 $&vv 1 $&vv ]
-alter @vb1[pwl] = [ 0 $&vv 1 $&vv ]
 ac lin 1 100meg 100meg
 let c_pg1_pf = imag(1/v(xdut.xcore.pg))/(2*pi*100e6)*1e12
 print c_pg1_pf

@@ -183,7 +183,7 @@ Findings
    * - G7
      - The gate amplifier's offset (about 20 mV at 3 sigma) and the CCII's soft edge leave VIN 12 mV to 40 mV from an edge, so a 10 mV to 20 mV offset makes code 1 read 1.19 to 1.76 LSB at tt.
      - medium
-     - Not fixed. Measured over 20 mismatch samples at tt: code 1 reads 0.52 uA to 3.19 uA, and one sample cycles at codes 0 and 1 (mismatch note). VIN rests 20 mV below the upper edge at code 1 at tt, where the CCII's upper half already loads it: the gate loop's gain at 10 kHz is 1.1 dB with the CCII and 59 dB without it. A reference taken from the CCII's own window string was tried and did not help.
+     - Not fixed. Measured over 20 mismatch samples at tt: code 1 reads 0.52 uA to 3.19 uA, and one sample cycles at codes 0 and 1 (mismatch note). The cause is the gate amplifier's output ceiling: at codes 0 and 1 PG stops at 0.958 V at tt, M20 still carries 107 nA at code 0, and VIN rises until the CCII's upper half sinks the excess (failure note gate-amp-output-ceiling). The gate loop's gain at 10 kHz at code 1 is 1.1 dB with the CCII and 59 dB without it. A reference taken from the CCII's own window string and a bleed at the CCII's rectifier diodes were tried and did not help.
      - gate bench, row ``gate_amp_offset``; ``make mismatch`` (outside CI)
    * - G8
      - Bias bookkeeping: the tail is 153 nA and not 125 nA, and the pull-up 25 uA; the gate amplifier took 33 uA at code 255.

@@ -123,6 +123,8 @@ The row was checked with `signoff sim signoff/dac.toml ccii --corner CORNER -j 1
 | | | ss_cold | 7.67 uA | 14.14 uA |
 | | | ff_cold | 9.18 uA | 19.57 uA |
 
+In the CI run of commit 4f26e95 the faults check of `signoff run signoff/dac.toml` caught the fault through `ccii_idle` at all four corners (32.6 uA to 51.5 uA against 20 nA).
+
 The supply row catches the fault as well, but `ccii_idle` is the direct figure of the slip. The two conveyance rows cannot serve, because they already miss at ss_hot and ss_cold on the clean design.
 
 ## Results
@@ -197,7 +199,6 @@ The layout costs 2.1 deg to 8.2 deg, most at the fast codes 15, 63 and 255. Almo
 
 ## Not done yet
 
-- The faults check of `signoff run signoff/dac.toml` runs the whole clean specification before the planted CCII fault, and it has not been run with that entry yet.
-- The CCII's spine and long rails put 86 fF on PG and 54 fF on VIN. Only the ccii and gate benches have been run with the CCII extracted.
+- The CCII's spine and long rails put 86 fF on its Z port (named PG in the cell, on the gate amplifier's VC in the core) and 54 fF on VIN. The whole sign-off has since run with the CCII extracted (settling note).
 - The trim fingers are drawn in their own row in the trim DAC, not inside the mirror's array, and the two cells are not yet placed together. A gradient between the trim fingers and M20 is therefore not cancelled.
 - Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.

@@ -42,7 +42,7 @@ The step bench also prints the output at code 1 and at code 255 before trim.
 ## Findings
 
 - In sample 5 the output cycles at codes 0 and 1 for the whole hold, between 3.5 uA and 60 uA, with VIN swinging from 0.81 V to 1.08 V across both window edges. The step post finds no settled value there. The window of that sample lies 17 mV to 27 mV below the nominal one.
-- At code 1 the output ranges from 0.52 uA to 3.19 uA in the other samples, against 0.5 uA, and it is 0.73 uA even without mismatch. VIN rests 23 mV above the window's centre at code 1 and 23 mV below it at code 255 (step bench at tt), so at code 1 it is only 20 mV from the upper edge, where the CCII's upper half already conducts. The gate bench shows the load that this puts on VIN: at code 1 the gate loop's gain at 10 kHz is 1.1 dB with the CCII on VIN and 59 dB with the CCII taken out of a scratch copy of the bench (figure ``a0_db``, tt, schematic). The CCII's soft edge therefore sets the rest current at the low codes, and any offset that moves VIN towards the edge adds to it. This is the design review's finding G7, now measured. The DNL bench holds VIN at a fixed voltage and does not see it.
+- At code 1 the output ranges from 0.52 uA to 3.19 uA in the other samples, against 0.5 uA, and it is 0.73 uA even without mismatch. At codes 0 and 1 the gate amplifier's output is at its ceiling and cannot bring M20 down to the array's current, so VIN rises until the CCII's upper half sinks the excess (failure note gate-amp-output-ceiling). VIN then rests only 20 mV below the window's upper edge (step bench at tt), where the CCII's soft edge sets the current, and any offset moves it further. The gate bench shows the same: at code 1 the gate loop's gain at 10 kHz is 1.1 dB with the CCII on VIN and 59 dB with the CCII taken out of a scratch copy of the bench (figure ``a0_db``, tt, schematic). This is the design review's finding G7, now measured. The DNL bench holds VIN at a fixed voltage and does not see it.
 - The loop margin and the compliance hold over every sample.
 
-A gate amplifier whose reference is a tap of the CCII's own window string was tried in a scratch copy (step and gate benches at tt, schematic). It left VIN at code 1 17 mV below the upper edge and the code-1 output at 0.96 uA, so the separate strings are not the main cause, and it was not kept. What is needed is a CCII whose halves carry no current within some 30 mV of each edge, or a gate amplifier whose rest point does not move by 46 mV across the codes.
+A gate amplifier whose reference is a tap of the CCII's own window string was tried in a scratch copy (step and gate benches at tt, schematic). It left VIN at code 1 17 mV below the upper edge and the code-1 output at 0.96 uA, so the separate strings are not the main cause, and it was not kept. What is needed is a gate amplifier whose output reaches high enough on PG to turn M20 off at code 0.

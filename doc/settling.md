@@ -56,3 +56,20 @@ The best settle figure is 244 ns at tt (attempt 4), against 60 ns, and the kept 
 | ff_cold | 220 | 270 | 0.047 | 25 | 0.65 | 127.4 | Fall hands over at 0.89 uA, τ_lin 57 ns |
 
 The step bench's operating points at power-up and at the C(PG) points did not converge at ff_cold with the default limits, so the bench raises the iteration limits and puts a 1 TOhm shunt on every node, as the loop bench does.
+
+## The drawn core
+
+CI run of commit 4f26e95 (`.ci/run` on a fresh clone), with the mirror, trim DAC, cascode, gate amplifier and CCII extracted. The ff_cold row is from `signoff sim signoff/dac.toml step --corner ff_cold` on the same design after the fix of the C(PG) point below, because the CI run stopped there.
+
+| Corner | Rise (ns) | Fall (ns) | Hold ripple (LSB) | Start-up (ns) | Code 1 (uA) | Code 255 (uA) | Fall handover (uA) | Fall τ_lin (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 243 | 682 | 0.135 | 183 | 0.69 | 126.0 | 0.48 | 127 |
+| ss_hot | 595 | 624 | 0.561 | 429 | 1.07 | 124.9 | 0.47 | 107 |
+| ss_cold | 432 | 674 | 0.456 | 323 | 0.51 | 120.2 | 0.13 | 305 |
+| ff_cold | 436 | 766 | 0.214 | 38 | 0.64 | 127.7 | 1.21 | 93 |
+
+The drawn core is two to three times slower than the schematics. The fall's linear tail at tt has a time constant of 127 ns instead of 65 ns, and the gate loop loses 8 deg of margin at code 255 in the drawn gate amplifier (layout note). The CCII's wiring puts 86 fF on its Z node (the gate amplifier's integrator VC in the core) and 54 fF on VIN. Which of these sets the slower tail has not been traced.
+
+At ss_hot the hold at code 0 drifts by 0.56 LSB, over the 0.5 LSB of the hold ripple row. At codes 0 and 1 the gate amplifier's output is at its ceiling, M20 cannot be turned off, and the CCII's upper half holds VIN (failure note gate-amp-output-ceiling).
+
+In the CI run the step bench at ff_cold stopped in the operating point of its code-1 C(PG) point, which started from BETA 3. That point now keeps BETA at 0, which moves no device on PG.

@@ -1,0 +1,7 @@
+# Gate amplifier output ceiling at codes 0 and 1
+
+At codes 0 and 1 the gate amplifier cannot lift PG far enough to bring M20 down to the array's current. In the step bench at tt (extracted core, CI run of commit 4f26e95) PG stops at 0.958 V at code 0. VI is then 175 mV below VDDA, and M4, whose mirror diode M3 needs 0.52 V of VSG with the codes 0 to 3 tail, is at the edge of saturation. M20 still carries 107 nA at code 0 and 173 nA at code 1 instead of 0 and 125 nA. VIN rises until the CCII's upper half sinks the excess, so at code 0 it rests 17 mV below the window's upper edge, and at ss_hot the upper half's X device carries 216 nA (a run of the same deck with a sense source in series with it).
+
+This is why the low codes read high (0.69 uA at code 1 at tt, 1.07 uA at ss_hot), why the gate loop shows almost no gain at 10 kHz at code 1 (the gate amplifier is saturated and the CCII holds VIN), and why any offset moves the code-1 output further (mismatch note). A bleed current of 62 nA at the CCII's rectifier diodes was tried in the same deck at ss_hot; the X device then carried 354 nA, because the excess comes from M20 and not from the rectifier.
+
+Not fixed. The buffer needs a higher ceiling for PG as well as a lower floor (the follower headroom note). Wider M3 and M4, or a smaller VGS in the NMOS follower, would raise the ceiling but lower VI at code 255 towards the pair's tail and add capacitance at D1, whose pole already limits the margin at code 255. A common-source output stage on PG is the candidate the design review proposed.
