@@ -64,7 +64,7 @@ The loop phase margin was measured at all eight of its points on the schematic, 
 | VDDD, VSSD | supply | logic, same range |
 | IBIAS | in | 1 uA sunk by the IP from the bench |
 | IREF | in | 127.5 uA trim reference, sunk by the bench from SUM while READY is low; the IP opens its switch once trimmed |
-| OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; off at code 0 |
+| OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; at code 0 it still carries 0.43 uA at tt (listed in signoff/pending) |
 | CLK | in | 10 MHz |
 | RST_N | in | while low, the IP holds the trim set-up; the search starts on its release |
 | CODE[7:0] | in | sampled on the rising CLK edge |

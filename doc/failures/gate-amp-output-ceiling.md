@@ -4,4 +4,14 @@ At codes 0 and 1 the gate amplifier cannot lift PG far enough to bring M20 down 
 
 This is why the low codes read high (0.69 uA at code 1 at tt, 1.07 uA at ss_hot), why the gate loop shows almost no gain at 10 kHz at code 1 (the gate amplifier is saturated and the CCII holds VIN), and why any offset moves the code-1 output further (mismatch note). A bleed current of 62 nA at the CCII's rectifier diodes was tried in the same deck at ss_hot; the X device then carried 354 nA, because the excess comes from M20 and not from the rectifier.
 
+A narrower PMOS follower raises the ceiling by its larger VSG, and was tried in scratch copies (step and gate benches, schematics, 4 fingers in place of 40 um):
+
+| MPF width | Code 1 at tt | Code 1 at ss_hot | Code 0 at tt | Gate loop margin at code 255, tt |
+|---|---|---|---|---|
+| 40 um (kept) | 0.73 uA | 1.13 uA | 0.43 uA | 54.0 deg |
+| 16 um | 0.60 uA | 0.80 uA | | 45.3 deg |
+| 8 um | 0.55 uA | 0.66 uA | 0.16 uA | no loop gain |
+
+The same VSG lowers VI at code 255, where M2's drain then comes within 60 mV of the tail and the pair loses its gain. Between the codes, VI must swing about 0.34 V at tt, and the first stage gives it only about 0.28 V, from M4's saturation below VDDA to M2's above a tail that the NMOS pair holds some 0.55 V below VDDA.
+
 Not fixed. The buffer needs a higher ceiling for PG as well as a lower floor (the follower headroom note). Wider M3 and M4, or a smaller VGS in the NMOS follower, would raise the ceiling but lower VI at code 255 towards the pair's tail and add capacitance at D1, whose pole already limits the margin at code 255. A common-source output stage on PG is the candidate the design review proposed.
