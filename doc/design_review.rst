@@ -94,16 +94,16 @@ Findings
      - On a step from 255 to 1 at tt, I(M20) follows a hyperbolic tail (3.3 uA at 100 ns, 0.57 uA at 300 ns), because C(PG) was 2.75 pF and the code-1 boost was limited to 0.5 uA. The band was entered at 675 ns.
      - high
      - The mirror is at L = 0.6 um near gm/ID = 12, and C(PG) is now 0.19 pF at code 1 and 0.56 pF at code 255. The CCII keeps its 0.5 uA boost limit: a four-group CCII with gains up to 16 and no such limit oscillated in the whole DAC (see R18).
-     - loop bench, row ``c_pg``; step bench, figures ``c_pg1_pf``, ``c_pg255_pf``, ``im20_peak_fall_ua``, ``handover_fall_ua`` and row ``settle`` (304 ns at tt, missed)
+     - loop bench, row ``c_pg``; step bench, figures ``c_pg1_pf``, ``c_pg255_pf``, ``im20_peak_fall_ua``, ``handover_fall_ua`` and row ``settle`` (682 ns at tt on the drawn core, missed)
    * - R12
      - On a step from 1 to 255 at tt, PG overshot and the CCII let VIN go with about 2.5 uA of error, which then decayed through M20's output conductance for 500 ns.
      - high
-     - The gate amplifier finishes the approach. It does so, but slowly: the handover error is 2.0 uA and the tail decays with 52 ns, because the gate amplifier's pair saturates at the handover and its integrator slews at its 125 nA tail (G1, G5).
+     - The gate amplifier finishes the approach. On the drawn core at tt the rise hands over at 1.3 uA and its tail decays with 7.4 ns, but M20 peaks at 46 uA first and the edge takes 243 ns (G1, G5).
      - step bench, figures ``handover_rise_ua`` and ``tau_lin_rise_ns``; gate bench, rows ``gate_amp_tau_code255`` and ``gate_amp_margin``
    * - R13
      - On a step from 1 to 255, VIN dips to 0.675 V, under the array's 0.80 V floor, and the VIN-low half conveyed 13.7 uA at ss_hot against 32 uA.
      - high
-     - Not fixed in the kept CCII: VIN still dips to 0.66 V at tt. The four-group CCII conveyed 38 uA to 125 uA at every corner, but was not kept (R18).
+     - Not fixed in the kept CCII: VIN still dips to 0.48 V at tt on the drawn core. The four-group CCII conveyed 38 uA to 125 uA at every corner, but was not kept (R18).
      - step bench, figure ``vin_min_rise_v``; ccii bench, rows ``ccii_convey_low`` and ``ccii_convey_high``
    * - R14
      - In the loop bench at ss_cold at code 255 VIN rested at the window's lower edge, where the OTA's pair had no headroom, and the loop gain had no value.
@@ -113,13 +113,13 @@ Findings
    * - R15
      - Codes bench at code 7: a limit cycle of 5.6 LSB, because one CCII gain served codes 1 to 7.
      - medium
-     - BETA now has four groups in the logic, and the gate amplifier holds VIN inside the window at every code, so no code rests at an edge.
+     - BETA now has four groups in the logic, and the gate amplifier holds VIN inside the window at every code. The codes bench holds within 0.14 LSB at every corner; the step from 1 to 2 takes 107 ns at ss_hot against 100 ns, because code 1 rests near the upper edge there (G7).
      - codes bench, rows ``code_holds`` and ``low_code_steps``
    * - R16
      - C(X) was 0.36 pF at code 1 and 1.7 pF at code 255, from the OTA's 96 um2 input pair.
      - medium
      - The OTA's input pair is now 8 um2 and puts 16 fF on X. The rest of C(X) comes from the mirror and cascode devices on X, and the row is still missed. The OTA's offset (14 mV at 3 sigma) misses its own 2 mV row; the edge-to-edge gain row is not built.
-     - loop bench, row ``c_x`` (1.15 pF at code 255 at tt, missed)
+     - loop bench, row ``c_x`` (0.88 pF at code 255 at ss_hot, missed)
    * - R17
      - settle_ns was taken from the output current alone, while the load voltage lags by the 2 ns pole of 1 kOhm and 2 pF.
      - medium
@@ -143,8 +143,8 @@ Findings
    * - R21
      - A mirror at gm/ID = 12 leaves saturation at the window's top edge at ss_hot, and binary trim fingers of 0.23 um2 miss the trim DNL over mismatch.
      - medium
-     - X = VIN keeps the copy; trim DNL over 20 samples is a row of the trim bench. Unit fingers are not built.
-     - trim bench over 20 samples (not run in this change); compliance and gain at both rest edges not run yet (listed)
+     - X = VIN keeps the copy. The trim DNL over 20 samples is printed by the trim bench but held by no row; it is 0.10 to 0.62 steps, 10 samples over 0.25 (mismatch note). Unit fingers are not built.
+     - trim bench, figure ``trim_dnl_step`` over the 20 samples of the CI run; compliance and gain at both rest edges not run yet (listed)
    * - R22
      - Two non-dominant CCII poles at 2.5 k leave 46 degrees, and three gain groups with a high gain at codes 1 to 7 ring.
      - medium

@@ -30,7 +30,7 @@ def main(run_folder, png, run_name="a local run"):
     axes[3].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True)
-    figure.suptitle(f"Function bench, schematic, typical corner, {run_name} (drawn by tools/plot_function.py)", fontsize=9)
+    figure.suptitle(f"Function bench, typical corner, {run_name} (drawn by tools/plot_function.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=80)
 

@@ -35,7 +35,7 @@ def main(run_folder, png, run_name="a local run"):
     axes[0, 0].legend(loc="upper right", fontsize=7)
     axes[1, 0].legend(loc="lower right", fontsize=7)
     axes[0, 1].set_ylim(115, 135)
-    figure.suptitle(f"Step bench, schematic, typical corner, {run_name} (drawn by tools/plot_step.py)", fontsize=9)
+    figure.suptitle(f"Step bench, typical corner, {run_name} (drawn by tools/plot_step.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=70)
 

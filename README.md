@@ -25,36 +25,34 @@ The three phases of a step, their equations and the figures of each design that 
 
 ## Results
 
-Every figure in the table is from the schematic netlists with estimated wire loads, at the four corners tt, ss_hot, ss_cold and ff_cold. The table is copied from `spec/table.md` of the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), as signoff wrote it, before any cell was drawn. Rows that are missed or not measured are listed with their reasons in `signoff/pending`.
+The table is copied from `spec/table.md` of the CI run of commit f208d03 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25), as signoff wrote it. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
 
-Since then the mirror, the trim DAC, the cascode, the gate amplifier and the CCII have been drawn in Magic. They pass the kit's DRC and match their schematics in `signoff/core.toml` (the CCII apart from two wire-load estimates in its schematic), and every bench of `signoff/dac.toml` now simulates their extracted netlists. Their layouts, rows and extracted figures are in the [layout note](doc/layout.md). The whole sign-off has not been rerun on them.
+The drawn cells pass the kit's DRC and match their schematics in `signoff/core.toml`, which signs off with SIGNOFF PASS ([layout note](doc/layout.md)). The project's own rows on the blocks are in the [datasheet](doc/datasheet.md). Settling misses its 60 ns by a factor of ten or more on the drawn core. The five designs that were tried, and why the fall ends in a slow linear tail, are in the [settling note](doc/settling.md). The whole-circuit rows over mismatch and the blocks at the crossing corners are recorded outside CI ([mismatch note](doc/mismatch.md), [crossings note](doc/crossings.md)).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.18965 | % | tt | 0.18965 | 0.18965 | met on the schematic |
-| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.18965 | % | tt | 0.016549 | 0.18965 | met on the schematic |
-| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 1852 | ns | ff_cold | 987.1 | 1852 | missed on the schematic |
-| Settling, stretch goal | at most 30 | 1852 | ns | ff_cold | 987.1 | 1852 | missed on the schematic (stretch) |
-| Output excursion over the second half of each hold | at most 0.5 | 2.245 | LSB | ss_cold | 0.7434 | 2.245 | missed on the schematic |
-| Full-scale gain error after trim | at most 0.8 | 0.2557 | % | tt | 0.007843 | 0.2557 | met on the schematic |
-| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.5365 | % | tt sample 3 | 0.03843 | 0.5365 | met on the schematic |
-| Full-scale gain error before trim (reported) | no limit | 1.344 | % | tt | 0.4486 | 1.95 | measured on the schematic (stretch) |
-| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 2.551 | % | tt sample 1 | 0.02118 | 2.551 | measured on the schematic (stretch) |
+| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.014902 | % | tt | 0.014902 | 0.014902 | met on the schematic |
+| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.17576 | % | ss_hot | 0.014902 | 0.17576 | met on the schematic |
+| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 765.7 | ns | ff_cold | 623.6 | 765.7 | missed on the schematic |
+| Settling, stretch goal | at most 30 | 765.7 | ns | ff_cold | 623.6 | 765.7 | missed on the schematic (stretch) |
+| Output excursion over the second half of each hold | at most 0.5 | 0.5605 | LSB | ss_hot | 0.135 | 0.5605 | missed on the schematic |
+| Full-scale gain error after trim | at most 0.8 | 0.1765 | % | ss_hot | 0.0149 | 0.1765 | met on the schematic |
+| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2314 | % | tt sample 10 | 0 | 0.2314 | met on the schematic |
+| Full-scale gain error before trim (reported) | no limit | 1.227 | % | tt | 0.1153 | 5.31 | measured on the schematic (stretch) |
+| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 2.278 | % | tt sample 1 | 0.1655 | 2.492 | measured on the schematic (stretch) |
 | Trim search length in 10 MHz clock cycles | at most 24 | 22 | cycles | tt | 22 | 22 | met on the schematic |
-| Distance of the found trim code from the best one | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1398 | LSB | tt sample 14 | 0.01784 | 0.1398 | met on the schematic |
-| Worst \|DNL\|, stretch goal | at most 0.25 | 0.1398 | LSB | tt sample 14 | 0.01784 | 0.1398 | met on the schematic (stretch) |
-| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0958 | LSB | tt | 0.0004 | 0.0958 | met on the schematic |
-| Supply current at code 255, output current excluded | at most 160 | 71.91 | uA | tt | 71.91 | 71.91 | met on the schematic |
-| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 |  | deg |  |  |  | not measured |
+| Distance of the found trim code from the best one | at most 1 | 1 | codes | ss_hot | 0 | 1 | met on the schematic |
+| Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1132 | LSB | tt sample 15 | 0.02313 | 0.1132 | met on the schematic |
+| Worst \|DNL\|, stretch goal | at most 0.25 | 0.1132 | LSB | tt sample 15 | 0.02313 | 0.1132 | met on the schematic (stretch) |
+| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0524 | LSB | tt | 0.0082 | 0.0524 | met on the schematic |
+| Supply current at code 255, output current excluded | at most 160 | 98.645 | uA | tt | 98.645 | 98.645 | met on the schematic |
+| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 61.82 | deg | ff_cold code=1 | 61.82 | 94.05 | met on the schematic |
 | Model full-scale settling time against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Self-checking trim bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
 | Routing violations of the trim logic | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-
-The loop phase margin was measured at all eight of its points on the schematic, one `signoff sim` of the loop bench per corner, from 60.8 deg (ff_cold, code 255) to 71.9 deg (ss_cold, code 1). At ss_cold and code 255 the DC solution is fragile, and the loop bench gives it a 1 TOhm shunt on every node and more Newton iterations. The loop post script reports 435 deg at that point, because it unwraps the phase through a sharp resonance near 10 kHz. The phase at the 41 MHz crossing is -105 deg, a margin of 75 deg. The project's own rows on the blocks are in the [datasheet](doc/datasheet.md), with its plots, which `make plots` draws from a sign-off run.
 
 ## Ports
 
@@ -109,26 +107,27 @@ The array, trim DAC and drivers are regular cells, typed out by a short script b
 
 ## CPU time
 
-CPU time of each bench in the CI run of commit e0cc1ba (`.ci/run` on a fresh clone, 2026-12-25), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the CPU table of the Architecture (Budgets).
+CPU time of each bench in the CI run of commit f208d03 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the CPU table of the Architecture (Budgets).
 
 | Bench | Runs | Minutes a run | CPU minutes | Planned CPU minutes |
 |---|---|---|---|---|
-| trim | 24 | 2.14 | 51.4 | 48 |
-| function | 4 | 1.45 | 5.8 | 16 |
-| step | 4 | 1.31 | 5.3 | 8 |
-| codes | 4 | 1.51 | 6.0 | |
-| reset | 1 | 2.06 | 2.1 | |
-| supply | 1 | 1.05 | 1.0 | 3 |
-| dnl | 20 | 0.03 | 0.6 | 10 |
-| compliance | 4 | 0.18 | 0.7 | 2 |
-| loop | 8 | 0.09 | 0.8 | 4 |
-| block benches (ota, comparator, array, bias, ccii, drivers) | 64 | | 7.3 | 20 |
-| total | | | 80.9 | 149 |
+| trim | 24 | 7.55 | 181.2 | 48 |
+| function | 4 | 4.21 | 16.9 | 16 |
+| step | 4 | 5.43 | 21.7 | 8 |
+| codes | 4 | 4.48 | 17.9 |  |
+| reset | 1 | 5.21 | 5.2 |  |
+| supply | 1 | 2.69 | 2.7 | 3 |
+| dnl | 20 | 0.04 | 0.8 | 10 |
+| compliance | 4 | 0.64 | 2.5 | 2 |
+| loop | 8 | 1.27 | 10.1 | 4 |
+| block benches (array, bias, ccii, comparator, drivers, gate_amp, ota) | 96 | | 12.9 | 20 |
+| total | | | 272.0 | 149 |
 
-The whole sign-off took 11 minutes on 8 cores. It was not run on 2 cores; from the CPU total it would take about 45 minutes there.
+The whole CI run took 36 minutes on 8 cores. It was not run on 2 cores. From its CPU total of 272 minutes it would take over two hours there, about four times CI's 30-minute aim. The trim bench's 24 whole-circuit searches take most of it, and every whole-circuit run takes two and a half to four times as long as in the run of commit e0cc1ba, before the gate amplifier was added and any cell was drawn.
 
 ## Notes on the specification
 
 - The mirror, trim DAC, cascode, gate amplifier and CCII are simulated from their extracted layouts. Every other block is still a schematic with estimated wire loads.
+- CI runs longer than its 30-minute aim on 2 cores (see CPU time).
 - The specification asks for two of the kit's rules (LU.b and the wide-metal spacing) to be measured by a script of our own as well. No such script is written, because sign-off checks are not duplicated in the project. The kit's own deck, run by the drc check of `signoff/core.toml`, measures both on every drawn cell. This is listed in signoff/pending.
 - The supply-current row counts both supply pins (VDDA and VDDD), less the output current.

@@ -39,6 +39,10 @@ The step bench also prints the output at code 1 and at code 255 before trim.
 | 19 | 0.625 | 126.77 | 177 | 477 | 0.063 |
 | 20 | 0.668 | 126.02 | 161 | 504 | 0.070 |
 
+## Trim DNL
+
+The trim bench prints the worst trim step against the mean step (`trim_dnl_step`) in each of the 20 mismatch samples that the locked gain-error row runs, but the project's trim DNL row holds it at the four corners only. In the CI run of commit 4f26e95 (extracted trim DAC) the 20 samples at tt gave 0.10 to 0.62 steps, and 10 of them exceed the row's 0.25 steps. The binary fingers of 0.33 um by 0.6 um are too small to match to a quarter of the LSB finger. The found code still lands within one code of the best in every sample, and the gain error after trim stays at or under 0.23 %.
+
 ## Findings
 
 - In sample 5 the output cycles at codes 0 and 1 for the whole hold, between 3.5 uA and 60 uA, with VIN swinging from 0.81 V to 1.08 V across both window edges. The step post finds no settled value there. The window of that sample lies 17 mV to 27 mV below the nominal one.
