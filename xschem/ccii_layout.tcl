@@ -1,6 +1,12 @@
 source [file join [file dirname [info script]] layout_common.tcl]
 start_cell ccii
 
+# A matched pair as two fingers each, in A B B A order
+proc abba {finger a gate_a nets_a b gate_b nets_b} {
+    return [list [list ${a}_0 $finger $gate_a $nets_a] [list ${b}_0 $finger $gate_b $nets_b] \
+        [list ${b}_1 $finger $gate_b $nets_b] [list ${a}_1 $finger $gate_a $nets_a]]
+}
+
 # DEVICES
 set bias_unit [make_device sg13_lv_nmos w 2 l 2 nf 1 topc 1 botc 0]
 set tail_z [make_device sg13_lv_nmos w 1 l 2 nf 1 topc 1 botc 0]
@@ -73,15 +79,9 @@ set bottom [expr {[row 0.0 [line_up 2.0 0.5 $items] {IB TL TU VL} IB psd VSSA $r
 # Each 8u device is two 4u fingers in A B B A order, both pairs between dummies.
 set items [list \
     [dummy DUMMY_PAIR_0 $pair_finger] \
-    [list ML1_0 $pair_finger VIN {DL TL}] \
-    [list ML2_0 $pair_finger VL {GL TL}] \
-    [list ML2_1 $pair_finger VL {GL TL}] \
-    [list ML1_1 $pair_finger VIN {DL TL}] \
+    {*}[abba $pair_finger ML1 VIN {DL TL} ML2 VL {GL TL}] \
     [dummy DUMMY_PAIR_1 $pair_finger] \
-    [list MU1_0 $pair_finger VIN {GU TU}] \
-    [list MU2_0 $pair_finger VH {DU TU}] \
-    [list MU2_1 $pair_finger VH {DU TU}] \
-    [list MU1_1 $pair_finger VIN {GU TU}] \
+    {*}[abba $pair_finger MU1 VIN {GU TU} MU2 VH {DU TU}] \
     [dummy DUMMY_PAIR_2 $pair_finger]]
 set bottom [row $bottom [line_up 40.0 0.5 $items] {DL GL GU DU TL TU} {VIN VL VH} psd VSSA $ring_left $ring_right 1.0]
 
@@ -93,22 +93,13 @@ set well_bottom [expr {$bottom + 1.5}]
 set bottom [expr {$well_bottom + 0.5}]
 set items [list \
     [dummy DUMMY_LOAD_0 $load_finger] \
-    [list MLP1_0 $load_finger DL {DL VDDA}] \
-    [list MLP2_0 $load_finger DL {GL VDDA}] \
-    [list MLP2_1 $load_finger DL {GL VDDA}] \
-    [list MLP1_1 $load_finger DL {DL VDDA}] \
+    {*}[abba $load_finger MLP1 DL {DL VDDA} MLP2 DL {GL VDDA}] \
     [dummy DUMMY_LOAD_1 $load_finger] \
-    [list MUP1_0 $load_finger DU {DU VDDA}] \
-    [list MUP2_0 $load_finger DU {GU VDDA}] \
-    [list MUP2_1 $load_finger DU {GU VDDA}] \
-    [list MUP1_1 $load_finger DU {DU VDDA}] \
+    {*}[abba $load_finger MUP1 DU {DU VDDA} MUP2 DU {GU VDDA}] \
     [dummy DUMMY_LOAD_2 $load_finger] \
     {GAP 1.0} \
     [dummy DUMMY_DRIVE_0 $drive_finger] \
-    [list MPDU_0 $drive_finger PDU {PDU VDDA}] \
-    [list MZU_0 $drive_finger PDU {PG VDDA}] \
-    [list MZU_1 $drive_finger PDU {PG VDDA}] \
-    [list MPDU_1 $drive_finger PDU {PDU VDDA}] \
+    {*}[abba $drive_finger MPDU PDU {PDU VDDA} MZU PDU {PG VDDA}] \
     [dummy DUMMY_DRIVE_1 $drive_finger]]
 set bottom [row $bottom [line_up 40.0 0.5 $items] {DL GL DU GU PDU PG} {DL DU PDU} nsd VDDA 36.0 [expr {$spine_left - 2.0}] 1.0]
 
