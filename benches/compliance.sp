@@ -30,9 +30,17 @@ rstb lows stb 200
 xdut vdda 0 ibias_pin iref_pin out_pin
 + code code code code code code code code t t t t t4 half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
+* REST AT THE WINDOW EDGES
+* The first sweep leaves VREF where the gate amplifier's own resistor sets it, at the window centre.
+* For the next two, a 1 S conductance holds VREF at VDDA - 0.16 V or VDDA - 0.26 V, so the gate
+* amplifier rests VIN at the window's upper or lower edge; X follows VIN through the OTA.
+vforce force 0 0
+vedge edge 0 0
+bforce xdut.xcore.xgamp.vref 0 i = v(force)*(v(xdut.xcore.xgamp.vref) - v(vdda) + 0.21 - v(edge))
+
 .control
 set num_threads=1
-save i(vmeas) v(out) v(xdut.vin)
+save i(vmeas) v(out) v(xdut.vin) v(vdda) v(xdut.xcore.xgamp.vref)
 tran 5n 9u
 meas tran i_low avg i(vmeas) from=5.5u to=6u
 meas tran i_high avg i(vmeas) from=8.5u to=9u
@@ -41,5 +49,27 @@ let fs_shift_lsb = abs(i_high - i_low)/0.5e-6
 let fs_low_ua = i_low*1e6
 let fs_high_ua = i_high*1e6
 print fs_shift_lsb fs_low_ua fs_high_ua vin_rest_v
+
+* the same sweep with VIN resting at the upper edge, then at the lower edge; each sweep is a plot
+* of its own (tran2, tran3), so the figures name the plot they come from
+alter vforce dc = 1
+alter vedge dc = 0.05
+tran 5n 9u
+meas tran i_low_up avg i(vmeas) from=5.5u to=6u
+meas tran i_high_up avg i(vmeas) from=8.5u to=9u
+meas tran vin_up_v avg v(xdut.vin) from=5.5u to=6u
+alter vedge dc = -0.05
+tran 5n 9u
+meas tran i_low_down avg i(vmeas) from=5.5u to=6u
+meas tran i_high_down avg i(vmeas) from=8.5u to=9u
+meas tran vin_down_v avg v(xdut.vin) from=5.5u to=6u
+let shift_up_lsb = abs(tran2.i_high_up - tran2.i_low_up)/0.5e-6
+let shift_down_lsb = abs(i_high_down - i_low_down)/0.5e-6
+let fs_shift_edges_lsb = max(shift_up_lsb, shift_down_lsb)
+* gain change between the two rest edges at OUT = 0.45 V, against the full scale at the centre
+let gain_edges_pct = abs(tran2.i_low_up - i_low_down)/tran1.i_low*100
+let vin_up_mv = (tran2.vin_up_v - tran1.vin_rest_v)*1e3
+let vin_down_mv = (vin_down_v - tran1.vin_rest_v)*1e3
+print shift_up_lsb shift_down_lsb fs_shift_edges_lsb gain_edges_pct vin_up_mv vin_down_mv
 .endc
 .end

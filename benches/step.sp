@@ -3,8 +3,9 @@
 .include $ROOT/spice/dac_analog.spice
 
 * The operating points at power-up and of the C(PG) points need more iterations than the default and
-* a shunt on nodes that every device leaves open at zero supply.
-.option itl1=5000 itl6=5000 rshunt=1e12
+* a shunt on nodes that every device leaves open at zero supply. They go straight to gmin stepping:
+* the plain Newton start failed on the code-255 C(PG) point at ff_cold.
+.option itl1=5000 itl6=5000 rshunt=1e12 noopiter
 
 * SUPPLY AND BIAS
 vsupply vs 0 pwl(0 0 0.1u 0 1.1u {vdd})

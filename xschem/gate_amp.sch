@@ -38,11 +38,11 @@ C {lab_pin.sym} 820 290 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 820 260 0 1 {name=l14 lab=VSSA}
 T {long pair: its Vgs keeps the pair saturated with VIN 0.21 V below VDDA} 840 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 230 0 1 {name=l15 lab=VI}
+C {lab_pin.sym} 1620 230 0 1 {name=l15 lab=D2}
 C {lab_pin.sym} 1580 260 0 0 {name=l16 lab=VREF}
 C {lab_pin.sym} 1620 290 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 1620 260 0 1 {name=l18 lab=VSSA}
-T {output side, so VI rises with VIN} 1640 300 0 0 0.2 0.2 {}
+T {its current reaches VI through M3B, M5 and the M6 and M7 mirror} 1640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 260 0 0 {name=M3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 230 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 2380 260 0 0 {name=l20 lab=D1}
@@ -54,15 +54,39 @@ C {lab_pin.sym} 3220 230 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 3180 260 0 0 {name=l24 lab=D1}
 C {lab_pin.sym} 3220 290 0 1 {name=l25 lab=VI}
 C {lab_pin.sym} 3220 260 0 1 {name=l26 lab=VDDA}
-T {mirror output into the PI node} 3240 300 0 0 0.2 0.2 {}
+T {mirror output into the PI node: VI swings from M7 up to M4, about 0.1 V from either rail} 3240 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 260 0 0 {name=M3B l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 230 0 1 {name=l111 lab=VDDA}
+C {lab_pin.sym} 3980 260 0 0 {name=l112 lab=D2}
+C {lab_pin.sym} 4020 290 0 1 {name=l113 lab=D2}
+C {lab_pin.sym} 4020 260 0 1 {name=l114 lab=VDDA}
+T {M2's mirror diode, the same as M3 so that both sides match} 4040 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 260 0 0 {name=M5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 230 0 1 {name=l115 lab=VDDA}
+C {lab_pin.sym} 4780 260 0 0 {name=l116 lab=D2}
+C {lab_pin.sym} 4820 290 0 1 {name=l117 lab=D3}
+C {lab_pin.sym} 4820 260 0 1 {name=l118 lab=VDDA}
+T {copies M2's current down to the NMOS mirror} 4840 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 260 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 230 0 1 {name=l119 lab=D3}
+C {lab_pin.sym} 5580 260 0 0 {name=l120 lab=D3}
+C {lab_pin.sym} 5620 290 0 1 {name=l121 lab=VSSA}
+C {lab_pin.sym} 5620 260 0 1 {name=l122 lab=VSSA}
+T {NMOS mirror diode, short for a high pole at the 125 nA side current of code 255} 5640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 260 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6420 230 0 1 {name=l123 lab=VI}
+C {lab_pin.sym} 6380 260 0 0 {name=l124 lab=D3}
+C {lab_pin.sym} 6420 290 0 1 {name=l125 lab=VSSA}
+C {lab_pin.sym} 6420 260 0 1 {name=l126 lab=VSSA}
+T {pulls VI down to about 0.1 V, so PG reaches code 255 at ss_hot} 6440 300 0 0 0.2 0.2 {}
 T {TAIL, SCALED BY BETA} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MT0 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MT0 l=4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 490 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 780 520 0 0 {name=l28 lab=IB}
 C {lab_pin.sym} 820 550 0 1 {name=l29 lab=VSSA}
 C {lab_pin.sym} 820 520 0 1 {name=l30 lab=VSSA}
-T {codes 64 to 255, 125 nA} 840 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=MT1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {codes 64 to 255, 250 nA: the symmetric stage needs twice the old tail for its mirror poles at code 255} 840 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=MT1 l=4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 1 {name=l31 lab=T1}
 C {lab_pin.sym} 1580 520 0 0 {name=l32 lab=IB}
 C {lab_pin.sym} 1620 550 0 1 {name=l33 lab=VSSA}
@@ -110,33 +134,21 @@ C {lab_pin.sym} 3180 780 0 0 {name=l60 lab=BP0}
 C {lab_pin.sym} 3220 810 0 1 {name=l61 lab=T3}
 C {lab_pin.sym} 3220 780 0 1 {name=l62 lab=VSSA}
 T {PI NETWORK} 0 1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 800 1040 0 0 {name=RZ w=0.5u l=152u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1040 0 0 {name=RZ w=0.5u l=76u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1010 0 1 {name=l63 lab=VI}
 C {lab_pin.sym} 800 1070 0 1 {name=l64 lab=VC}
-T {77 kOhm, proportional gain with the tail's gm} 840 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CI model=cap_cmim w=20u l=25u m=1 spiceprefix=X}
+T {38 kOhm, proportional gain with the tail's gm; half the old value, so the VI pole on MPF's gate stays above the crossover} 840 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CI model=cap_cmim w=20u l=25u m=2 spiceprefix=X}
 C {lab_pin.sym} 1600 1010 0 1 {name=l65 lab=VC}
 C {lab_pin.sym} 1600 1070 0 1 {name=l66 lab=VSSA}
-T {integrator; the CCII's Z current enters here, so the integrator follows every slew} 1640 1080 0 0 0.2 0.2 {}
+T {integrator, two plates, so the PI zero stays with the halved RZ; the CCII's Z current enters here, so the integrator follows every slew} 1640 1080 0 0 0.2 0.2 {}
 T {BUFFER TO PG} 2400 1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1040 0 0 {name=MNF l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1010 0 1 {name=l67 lab=VDDA}
-C {lab_pin.sym} 3180 1040 0 0 {name=l68 lab=VI}
-C {lab_pin.sym} 3220 1070 0 1 {name=l69 lab=VS}
-C {lab_pin.sym} 3220 1040 0 1 {name=l70 lab=VSSA}
-T {level shift down, Vgs a little above the PMOS follower's Vsg so VI stays inside the stage's range} 3240 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNB l=4u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l71 lab=VS}
-C {lab_pin.sym} -20 1300 0 0 {name=l72 lab=IB}
-C {lab_pin.sym} 20 1330 0 1 {name=l73 lab=VSSA}
-C {lab_pin.sym} 20 1300 0 1 {name=l74 lab=VSSA}
-T {2 uA, keeps the VS pole near 1 GHz} 40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MPF l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l75 lab=PG}
-C {lab_pin.sym} 780 1300 0 0 {name=l76 lab=VS}
+C {lab_pin.sym} 780 1300 0 0 {name=l76 lab=VI}
 C {lab_pin.sym} 820 1330 0 1 {name=l77 lab=VSSA}
 C {lab_pin.sym} 820 1300 0 1 {name=l78 lab=PG}
-T {PG follower, own well; sinks the slew of a rising step, low output resistance for the PG pole} 840 1340 0 0 0.2 0.2 {}
+T {PG follower on VI itself, own well; PG = VI + Vsg reaches 0.1 V below VDDA at code 0, sinks the slew of a rising step, low output resistance for the PG pole} 840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPB l=1u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l79 lab=VDDA}
 C {lab_pin.sym} 1580 1300 0 0 {name=l80 lab=PBG}
@@ -161,12 +173,12 @@ C {lab_pin.sym} 780 1560 0 0 {name=l92 lab=PBG}
 C {lab_pin.sym} 820 1590 0 1 {name=l93 lab=NB3}
 C {lab_pin.sym} 820 1560 0 1 {name=l94 lab=VDDA}
 T {0.25 uA, a quarter of MPD} 840 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MD3 l=4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MD3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1530 0 1 {name=l95 lab=NB3}
 C {lab_pin.sym} 1580 1560 0 0 {name=l96 lab=NB3}
 C {lab_pin.sym} 1620 1590 0 1 {name=l97 lab=VSSA}
 C {lab_pin.sym} 1620 1560 0 1 {name=l98 lab=VSSA}
-T {boost diode, two tail units: what MRS leaves of 0.25 uA} 1640 1600 0 0 0.2 0.2 {}
+T {boost diode, one tail unit, so MT2 and MT3 carry twice what MRS leaves of 0.25 uA} 1640 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=MRP l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1530 0 1 {name=l99 lab=VDDA}
 C {lab_pin.sym} 2380 1560 0 0 {name=l100 lab=PG}

@@ -10,6 +10,7 @@ set pullup [make_device sg13_lv_pmos w 2 l 1 nf 1 topc 1 botc 0]
 set boost [make_device sg13_lv_pmos w 0.5 l 1 nf 1 topc 1 botc 0]
 set replica [make_device sg13_lv_pmos w 0.5 l 0.6 nf 1 topc 1 botc 0]
 set replica_load [make_device sg13_lv_nmos w 0.5 l 1 nf 1 topc 1 botc 0]
+set nmirror [make_device sg13_lv_nmos w 1 l 0.5 nf 1 topc 1 botc 0]
 set follower [make_device sg13_lv_pmos w 10 l 0.13 nf 4 topc 1 botc 0 conn_gates 1]
 set segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 37.875 nx 1 m 1 guard 0 vias 0 bar 0]
 set short_segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 38 nx 1 m 1 guard 0 vias 0 bar 0]
@@ -19,23 +20,22 @@ load $::top
 # SPINE
 # Every net that leaves a row runs on its own vertical Metal3 trunk at the right edge. Rows
 # bring their rails across on Metal2 and drop onto the trunk with a via.
-# D1, VI, VS and TAIL carry the loop's low-current poles, and each femtofarad on D1 costs about
-# a degree of phase margin at code 255. Their trunks are nearest the devices, and the rows
+# D1, D2, D3, VI and TAIL carry the loop's low-current poles, and each femtofarad on D1 costs
+# about a degree of phase margin at code 255. Their trunks are nearest the devices, and the rows
 # that carry them space their rails wider than the bank does. D1 runs on a trunk of its own
 # just left of the pair.
-set spine_left 72.0
+set spine_left 75.0
 set spine_pitch 1.0
-set spine_nets {VI VS PG VC VIN TAIL VREF IB PBG T1 T2 T3 NB3 RD BP0 BP1 VDDA VSSA}
+set spine_nets {VI D2 D3 PG VC VIN TAIL VREF IB PBG T1 T2 T3 NB3 RD BP0 BP1 VDDA VSSA}
 set local_trunk(D1) 61.6
 set ring_left -8.0
 set ring_right [expr {$spine_left + [llength $spine_nets] * $spine_pitch + 1.0}]
 # CURRENT SOURCES
 # Every 1u/4u device on IB or NB3 is one unit, in rows that end at the same place on the right
 # with a dummy at each end. Four bias rows of eight hold MB, MR and MPS, each symmetric about the
-# row centre. Five tail rows hold MT3, with MD3 in the middle of the two lowest and MT0, MT1 and
-# MT2 at the right-hand end of the top rows, next to the switches. MNB has two rows of its own
-# below the follower.
-set drain_of {MB IB MR VREF MNB VS MPS PBG MT0 TAIL MT1 T1 MT2 T2 MT3 T3 MD3 NB3}
+# row centre. Five tail rows hold MT3, with MD3 in the middle of the lowest and MT0, MT1 and
+# MT2 at the right-hand end of the top rows, next to the switches.
+set drain_of {MB IB MR VREF MPS PBG MT0 TAIL MT1 T1 MT2 T2 MT3 T3 MD3 NB3}
 set gate_of {MT3 NB3 MT2 NB3 MD3 NB3}
 proc bank_row {bottom name order {pitch 0.66} {extra {}}} {
     set first [expr {13 - [llength $order]}]
@@ -79,10 +79,10 @@ set replica_entries [list \
 set bias_order {MB MR MPS MB MB MPS MR MB}
 set tail_rows {
     {MT3 MT3 MT3 MT3 MT3 MT3 MD3 MT3 MT3 MT3 MT3 MT3 MT3}
-    {MT3 MT3 MT3 MT3 MT3 MT3 MD3 MT3 MT3 MT3 MT3 MT3 MT3}
+    {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3}
     {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2}
     {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2}
-    {MT3 MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2 MT2 MT1 MT0}
+    {MT3 MT3 MT3 MT3 MT3 MT3 MT2 MT2 MT2 MT1 MT1 MT0 MT0}
 }
 set bottom 0.0
 foreach row_index {0 1 2} {
@@ -104,19 +104,22 @@ set entries [list \
     [list MS3B $switch 69.4 BP0 {S3 T3}]]
 set bottom [expr {[row $bottom $entries {TAIL T1 T2 S3 T3} {BP0 BP1} psd VSSA $ring_left $ring_right 1.2] + 0.5}]
 
-# INPUT PAIR AND LEVEL SHIFT
-# M1 and M2 sit side by side between two dummies, both drawn the same way round.
+# INPUT PAIR AND NMOS MIRROR
+# M1 and M2 sit side by side between two dummies, both drawn the same way round; the NMOS mirror
+# M6 and M7 closes the row, with a dummy of its own at the spine end.
 set entries [list \
     [list DUMMY_PAIR_0 $pair 61.0 {} {}] \
     [list M1 $pair 63.0 VIN {D1 TAIL}] \
-    [list M2 $pair 65.0 VREF {VI TAIL}] \
+    [list M2 $pair 65.0 VREF {D2 TAIL}] \
     [list DUMMY_PAIR_1 $pair 67.0 {} {}] \
-    [list MNF $pair 69.0 VI {VDDA VS}]]
-set bottom [row $bottom $entries {D1 VI TAIL VS VDDA} {VIN VREF VI} psd VSSA $ring_left $ring_right 1.2]
+    [list M6 $nmirror 69.0 D3 {D3 VSSA}] \
+    [list M7 $nmirror 71.0 D3 {VI VSSA}] \
+    [list DUMMY_MIRROR $nmirror 73.0 {} {}]]
+set bottom [row $bottom $entries {D1 D2 TAIL D3 VI} {VIN VREF D3} psd VSSA $ring_left $ring_right 1.2]
 
 # PMOS LOADS AND PULL-UP
-# MPD in the middle of the twelve MPB fingers, then M3 and M4 between two dummies nearest the
-# spine, all in one N-well on VDDA. MBP and the M20 replica MRP close the row on the left, so
+# MPD in the middle of the twelve MPB fingers, then M3, M4, M3B and M5 between two dummies
+# nearest the spine, all in one N-well on VDDA. MBP and the M20 replica MRP close the row on the left, so
 # MRP's gate joins PG in the row that already carries it.
 set well_bottom [expr {$bottom + 1.5}]
 set bottom [expr {$well_bottom + 0.5}]
@@ -137,51 +140,51 @@ lappend entries \
     [list DUMMY_LOAD_0 $load 63.2 {} {}] \
     [list M3 $load 64.8 D1 {D1 VDDA}] \
     [list M4 $load 66.4 D1 {VI VDDA}] \
-    [list DUMMY_LOAD_1 $load 68.0 {} {}]
-set band_top [row $bottom $entries {D1 VI PG PBG NB3 RD} {D1 PBG PG} nsd VDDA 24.0 69.2 1.2]
+    [list M3B $load 68.0 D2 {D2 VDDA}] \
+    [list M5 $load 69.6 D2 {D3 VDDA}] \
+    [list DUMMY_LOAD_1 $load 71.2 {} {}]
+set band_top [row $bottom $entries {D1 D2 D3 VI PG PBG NB3 RD} {D1 D2 PBG PG} nsd VDDA 24.0 72.4 1.2]
 set well_top [expr {$row_y + 2.0}]
-rect nwell 23.5 $well_bottom 69.7 $well_top
+rect nwell 23.5 $well_bottom 72.9 $well_top
 set bottom [expr {[substrate_strip [expr {max($band_top, $well_top) + 1.2}]] + 1.2}]
 
-# FOLLOWER BIAS
-set mnb_order [lrepeat 8 MNB]
-foreach name {F0 F1} {
-    set bottom [bank_row $bottom $name $mnb_order 1.6]
-}
-
 # PG FOLLOWER
-# MPF has a well of its own, tied to its source PG.
+# MPF has a well of its own, tied to its source PG, and its gate on VI.
 set well_bottom [expr {$bottom + 0.7}]
 set bottom [expr {$well_bottom + 0.5}]
-set entries [list [list MPF $follower 68.0 VS {PG VSSA PG VSSA PG}]]
-set band_top [row $bottom $entries VSSA VS nsd PG 65.5 70.5 1.2]
+set entries [list [list MPF $follower 68.0 VI {PG VSSA PG VSSA PG}]]
+set band_top [row $bottom $entries VSSA VI nsd PG 65.5 70.5 1.2]
 set well_top [expr {$row_y + 6.0}]
 rect nwell 65.0 $well_bottom 71.0 $well_top
 set bottom [expr {[substrate_strip [expr {max($band_top, $well_top) + 1.2}]] + 1.5}]
 
 # RESISTORS
-# RR is eight 37.875 um segments and RZ four 38 um segments of the 0.5 um rppd, joined in series
+# RR is eight 37.875 um segments and RZ two 38 um segments of the 0.5 um rppd, joined in series
 # at alternate ends, so every outer terminal lands at the bottom, next to the rows. RZ stands
-# beside the spine, so VI reaches it in a few microns.
+# beside the spine, so VI reaches it in a few microns; RR stands at the left edge, clear of the
+# two capacitor plates.
 set rails_bottom [expr {$bottom + 0.3}]
 set centre [expr {$rails_bottom + 4 * 0.66 + 0.6 + 19.5}]
-set rr_head [chain $segment RR 20.0 8 $centre]
-set rz_head [chain $short_segment RZ 65.5 4 $centre]
-set terminals [list VDDA 20.0 $rr_head VREF 30.5 $rr_head VC 65.5 $rz_head VI 70.0 $rz_head]
+set rr_head [chain $segment RR 2.0 8 $centre]
+set rz_head [chain $short_segment RZ 65.5 2 $centre]
+set terminals [list VDDA 2.0 $rr_head VREF 12.5 $rr_head VC 65.5 $rz_head VI 67.0 $rz_head]
 chain_terminals $terminals $rails_bottom
 set cell_top [expr {$centre + 20.5}]
 
 # INTEGRATING CAPACITOR
-# The top plate (VC) leaves on TopMetal1 and the bottom plate (VSSA) on Metal5, each well clear
-# of the MIM area, because Via4 and TopVia1 may not land near it.
+# Two plates side by side. The top plates (VC) leave on TopMetal1 and the bottom plates (VSSA) on
+# Metal5, each well clear of the MIM area, because Via4 and TopVia1 may not land near it.
+set cap_left 27.5
 set cap_x 50.0
-getcell $capacitor child 0 0 parent [um $cap_x] [um $centre]
-identify CI
-select clear
+foreach {name x} [list CI_0 $cap_left CI_1 $cap_x] {
+    getcell $capacitor child 0 0 parent [um $x] [um $centre]
+    identify $name
+    select clear
+}
 set plate_right [expr {$cap_x + 10.6}]
 set stack_x [expr {$plate_right + 2.5}]
 set y [expr {$centre + 8.0}]
-rect m6 [expr {$cap_x}] [expr {$y - 1.0}] [expr {$stack_x + 1.0}] [expr {$y + 1.0}]
+rect m6 [expr {$cap_left}] [expr {$y - 1.0}] [expr {$stack_x + 1.0}] [expr {$y + 1.0}]
 rect m5 [expr {$stack_x - 0.5}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
 rect via5 [expr {$stack_x - 0.35}] [expr {$y - 0.35}] [expr {$stack_x + 0.35}] [expr {$y + 0.35}]
 via4 $stack_x $y
@@ -189,7 +192,7 @@ rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x VC] + 0.15}] [expr {$y + 0.1
 via3 [trunk_x VC] $y
 lappend drops(VC) $y
 set y [expr {$centre - 8.0}]
-rect m5 [expr {$plate_right - 1.0}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
+rect m5 [expr {$cap_left}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
 via4 $stack_x $y
 rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x VSSA] + 0.15}] [expr {$y + 0.15}]
 via3 [trunk_x VSSA] $y
