@@ -94,7 +94,7 @@ Findings
      - On a step from 255 to 1 at tt, I(M20) follows a hyperbolic tail (3.3 uA at 100 ns, 0.57 uA at 300 ns), because C(PG) was 2.75 pF and the code-1 boost was limited to 0.5 uA. The band was entered at 675 ns.
      - high
      - The mirror is at L = 0.6 um near gm/ID = 12, and C(PG) is now 0.19 pF at code 1 and 0.56 pF at code 255. The CCII keeps its 0.5 uA boost limit: a four-group CCII with gains up to 16 and no such limit oscillated in the whole DAC (see R18).
-     - loop bench, row ``c_pg``; step bench, figures ``c_pg1_pf``, ``c_pg255_pf``, ``im20_peak_fall_ua``, ``handover_fall_ua`` and row ``settle`` (682 ns at tt on the drawn core, missed)
+     - loop bench, row ``c_pg``; step bench, figures ``c_pg1_pf``, ``c_pg255_pf``, ``im20_peak_fall_ua``, ``handover_fall_ua`` and row ``settle`` (684 ns at tt on the drawn core in the CI run of commit 8d12d7d, missed)
    * - R12
      - On a step from 1 to 255 at tt, PG overshot and the CCII let VIN go with about 2.5 uA of error, which then decayed through M20's output conductance for 500 ns.
      - high
@@ -113,7 +113,7 @@ Findings
    * - R15
      - Codes bench at code 7: a limit cycle of 5.6 LSB, because one CCII gain served codes 1 to 7.
      - medium
-     - BETA now has four groups in the logic, and the gate amplifier holds VIN inside the window at every code. The codes bench holds within 0.14 LSB at every corner; the step from 1 to 2 takes 107 ns at ss_hot against 100 ns, because code 1 rests near the upper edge there (G7).
+     - BETA now has four groups in the logic, and the gate amplifier holds VIN inside the window at every code. The codes bench holds within 0.14 LSB at every corner. The step from 1 to 2 took 107 ns at ss_hot against 100 ns while code 1 rested near the upper edge (G7); with the symmetric first stage of the gate amplifier it takes 25 ns to 47 ns (codes bench, drawn core, commit 8d12d7d).
      - codes bench, rows ``code_holds`` and ``low_code_steps``
    * - R16
      - C(X) was 0.36 pF at code 1 and 1.7 pF at code 255, from the OTA's 96 um2 input pair.
@@ -139,12 +139,12 @@ Findings
      - Finishing the code-255 tail through the dead zone needs gds20 of 62.5 uS or more, which makes the gain depend on VIN's rest position.
      - high
      - The dead-zone route is dropped; the gate amplifier finishes the tail and M20 stays at L = 0.6 um.
-     - step bench; the gain at either rest edge is not run yet (listed)
+     - step bench; compliance bench, rows ``compliance_rest_edges`` and ``gain_rest_edges`` with the gate amplifier's reference held at either window edge. The gain moves by 0.8 % to 2.3 % between the edges, because the CCII starts to convey there; the row is missed and listed
    * - R21
      - A mirror at gm/ID = 12 leaves saturation at the window's top edge at ss_hot, and binary trim fingers of 0.23 um2 miss the trim DNL over mismatch.
      - medium
      - X = VIN keeps the copy. The trim DNL over 20 samples is printed by the trim bench but held by no row; it is 0.10 to 0.62 steps, 10 samples over 0.25 (mismatch note). Unit fingers are not built.
-     - trim bench, figure ``trim_dnl_step`` over the 20 samples of the CI run; compliance and gain at both rest edges not run yet (listed)
+     - trim bench, figure ``trim_dnl_step`` over the 20 samples of the CI run; compliance bench, rows ``compliance_rest_edges`` (met) and ``gain_rest_edges`` (missed, listed)
    * - R22
      - Two non-dominant CCII poles at 2.5 k leave 46 degrees, and three gain groups with a high gain at codes 1 to 7 ring.
      - medium
@@ -158,8 +158,8 @@ Findings
    * - G2
      - At ss_cold at code 255, PG rests at 0.525 V and the PMOS follower needs 0.5 V, so VS sits at 12 mV, the follower's sink and the pair's output side leave saturation, and the CCII holds VIN in DC. The output is compressed to 240.5 LSB at code 255.
      - high
-     - Not fixed. A common-source pull-down on PG with Miller compensation to VC is proposed.
-     - gate bench at ss_cold (no margin at code 255); step bench at ss_cold
+     - Partly fixed. The gate amplifier's first stage is now symmetric and drives the PMOS follower's gate directly, with no NMOS level shift, so VI can go within 25 mV of ground. At ss_cold code 255 the gate loop has gain again (60.9 deg), but VI is at the bottom of its range and VIN rests 29.5 mV from the centre, over the offset row's 25 mV (gate bench, drawn core, commit 8d12d7d; settling note, attempt 6).
+     - gate bench at ss_cold, rows ``gate_amp_offset`` and ``gate_amp_margin``; step bench at ss_cold
    * - G3
      - At 105 C the CCII has no dead zone: at tt and code 0 its high side sinks 0.70 uA from VIN, so codes 0 to 4 are non-monotonic; its Z leak into VC is close to the gate amplifier's tail at ff 105 C.
      - high
@@ -183,12 +183,12 @@ Findings
    * - G7
      - The gate amplifier's offset (about 20 mV at 3 sigma) and the CCII's soft edge leave VIN 12 mV to 40 mV from an edge, so a 10 mV to 20 mV offset makes code 1 read 1.19 to 1.76 LSB at tt.
      - medium
-     - Not fixed. Measured over 20 mismatch samples at tt: code 1 reads 0.52 uA to 3.19 uA, and one sample cycles at codes 0 and 1 (mismatch note). The cause is the gate amplifier's output ceiling: at codes 0 and 1 PG stops at 0.958 V at tt, M20 still carries 107 nA at code 0, and VIN rises until the CCII's upper half sinks the excess (failure note gate-amp-output-ceiling). The gate loop's gain at 10 kHz at code 1 is 1.1 dB with the CCII and 59 dB without it. A reference taken from the CCII's own window string and a bleed at the CCII's rectifier diodes were tried and did not help.
+     - Not fixed. Measured over 20 mismatch samples at tt: code 1 reads 0.52 uA to 3.19 uA, and one sample cycles at codes 0 and 1 (mismatch note). The cause is the gate amplifier's output ceiling: at codes 0 and 1 PG stops at 0.958 V at tt, M20 still carries 107 nA at code 0, and VIN rises until the CCII's upper half sinks the excess (failure note gate-amp-output-ceiling). The gate loop's gain at 10 kHz at code 1 is 1.1 dB with the CCII and 59 dB without it. A reference taken from the CCII's own window string and a bleed at the CCII's rectifier diodes were tried and did not help. Fixed in the circuit by the symmetric first stage (settling note, attempt 6): code 1 now reads 0.51 uA to 0.57 uA at the four corners on the drawn core (step bench, commit 8d12d7d). ``make mismatch`` has not been run again on it, so the spread over mismatch is not known.
      - gate bench, row ``gate_amp_offset``; ``make mismatch`` (outside CI)
    * - G8
      - Bias bookkeeping: the tail is 153 nA and not 125 nA, and the pull-up 25 uA; the gate amplifier took 33 uA at code 255.
      - low
-     - The pull-up is now 12 uA and the NMOS follower 2 uA; the gate amplifier takes 21 uA at code 255 at tt.
+     - The pull-up is now 12 uA, and the NMOS follower is gone; the gate amplifier takes 17.5 uA to 22.4 uA at code 255 over the four corners (gate bench, drawn core, commit 8d12d7d).
      - gate bench, row ``gate_amp_supply``
    * - G9
      - Power-up ends in the faulty states of G2 and G3 at ss_cold, ss_hot and ff 105 C.

@@ -9,7 +9,7 @@ A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a P
         M20 (1)        M21 (3.752)     trim_dac       ota replica bias
         │  PG ─────────┴───────────────┘ (5 bits + half-step finger)
   VIN ──┤   ▲
-   │    │   gate_amp: VIN ─► PI integrator VC ─► follower ─► PG, gain set by BETA[1:0]
+   │    │   gate_amp: VIN ─► symmetric OTA, PI integrator VC ─► follower ─► PG, gain set by BETA[1:0]
    │    │   ▲
    │    └── ccii: X = VIN, Z = VC, gain set by BETA[1:0]
    │                        X ──┬── ota(+VIN, -X) ──► cascode gates
@@ -25,28 +25,28 @@ The three phases of a step, their equations and the figures of each design that 
 
 ## Results
 
-The table is copied from `spec/table.md` of the CI run of commit f208d03 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25), as signoff wrote it. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
+The table is copied from `spec/table.md` of the CI run of commit 8d12d7d (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25), as signoff wrote it. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
 
-The drawn cells pass the kit's DRC and match their schematics in `signoff/core.toml`, which signs off with SIGNOFF PASS ([layout note](doc/layout.md)). The project's own rows on the blocks are in the [datasheet](doc/datasheet.md). Settling misses its 60 ns by a factor of ten or more on the drawn core. The five designs that were tried, and why the fall ends in a slow linear tail, are in the [settling note](doc/settling.md). The whole-circuit rows over mismatch and the blocks at the crossing corners are recorded outside CI ([mismatch note](doc/mismatch.md), [crossings note](doc/crossings.md)).
+The drawn cells pass the kit's DRC and match their schematics in `signoff/core.toml`, which signs off with SIGNOFF PASS ([layout note](doc/layout.md)). The project's own rows on the blocks are in the [datasheet](doc/datasheet.md). Settling misses its 60 ns by a factor of ten or more on the drawn core. The six designs that were tried, and why the fall ends in a slow linear tail, are in the [settling note](doc/settling.md). The whole-circuit rows over mismatch and the blocks at the crossing corners are recorded outside CI ([mismatch note](doc/mismatch.md), [crossings note](doc/crossings.md)).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.014902 | % | tt | 0.014902 | 0.014902 | met on the schematic |
-| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.17576 | % | ss_hot | 0.014902 | 0.17576 | met on the schematic |
-| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 765.7 | ns | ff_cold | 623.6 | 765.7 | missed on the schematic |
-| Settling, stretch goal | at most 30 | 765.7 | ns | ff_cold | 623.6 | 765.7 | missed on the schematic (stretch) |
-| Output excursion over the second half of each hold | at most 0.5 | 0.5605 | LSB | ss_hot | 0.135 | 0.5605 | missed on the schematic |
-| Full-scale gain error after trim | at most 0.8 | 0.1765 | % | ss_hot | 0.0149 | 0.1765 | met on the schematic |
-| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2314 | % | tt sample 10 | 0 | 0.2314 | met on the schematic |
-| Full-scale gain error before trim (reported) | no limit | 1.227 | % | tt | 0.1153 | 5.31 | measured on the schematic (stretch) |
-| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 2.278 | % | tt sample 1 | 0.1655 | 2.492 | measured on the schematic (stretch) |
+| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.030745 | % | tt | 0.030745 | 0.030745 | met on the schematic |
+| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.13302 | % | ff_cold | 0.017725 | 0.13302 | met on the schematic |
+| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 706.2 | ns | ss_cold | 592.9 | 706.2 | missed on the schematic |
+| Settling, stretch goal | at most 30 | 706.2 | ns | ss_cold | 592.9 | 706.2 | missed on the schematic (stretch) |
+| Output excursion over the second half of each hold | at most 0.5 | 0.2871 | LSB | ss_cold | 0.1816 | 0.2871 | met on the schematic |
+| Full-scale gain error after trim | at most 0.8 | 0.1333 | % | ff_cold | 0.01647 | 0.1333 | met on the schematic |
+| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2345 | % | tt sample 9 | 0.0102 | 0.2345 | met on the schematic |
+| Full-scale gain error before trim (reported) | no limit | 1.211 | % | tt | 0.1255 | 2.133 | measured on the schematic (stretch) |
+| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 2.151 | % | tt sample 1 | 0.1035 | 2.399 | measured on the schematic (stretch) |
 | Trim search length in 10 MHz clock cycles | at most 24 | 22 | cycles | tt | 22 | 22 | met on the schematic |
-| Distance of the found trim code from the best one | at most 1 | 1 | codes | ss_hot | 0 | 1 | met on the schematic |
+| Distance of the found trim code from the best one | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1132 | LSB | tt sample 15 | 0.02313 | 0.1132 | met on the schematic |
 | Worst \|DNL\|, stretch goal | at most 0.25 | 0.1132 | LSB | tt sample 15 | 0.02313 | 0.1132 | met on the schematic (stretch) |
-| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0524 | LSB | tt | 0.0082 | 0.0524 | met on the schematic |
-| Supply current at code 255, output current excluded | at most 160 | 98.645 | uA | tt | 98.645 | 98.645 | met on the schematic |
-| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 61.82 | deg | ff_cold code=1 | 61.82 | 94.05 | met on the schematic |
+| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0554 | LSB | ff_cold | 0.012 | 0.0554 | met on the schematic |
+| Supply current at code 255, output current excluded | at most 160 | 97.282 | uA | tt | 97.282 | 97.282 | met on the schematic |
+| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 60.98 | deg | ff_cold code=1 | 60.98 | 78.28 | met on the schematic |
 | Model full-scale settling time against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Self-checking trim bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
@@ -62,7 +62,7 @@ The drawn cells pass the kit's DRC and match their schematics in `signoff/core.t
 | VDDD, VSSD | supply | logic, same range |
 | IBIAS | in | 1 uA sunk by the IP from the bench |
 | IREF | in | 127.5 uA trim reference, sunk by the bench from SUM while READY is low; the IP opens its switch once trimmed |
-| OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; at code 0 it still carries 0.43 uA at tt (listed in signoff/pending) |
+| OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; at code 0 it still carries 0.13 uA at tt, 1.9 us after the supply ramp (listed in signoff/pending) |
 | CLK | in | 10 MHz |
 | RST_N | in | while low, the IP holds the trim set-up; the search starts on its release |
 | CODE[7:0] | in | sampled on the rising CLK edge |
@@ -107,23 +107,23 @@ The array, trim DAC and drivers are regular cells, typed out by a short script b
 
 ## CPU time
 
-CPU time of each bench in the CI run of commit f208d03 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the CPU table of the Architecture (Budgets).
+CPU time of each bench in the CI run of commit 8d12d7d (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the CPU table of the Architecture (Budgets).
 
 | Bench | Runs | Minutes a run | CPU minutes | Planned CPU minutes |
 |---|---|---|---|---|
-| trim | 24 | 7.55 | 181.2 | 48 |
-| function | 4 | 4.21 | 16.9 | 16 |
-| step | 4 | 5.43 | 21.7 | 8 |
-| codes | 4 | 4.48 | 17.9 |  |
-| reset | 1 | 5.21 | 5.2 |  |
-| supply | 1 | 2.69 | 2.7 | 3 |
-| dnl | 20 | 0.04 | 0.8 | 10 |
-| compliance | 4 | 0.64 | 2.5 | 2 |
-| loop | 8 | 1.27 | 10.1 | 4 |
-| block benches (array, bias, ccii, comparator, drivers, gate_amp, ota) | 96 | | 12.9 | 20 |
-| total | | | 272.0 | 149 |
+| trim | 24 | 7.61 | 182.6 | 48 |
+| function | 4 | 3.64 | 14.5 | 16 |
+| step | 4 | 3.97 | 15.9 | 8 |
+| codes | 4 | 4.39 | 17.6 |  |
+| reset | 1 | 5.77 | 5.8 |  |
+| supply | 1 | 3.04 | 3.0 | 3 |
+| dnl | 20 | 0.02 | 0.5 | 10 |
+| compliance (three sweeps a run) | 4 | 2.51 | 10.0 | 2 |
+| loop | 8 | 1.39 | 11.1 | 4 |
+| block benches (array, bias, ccii, comparator, drivers, gate_amp, ota) | 96 | | 12.7 | 20 |
+| total | | | 273.7 | 149 |
 
-The whole CI run took 36 minutes on 8 cores. It was not run on 2 cores. From its CPU total of 272 minutes it would take over two hours there, about four times CI's 30-minute aim. The trim bench's 24 whole-circuit searches take most of it, and every whole-circuit run takes two and a half to four times as long as in the run of commit e0cc1ba, before the gate amplifier was added and any cell was drawn.
+The whole CI run took 36 minutes on 8 cores. It was not run on 2 cores. From its CPU total of 274 minutes it would take over two hours there, about four times CI's 30-minute aim. The trim bench's 24 whole-circuit searches take most of it, and every whole-circuit run takes two and a half to four times as long as in the run of commit e0cc1ba, before the gate amplifier was added and any cell was drawn.
 
 ## Notes on the specification
 

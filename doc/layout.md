@@ -30,17 +30,19 @@ M23O and M23S are made of 16 units of two 4u/0.25u fingers each, in ABBA order (
 
 Every device of the gate amplifier stands in a row of one kind of device. A row is built from the bottom up as a tie strip, the source and drain rails on Metal2, the devices, and the gate rails on Metal2 above them. Contacts on the tie's own net go straight down to the strip. Every net that leaves a row runs on its own vertical Metal3 trunk in a spine along the right edge, where the rails drop onto it with a via.
 
-The 1u/4u NMOS on IB and NB3 are all one unit, 110 of them, in rows that end together next to the spine. Four bias rows of eight hold MB, MR and MPS, each row symmetric about its centre with MB in four places. Five tail rows hold MT3. The two lowest have thirteen places with one unit of the boost diode MD3 in the middle, so MD3 sits inside the 51 units that copy it. The three above have twelve places, with MT0, MT1 and MT2 at the right-hand end next to the five BETA switches. MT2 shares NB3 with MT3, so the two middle tail rows carry no IB rail and only the top one carries both gates. MNB has two rows of eight of its own, below the follower. Every row of units has a dummy at each end.
+The 1u/4u NMOS on IB and NB3 are all one unit, 110 of them, in rows that end together next to the spine. Four bias rows of eight hold MB, MR and MPS, each row symmetric about its centre with MB in four places. Five tail rows hold MT3. The lowest has thirteen places with the one unit of the boost diode MD3 in the middle, so MD3 sits inside the 51 units that copy it, and the one above has thirteen units of MT3. The next two have twelve places, with MT2 at the right-hand end, and the top one thirteen, with MT2, the two units of MT1 and the two of MT0 at the right-hand end next to the five BETA switches. MT2 shares NB3 with MT3, so the two middle tail rows carry no IB rail and only the top one carries both gates. Every row of units has a dummy at each end.
 
 The replica diode MRD and the three fingers of its copy MRS (0.5u/1u each) stand between two dummies of their own at the left end of the top bias row, in the order MRS MRD MRS MRS. RD and NB3 therefore stay in the bank, below the rows of the loop, and reach the PMOS row on trunks of their own in the spine.
 
-M1 and M2 sit side by side between two dummies, with MNF beside them. Above them, in one N-well on VDDA, MPD takes the middle of the twelve MPB fingers, and M3 and M4 stand between two dummies directly over the pair. The boost source MBP (0.5u/1u, a quarter of MPD) and the M20 replica MRP (0.5u/0.6u) close the same row on the left, where PBG and PG already have rails. MRP has the drain on the left like the M20 fingers, and its gate rail on PG runs above the row to the spine. MPF (four 10u fingers) has an N-well of its own tied to PG, its source. RR is eight 37.875 um segments (303 um) and RZ four 38 um segments of the 0.5 um rppd, joined in series at alternate ends so that their terminals face the rows. The series segments are merged by LVS into the schematic's single resistors. CI (20 um × 25 um) leaves its top plate (VC) on TopMetal1 and its bottom plate (VSSA) on Metal5, each with its via stack 2.5 um clear of the MIM.
+M1 and M2 sit side by side between two dummies, and the NMOS mirror M6 and M7 (1u/0.5u) closes the same row with a dummy of its own at the spine end. Above them, in one N-well on VDDA, MPD takes the middle of the twelve MPB fingers, and M3, M4, M3B and M5 stand between two dummies directly over the pair. The boost source MBP (0.5u/1u, a quarter of MPD) and the M20 replica MRP (0.5u/0.6u) close the same row on the left, where PBG and PG already have rails. MRP has the drain on the left like the M20 fingers, and its gate rail on PG runs above the row to the spine. MPF (four 10u fingers) has an N-well of its own tied to PG, its source, and its gate on VI. RR is eight 37.875 um segments (303 um) at the left edge and RZ two 38 um segments of the 0.5 um rppd beside the spine, joined in series at alternate ends so that their terminals face the rows. The series segments are merged by LVS into the schematic's single resistors. CI is two 20 um × 25 um plates side by side, whose top plates (VC) are joined on TopMetal1 and bottom plates (VSSA) on Metal5, each with its via stack 2.5 um clear of the MIM.
 
-The loop's low-current nodes set the floorplan. D1, VI, VS and TAIL carry the poles of the gate loop, and at code 255 one femtofarad on D1 costs about a degree of phase margin. A first draw, with MNB spread over the bias rows and RZ at the far end of the resistor block, put 112 fF of wiring on VS, 48 fF on VI and 25 fF on D1, and the margin at code 255 fell to 18.5 deg (failure note `gate-amp-layout-wiring`). The present draw gives D1 a short trunk of its own beside the pair, puts RZ beside the spine, gives MNB its own rows and spaces the rails of these rows 1.2 um to 1.6 um apart.
+The loop's low-current nodes set the floorplan. D1, D2, D3, VI and TAIL carry the poles of the gate loop (D1, VI, VS and TAIL before the symmetric first stage), and at code 255 one femtofarad on D1 costs about a degree of phase margin. A first draw, with MNB spread over the bias rows and RZ at the far end of the resistor block, put 112 fF of wiring on VS, 48 fF on VI and 25 fF on D1, and the margin at code 255 fell to 18.5 deg (failure note `gate-amp-layout-wiring`). The present draw gives D1 a short trunk of its own beside the pair, puts RZ beside the spine, gives MNB its own rows and spaces the rails of these rows 1.2 um to 1.6 um apart.
 
 The boost devices add two rails below the PMOS row and one above it, which makes the D1, VI and VS trunks 2.4 um to 3.6 um longer. Against the draw before them, the extracted wiring went from 3.4 fF to 3.6 fF on D1, 9.8 fF to 10.2 fF on VI and 22.8 fF to 23.3 fF on VS, while TAIL stayed at 12.3 fF and PG rose from 25.1 fF to 30.7 fF (extracted netlists of the gate bench at tt, code 255). The figures are the extracted capacitance of each net to every other net, junctions excluded.
 
 The narrower replica, the two extra MRS fingers and MT2 on NB3 leave the loop nodes where they were. The extracted netlist of `signoff run signoff/core.toml -j 2` on the commit that made these changes gives 3.6 fF on D1, 10.2 fF on VI, 23.3 fF on VS, 12.3 fF on TAIL and 30.6 fF on PG. NB3 carries 172 fF and RD 50 fF.
+
+The symmetric first stage (commit 8d12d7d) removes VS and the two MNB rows, and adds D2 and D3. Its extracted netlist (`signoff run signoff/core.toml` on that commit) gives 3.6 fF on D1, 8.0 fF on D2, 8.0 fF on D3, 12.8 fF on VI, 16.0 fF on TAIL, 34.6 fF on PG and 16.5 fF on VC, with NB3 at 168 fF and RD at 53 fF. The spine moved 3 um to the right to make room for the two new devices of each row. The cell is 103 um × 152 um.
 
 ![gate amplifier layout](gate_amp_layout.png)
 
@@ -196,6 +198,23 @@ Run with `signoff sim signoff/dac.toml gate_amp --corner tt -j 1` on the commit 
 At code 255 the extracted run gives C(PG) 0.562 pF against 0.493 pF, a VIN offset of 24.7 mV against 23.7 mV and 21.94 uA of supply in both. The schematic misses the 60 deg margin row at codes 15, 63 and 255, and the extracted cell misses it at codes 4, 15, 16, 63 and 255.
 
 The layout costs 2.1 deg to 8.2 deg, most at the fast codes 15, 63 and 255. Almost all of the loss is on the four loop nodes, whose wiring the replica change left as it was. On the commit that added the boost devices, with the extracted wiring of D1, VI, VS and TAIL taken out of the code 255 deck the margin rose from 46.4 deg to 58.8 deg, and taking out one net at a time gave back 3.5 deg (D1), 1.8 deg (VI), 3.4 deg (VS) and 4.3 deg (TAIL). The largest single part on TAIL is 4.0 fF to T1, whose rails run beside it in the top tail row and in the switch row (failure note `gate-amp-layout-wiring`).
+
+### Symmetric first stage
+
+The same comparison on commit 8d12d7d, after the first stage became symmetric: `signoff sim signoff/dac.toml gate_amp --corner tt -j 8` on a copy without the gate amplifier's layout key, against the gate bench of the CI run of the same commit (extracted gate amplifier). The tables above are for the first stage before it.
+
+| Code | Margin, schematic | Margin, extracted | Crossover, schematic | Crossover, extracted |
+|---|---|---|---|---|
+| 1 | 59.2 deg | 58.9 deg | 4.08 MHz | 4.04 MHz |
+| 3 | 67.2 deg | 66.6 deg | 10.3 MHz | 10.1 MHz |
+| 4 | 63.6 deg | 62.6 deg | 6.62 MHz | 6.54 MHz |
+| 15 | 63.0 deg | 60.8 deg | 16.9 MHz | 16.5 MHz |
+| 16 | 62.3 deg | 58.8 deg | 7.78 MHz | 7.62 MHz |
+| 63 | 56.4 deg | 50.7 deg | 19.5 MHz | 18.4 MHz |
+| 64 | 60.8 deg | 54.3 deg | 11.8 MHz | 11.0 MHz |
+| 255 | 56.5 deg | 52.3 deg | 21.3 MHz | 18.7 MHz |
+
+The layout costs 0.3 deg to 6.5 deg, again most at the fast codes of the upper groups.
 
 ## Not done yet
 

@@ -4,6 +4,9 @@ The locked limits hold the gain error after trim and the DNL over 20 mismatch sa
 
 ## Results
 
+The results below were run before the gate amplifier got its symmetric first stage (settling note, attempt 6) and were not run again on it.
+
+
 `signoff sim signoff/mismatch.toml step loop compliance --corner tt --schematic -j 4` on commit 79d736a with `signoff/mismatch.toml` as it was committed next, 2026-12-25, 42 CPU minutes. Every cell was simulated from its schematic, because the gate amplifier's layout did not yet follow its schematic at the time.
 
 | Row | Limit | Nominal | Over 20 samples | Samples outside |

@@ -1,12 +1,12 @@
 # Settling
 
-A step of the code changes the array's sink current at VIN at once, while the mirror gate PG still holds the old current in M20. The difference, the error e = I(M20) − code × 125 nA, flows into VIN and moves it out of the CCII's window. Three mechanisms then bring PG to its new level, one after the other. Each table names the run that made it and which cells were extracted. The attempts were run before the gate amplifier and the CCII were drawn, so their figures are from those two schematics with the extracted mirror, trim DAC and cascode. The step figures of the drawn core at every corner are in the table of the last CI run in the README.
+A step of the code changes the array's sink current at VIN at once, while the mirror gate PG still holds the old current in M20. The difference, the error e = I(M20) − code × 125 nA, flows into VIN and moves it out of the CCII's window. Three mechanisms then bring PG to its new level, one after the other. Each table names the run that made it and which cells were extracted. Attempts 0 to 5 were run before the gate amplifier and the CCII were drawn, so their figures are from those two schematics with the extracted mirror, trim DAC and cascode; attempt 6 was run on the drawn core. The step figures of the drawn core at every corner are in the table of the last CI run in the README.
 
 ## The three phases
 
-- Slew. With VIN outside the window, the CCII conveys its largest current and its Z output drives the gate amplifier's integrator node VC, so VC moves at about β·e/C_I (C_I = 0.75 pF, the 20 um × 25 um MIM). PG follows VC through the level shift and the PMOS follower. On a rising code step the follower sinks PG's charge with no limit of its own. On a falling step the 12 uA pull-up (MPB) charges C(PG), so PG moves about 0.25 V in 10 ns at code 255's C(PG).
+- Slew. With VIN outside the window, the CCII conveys its largest current and its Z output drives the gate amplifier's integrator node VC, so VC moves at about β·e/C_I (C_I = 1.5 pF, two 20 um × 25 um MIM plates; 0.75 pF up to attempt 5). PG follows VC through the PMOS follower on VI (through an NMOS level shift and the follower up to attempt 5). On a rising code step the follower sinks PG's charge with no limit of its own. On a falling step the 12 uA pull-up (MPB) charges C(PG), so PG moves about 0.25 V in 10 ns at code 255's C(PG).
 - Active approach. While VIN is held at a window edge, de/dt = −k·e, with k = β·g_b·gm20/C_I, where g_b is the small-signal gain from VC to PG (just under 1, the follower). With weak-inversion gm20 the rate k spans a factor of about 4 across each group of codes, so BETA[1:0] selects the CCII's gain in four groups (codes 0 to 3, 4 to 15, 16 to 63 and 64 to 255) and the gate amplifier's tail in the same groups.
-- Linear tail. Once VIN re-enters the window, the CCII goes idle and the gate amplifier finishes the approach. Its loop has one integrator at VIN and a PI network (R_Z = 77 kOhm with C_I, zero at 1/(2π·R_Z·C_I), about 2.7 MHz). The closed-loop time constant is τ_lin = C(VIN)/(A·g_b·gm20), where A is the gate amplifier's transconductance times R_Z. The tail takes τ_lin·ln(e_h/62.5 nA) from the handover error e_h.
+- Linear tail. Once VIN re-enters the window, the CCII goes idle and the gate amplifier finishes the approach. Its loop has one integrator at VIN and a PI network (R_Z = 38 kOhm with C_I, zero at 1/(2π·R_Z·C_I), about 2.8 MHz; 77 kOhm with 0.75 pF up to attempt 5). The closed-loop time constant is τ_lin = C(VIN)/(A·g_b·gm20), where A is the gate amplifier's transconductance times R_Z. The tail takes τ_lin·ln(e_h/62.5 nA) from the handover error e_h.
 
 The output then follows M20 through the regulated cascode into 1 kOhm and 2 pF, a 2 ns pole. The settle figure is the later of the output current entering 0.25 uA and the load voltage entering 0.25 mV of its final value.
 
@@ -73,3 +73,32 @@ The drawn core is two to three times slower than the schematics. The fall's line
 At ss_hot the hold at code 0 drifts by 0.56 LSB, over the 0.5 LSB of the hold ripple row. At codes 0 and 1 the gate amplifier's output is at its ceiling, M20 cannot be turned off, and the CCII's upper half holds VIN (failure note gate-amp-output-ceiling).
 
 In the CI run the step bench at ff_cold stopped in the operating point of its code-1 C(PG) point, which started from BETA 3. That point now keeps BETA at 0, which moves no device on PG.
+
+## Attempt 6: the gate amplifier's output range
+
+The drawn core of attempt 5 held codes 0 and 1 with the CCII's upper half instead of the gate loop (failure note gate-amp-output-ceiling): its five-transistor first stage could swing VI only about 0.28 V, from its NMOS pair's tail to M4's saturation, against the 0.34 V to 0.40 V that PG needs between code 0 and code 255. The gate amplifier now has a symmetric first stage: M2 drives a diode M3B of its own, whose copy M5 feeds the NMOS mirror M6 and M7, so VI swings from M7 up to M4, within about 0.1 V of either rail. The NMOS level shift is gone and the PMOS follower MPF sits on VI itself, so PG = VI + Vsg reaches within 0.12 V to 0.17 V of VDDA at code 0. MPF's gate now loads VI, so R_Z is halved and C_I doubled (the same zero), and the tail is doubled (MD3 one unit, MT0 and MT1 two) to keep the mirror poles above the crossover at code 255. The gate amplifier stays one block with the same ports and the same role.
+
+Gate amplifier bench, `signoff sim signoff/dac.toml gate_amp` on commit 8d12d7d (extracted gate amplifier, CCII and mirror; schematic bias and array), at the fastest and slowest codes:
+
+| Corner | Margin, worst (deg) | τ at code 1 (ns) | τ at code 255 (ns) | VIN offset, worst (mV) | Supply at code 255 (uA) |
+|---|---|---|---|---|---|
+| tt | 50.7 (code 63) | 39.4 | 8.5 | 5.3 | 20.3 |
+| ss_hot | 56.4 (code 1) | 59.7 | 13.3 | 19.8 | 18.8 |
+| ss_cold | 53.1 (code 63) | 29.7 | 9.6 | 29.5 (code 255) | 17.5 |
+| ff_cold | 39.2 (code 255) | 25.4 | 5.6 | 17.8 | 22.4 |
+
+Before the change the same bench found no loop gain above unity at ss_hot (codes 1 and 255) and at ss_cold (code 255), and VIN rested 55 mV and 60 mV from the centre at code 255 there. Every point now has gain. The worst margin is lower at ff_cold (39 deg at code 255 against 44 deg), and τ at code 1 is slower (39 ns at tt against 33 ns). A tail of one unit for codes 64 to 255 brings the ff_cold margin to 45.5 deg but τ at code 255 to 12.4 ns at tt (a sweep of the gate bench with every cell from its schematic); the kept tail of two units favours the time constant. At ss_cold the PMOS follower needs 0.5 V of Vsg, so at code 255 VI sits within 25 mV of ground and VIN rests 29.5 mV from the centre.
+
+Step bench, `signoff sim signoff/dac.toml step --corner CORNER` on commit 8d12d7d (extracted mirror, trim DAC, cascode, gate amplifier and CCII; schematic bias, array, drivers, comparator and OTA):
+
+| Corner | Rise (ns) | Fall (ns) | Hold ripple (LSB) | Code 1 (uA) | Fall handover (uA) | Fall τ_lin (ns) |
+|---|---|---|---|---|---|---|
+| tt | 184 | 684 | 0.214 | 0.548 | 0.71 | 165 |
+| ss_hot | 247 | 690 | 0.248 | 0.552 | 0.91 | 158 |
+| ss_cold | 229 | 706 | 0.287 | 0.505 | 1.48 | 41 |
+| ff_cold | 148 | 593 | 0.182 | 0.574 | 0.91 | 137 |
+
+Code 1 now reads 0.51 uA to 0.57 uA at every corner (0.64 uA to 1.07 uA before), the hold at ss_hot stays within 0.25 LSB (0.56 LSB before), and the codes bench's step from code 1 to 2 takes 25 ns to 47 ns (107 ns at ss_hot before). The rise is faster at every corner, by 59 ns to 348 ns. The fall is not: it still ends in the gate loop's linear tail at code 1, which hands over at 0.7 uA to 1.5 uA and decays with 41 ns to 165 ns, against the budget's 0.5 uA and 10 ns. The best settle figure stays 244 ns at tt (attempt 4).
+
+
+Why the fall's tail is slow. In the gate bench at code 1 at tt (schematic gate amplifier, commit 8d12d7d) the gain from VIN to VI above the PI zero is only about 2: the pair carries 11.3 uA a side with gm of 73 uS, M1's drain sits 0.21 V above the tail because the PMOS diodes need 0.58 V, so M1 is at the edge of saturation, and VI's own resistance (167 kOhm) is in parallel with R_Z. A pair of 4 um instead of 1 um gives the same loop gain within 0.5 dB, because the extra width only pushes M1 further into triode. The loop crosses over at 4 MHz, just above the 2.8 MHz zero, so its closed-loop poles are complex and decay with about 2/ω_u, some 80 ns, twice the 1/ω_u that the gate bench prints as τ. Reaching 10 ns at code 1 needs about four times the proportional gain at code 1 with the zero kept at a quarter of the crossover, while the codes 64 to 255 group needs small devices on D1, D2 and D3 for its mirror poles. A code-switched pair or R_Z for codes 0 to 3 is the next step; it is not built.

@@ -14,4 +14,6 @@ A narrower PMOS follower raises the ceiling by its larger VSG, and was tried in 
 
 The same VSG lowers VI at code 255, where M2's drain then comes within 60 mV of the tail and the pair loses its gain. Between the codes, VI must swing about 0.34 V at tt, and the first stage gives it only about 0.28 V, from M4's saturation below VDDA to M2's above a tail that the NMOS pair holds some 0.55 V below VDDA.
 
-Not fixed. The buffer needs a higher ceiling for PG as well as a lower floor (the follower headroom note). Wider M3 and M4, or a smaller VGS in the NMOS follower, would raise the ceiling but lower VI at code 255 towards the pair's tail and add capacitance at D1, whose pole already limits the margin at code 255. A common-source output stage on PG is the candidate the design review proposed.
+The buffer needed a higher ceiling for PG as well as a lower floor (the follower headroom note). Wider M3 and M4 (8 um) were tried in a schematic sweep of the gate bench: code 1 at ss_hot regained loop gain, but code 255 still had none at ss_hot and the margin at code 255 fell from 54 deg to 48 deg at tt, because of the larger D1 capacitance.
+
+Fix (settling note, attempt 6): the first stage became symmetric. M2 drives a diode of its own (M3B), copied by M5 into the NMOS mirror M6 and M7, so VI swings from M7 up to M4, within about 0.1 V of either rail, independent of the pair's tail. The NMOS level shift was removed and the PMOS follower sits on VI, so PG = VI + Vsg. At code 0 PG now rests 0.12 V to 0.17 V below VDDA and M20 carries 12 nA to 20 nA (schematic gate loop, operating point). Code 1 reads 0.51 uA to 0.57 uA at every corner and the ss_hot hold stays within 0.25 LSB (step bench, drawn core, commit 8d12d7d). VIN still rests where the CCII's current near the upper edge balances M20, so OUT at code 0 is not zero (signoff/pending, code0_off).
