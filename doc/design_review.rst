@@ -103,7 +103,7 @@ Findings
    * - R13
      - On a step from 1 to 255, VIN dips to 0.675 V, under the array's 0.80 V floor, and the VIN-low half conveyed 13.7 uA at ss_hot against 32 uA.
      - high
-     - Not fixed in the kept CCII: VIN still dips to 0.48 V at tt on the drawn core. The four-group CCII conveyed 38 uA to 125 uA at every corner, but was not kept (R18).
+     - Not fixed in the kept CCII: VIN still dips to 0.49 V at tt on the drawn core (CI run of commit 8d12d7d). The four-group CCII conveyed 38 uA to 125 uA at every corner, but was not kept (R18).
      - step bench, figure ``vin_min_rise_v``; ccii bench, rows ``ccii_convey_low`` and ``ccii_convey_high``
    * - R14
      - In the loop bench at ss_cold at code 255 VIN rested at the window's lower edge, where the OTA's pair had no headroom, and the loop gain had no value.
@@ -183,7 +183,7 @@ Findings
    * - G7
      - The gate amplifier's offset (about 20 mV at 3 sigma) and the CCII's soft edge leave VIN 12 mV to 40 mV from an edge, so a 10 mV to 20 mV offset makes code 1 read 1.19 to 1.76 LSB at tt.
      - medium
-     - Not fixed. Measured over 20 mismatch samples at tt: code 1 reads 0.52 uA to 3.19 uA, and one sample cycles at codes 0 and 1 (mismatch note). The cause is the gate amplifier's output ceiling: at codes 0 and 1 PG stops at 0.958 V at tt, M20 still carries 107 nA at code 0, and VIN rises until the CCII's upper half sinks the excess (failure note gate-amp-output-ceiling). The gate loop's gain at 10 kHz at code 1 is 1.1 dB with the CCII and 59 dB without it. A reference taken from the CCII's own window string and a bleed at the CCII's rectifier diodes were tried and did not help. Fixed in the circuit by the symmetric first stage (settling note, attempt 6): code 1 now reads 0.51 uA to 0.57 uA at the four corners on the drawn core (step bench, commit 8d12d7d). ``make mismatch`` has not been run again on it, so the spread over mismatch is not known.
+     - Not fixed. Measured over 20 mismatch samples at tt: code 1 reads 0.52 uA to 3.19 uA, and one sample cycles at codes 0 and 1 (mismatch note). The cause is the gate amplifier's output ceiling: at codes 0 and 1 PG stops at 0.958 V at tt, M20 still carries 107 nA at code 0, and VIN rises until the CCII's upper half sinks the excess (failure note gate-amp-output-ceiling). The gate loop's gain at 10 kHz at code 1 is 1.1 dB with the CCII and 59 dB without it. A reference taken from the CCII's own window string and a bleed at the CCII's rectifier diodes were tried and did not help. Fixed in the circuit by the symmetric first stage (settling note, attempt 6): code 1 now reads 0.51 uA to 0.57 uA at the four corners on the drawn core (step bench, commit 8d12d7d). ``make mismatch`` on that commit gives 0.52 uA to 0.58 uA at code 1 in 16 of 20 samples and 0.66 uA to 2.38 uA in the other four, where the offset still puts VIN near the upper edge; no sample cycles (mismatch note).
      - gate bench, row ``gate_amp_offset``; ``make mismatch`` (outside CI)
    * - G8
      - Bias bookkeeping: the tail is 153 nA and not 125 nA, and the pull-up 25 uA; the gate amplifier took 33 uA at code 255.

@@ -20,8 +20,6 @@ for k in range(8):
                         note="to VIN, minimum length for the least gate area on VIN" if k == 0 else f"bit {k} to VIN"))
     devices.append(nmos(f"MD{k}", "DUMP", f"DB{k}", f"common{k}", "VSSA", "0.5u", "0.13u", m=n,
                         note="to DUMP, same as MA0" if k == 0 else f"bit {k} to DUMP"))
-    devices.append(nmos(f"MX{k}", "VIN", f"DB{k}", "VIN", "VSSA", "0.25u", "0.13u", m=n,
-                        note="half-size dummy on VIN, takes back MA0's charge as it turns off" if k == 0 else f"bit {k} dummy"))
 
 devices.append(nmos("MSK", "drainkeep", "NB", "VSSA", "VSSA", f"{UNIT_W:g}u", f"{UNIT_L}u",
                     note="one unit always into DUMP keeps the holder biased at code 255"))

@@ -4,8 +4,44 @@ The locked limits hold the gain error after trim and the DNL over 20 mismatch sa
 
 ## Results
 
-The results below were run before the gate amplifier got its symmetric first stage (settling note, attempt 6) and were not run again on it.
+### Symmetric gate amplifier, drawn core
 
+`make mismatch` (`signoff sim signoff/mismatch.toml step loop compliance --corner tt -j 8`) on commit 8d12d7d, 2026-12-25, 180 CPU minutes. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, the other blocks from their schematics. The dummy switches on VIN that were tried after this commit were not kept (failure note array-switch-kick), so this is the design as it stands.
+
+| Row | Limit | Nominal | Over 20 samples | Samples outside |
+|---|---|---|---|---|
+| settle_mismatch | at most 60 ns | 684 ns | 513 ns to 1000 ns | all |
+| hold_ripple_mismatch | at most 0.5 LSB | 0.214 LSB | 0.060 LSB to 0.532 LSB | 1 (sample 8) |
+| loop_pm_mismatch (codes 1 and 255) | at least 55 deg | 64.4 deg | 63.2 deg to 75.6 deg | 0 |
+| compliance_mismatch | at most 0.25 LSB | 0.044 LSB | 0.007 LSB to 0.073 LSB | 0 |
+
+| Sample | Code 1 (uA) | Code 255 (uA) | Rise (ns) | Fall (ns) | Hold ripple (LSB) |
+|---|---|---|---|---|---|
+| nominal | 0.548 | 125.95 | 184 | 684 | 0.214 |
+| 1 | 0.658 | 124.33 | 187 | 913 | 0.396 |
+| 2 | 0.534 | 124.89 | 209 | 598 | 0.165 |
+| 3 | 0.517 | 122.18 | 176 | 513 | 0.151 |
+| 4 | 0.565 | 125.90 | 170 | 754 | 0.280 |
+| 5 | 0.546 | 124.99 | 197 | 586 | 0.183 |
+| 6 | 0.544 | 126.02 | 214 | 848 | 0.347 |
+| 7 | 0.540 | 124.95 | 239 | 703 | 0.225 |
+| 8 | 2.379 | 124.09 | 198 | 1000 | 0.532 |
+| 9 | 0.559 | 123.75 | 265 | 815 | 0.312 |
+| 10 | 0.533 | 124.93 | 194 | 606 | 0.178 |
+| 11 | 0.538 | 121.05 | 196 | 717 | 0.245 |
+| 12 | 0.567 | 125.11 | 180 | 704 | 0.241 |
+| 13 | 0.550 | 124.29 | 177 | 668 | 0.212 |
+| 14 | 0.563 | 125.95 | 206 | 880 | 0.348 |
+| 15 | 0.827 | 123.60 | 195 | 528 | 0.060 |
+| 16 | 0.570 | 127.09 | 170 | 757 | 0.278 |
+| 17 | 0.583 | 128.84 | 169 | 680 | 0.237 |
+| 18 | 0.542 | 126.27 | 259 | 642 | 0.168 |
+| 19 | 0.535 | 126.29 | 179 | 614 | 0.176 |
+| 20 | 1.858 | 124.75 | 701 | 932 | 0.386 |
+
+No sample cycles now, and 16 of the 20 samples read 0.52 uA to 0.58 uA at code 1. Samples 1, 15, 20 and 8 read 0.66 uA, 0.83 uA, 1.86 uA and 2.38 uA. In those the gate amplifier's offset and the CCII's window move VIN's rest point close to the upper edge, where the CCII's upper half sinks current from VIN (design review G7). Sample 8 also misses the hold ripple row, by 0.03 LSB. The fall, which ends in the gate loop's slow tail at code 1, sets the settle figure in every sample.
+
+### First cut of the gate amplifier, schematics
 
 `signoff sim signoff/mismatch.toml step loop compliance --corner tt --schematic -j 4` on commit 79d736a with `signoff/mismatch.toml` as it was committed next, 2026-12-25, 42 CPU minutes. Every cell was simulated from its schematic, because the gate amplifier's layout did not yet follow its schematic at the time.
 
@@ -44,9 +80,9 @@ The step bench also prints the output at code 1 and at code 255 before trim.
 
 ## Trim DNL
 
-The trim bench prints the worst trim step against the mean step (`trim_dnl_step`) in each of the 20 mismatch samples that the locked gain-error row runs, but the project's trim DNL row holds it at the four corners only. In the CI run of commit 4f26e95 (extracted trim DAC) the 20 samples at tt gave 0.10 to 0.62 steps, and 10 of them exceed the row's 0.25 steps. The binary fingers of 0.33 um by 0.6 um are too small to match to a quarter of the LSB finger. The found code still lands within one code of the best in every sample, and the gain error after trim stays at or under 0.23 %.
+The trim bench prints the worst trim step against the mean step (`trim_dnl_step`) in each of the 20 mismatch samples that the locked gain-error row runs, but the project's trim DNL row holds it at the four corners only. In the CI run of commit 4f26e95 (extracted trim DAC) the 20 samples at tt gave 0.10 to 0.62 steps, and 10 of them exceed the row's 0.25 steps. The CI run of commit 8d12d7d gave 0.10 to 0.61 steps, again with 10 over. The binary fingers of 0.33 um by 0.6 um are too small to match to a quarter of the LSB finger. The found code still lands within one code of the best in every sample, and the gain error after trim stays at or under 0.24 % in both runs.
 
-## Findings
+## Findings on the first cut of the gate amplifier
 
 - In sample 5 the output cycles at codes 0 and 1 for the whole hold, between 3.5 uA and 60 uA, with VIN swinging from 0.81 V to 1.08 V across both window edges. The step post finds no settled value there. The window of that sample lies 17 mV to 27 mV below the nominal one.
 - At code 1 the output ranges from 0.52 uA to 3.19 uA in the other samples, against 0.5 uA, and it is 0.73 uA even without mismatch. At codes 0 and 1 the gate amplifier's output is at its ceiling and cannot bring M20 down to the array's current, so VIN rises until the CCII's upper half sinks the excess (failure note gate-amp-output-ceiling). VIN then rests only 20 mV below the window's upper edge (step bench at tt), where the CCII's soft edge sets the current, and any offset moves it further. The gate bench shows the same: at code 1 the gate loop's gain at 10 kHz is 1.1 dB with the CCII on VIN and 59 dB with the CCII taken out of a scratch copy of the bench (figure ``a0_db``, tt, schematic). This is the design review's finding G7, now measured. The DNL bench holds VIN at a fixed voltage and does not see it.

@@ -102,3 +102,16 @@ Code 1 now reads 0.51 uA to 0.57 uA at every corner (0.64 uA to 1.07 uA before),
 
 
 Why the fall's tail is slow. In the gate bench at code 1 at tt (schematic gate amplifier, commit 8d12d7d) the gain from VIN to VI above the PI zero is only about 2: the pair carries 11.3 uA a side with gm of 73 uS, M1's drain sits 0.21 V above the tail because the PMOS diodes need 0.58 V, so M1 is at the edge of saturation, and VI's own resistance (167 kOhm) is in parallel with R_Z. A pair of 4 um instead of 1 um gives the same loop gain within 0.5 dB, because the extra width only pushes M1 further into triode. The loop crosses over at 4 MHz, just above the 2.8 MHz zero, so its closed-loop poles are complex and decay with about 2/ω_u, some 80 ns, twice the 1/ω_u that the gate bench prints as τ. Reaching 10 ns at code 1 needs about four times the proportional gain at code 1 with the zero kept at a quarter of the crossover, while the codes 64 to 255 group needs small devices on D1, D2 and D3 for its mirror poles. A code-switched pair or R_Z for codes 0 to 3 is the next step; it is not built.
+
+## Attempt 7: dummy switches on VIN (not kept)
+
+On the step from 255 to 1 the 254 VIN-side steering switches that turn off kick VIN down by 0.22 V in 0.5 ns, so the CCII's lower half first conveys the wrong way, PG falls, and the output spikes to 239 uA (failure note array-switch-kick). A half-size dummy beside each VIN-side switch, driven by its DB line, takes the charge back. Step bench, CI run of commit 2c4cfde (drawn mirror, trim DAC, cascode, gate amplifier and CCII; schematic bias, array, drivers, comparator and OTA):
+
+| Corner | Rise (ns) | Fall (ns) | Hold ripple (LSB) | Code 1 (uA) | Fall handover (uA) | Fall τ_lin (ns) | Peak of the fall (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 185 | 662 | 0.214 | 0.547 | 1.00 | 164 | 135 |
+| ss_hot | 244 | 589 | 0.249 | 0.552 | 0.53 | 113 | 131 |
+| ss_cold | 224 | 328 | 0.228 | 0.506 | 0.77 | 63 | 131 |
+| ff_cold | 144 | 582 | 0.177 | 0.574 | 0.70 | 138 | 147 |
+
+The fall was shorter at every corner, most at ss_cold (328 ns against 706 ns), and its spike was gone. The dummies add 125 fF to C(VIN), so in the gate bench τ at code 1 grew from 39 ns to 50 ns at tt, and the worst margin rose from 39 deg to 44 deg at ff_cold code 255. The same CI run failed the array's unit output resistance row at ff_cold (1.91 GOhm against 2 GOhm), with the 254 dummies of bits 1 to 7 on, their channels on VIN; which of their currents moves with VIN was not traced. The dummies were therefore taken out again, and the design stands as in attempt 6. The best settle figure stays 244 ns at tt (attempt 4); this attempt's worst corner, 662 ns, is the best figure on the drawn core.
