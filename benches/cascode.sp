@@ -11,8 +11,17 @@ vrest vdda vin dc 0.21
 vdump vin dump 0
 vtph tph 0 {vdd}
 vtpl tpl 0 0
-xmirror vdda 0 pg vin x mirror
-xtrim vdda 0 pg x dump tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
+xmirror vdda 0 pg vin x
++ fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 fd8 fd9 fd10 fd11 fd12 fd13 fd14 fd15 fd16 fd17 fd18 fd19
++ fd20 fd21 fd22 fd23 fd24 fd25 fd26 fd27 fd28 fd29 fd30 fdh mirror
+xtrim vdda 0 x dump
++ fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 fd8 fd9 fd10 fd11 fd12 fd13 fd14 fd15 fd16 fd17 fd18 fd19
++ fd20 fd21 fd22 fd23 fd24 fd25 fd26 fd27 fd28 fd29 fd30 fdh
++ tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tph tph tph tph tph tph tph
++ tph tph tph tph tph tph tph tph tph
++ tph tpl trim_dac
 
 * CASCODE GATE FROM A REPLICA
 * A copy of M23O at 127.5 uA, its source held at the window centre, stands in for the OTA,

@@ -40,10 +40,7 @@ vt vts 0 {vdd}
 vt4 t4s 0 0
 vhalf halfs 0 {vdd}
 vlow lows 0 0
-rt0 vts t0 200
-rt1 vts t1 200
-rt2 vts t2 200
-rt3 vts t3 200
+rt vts t 200
 rt4 t4s t4 200
 rhalf halfs half 200
 rsel lows sel 200
@@ -52,7 +49,10 @@ rsumrst vts sum_rst 200
 rstb lows stb 200
 
 xdut vdda 0 ibias_pin iref_pin out_pin
-+ c0 c1 c2 c3 c4 c5 c6 c7 t0 t1 t2 t3 t4 half b0 b1 sel iref_en sum_rst stb cmp dac_analog
++ c0 c1 c2 c3 c4 c5 c6 c7
++ t t t t t t t t t t t t t t t
++ t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4
++ half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
 .control
 set num_threads=1

@@ -28,7 +28,10 @@ rsumrst highs sum_rst 200
 rstb lows stb 200
 
 xdut vdda 0 ibias_pin iref_pin out_pin
-+ code code code code code code code code t t t t t4 half b0 b1 sel iref_en sum_rst stb cmp dac_analog
++ code code code code code code code code
++ t t t t t t t t t t t t t t t
++ t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4
++ half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
 * REST AT THE WINDOW EDGES
 * The first sweep leaves VREF where the gate amplifier's own resistor sets it, at the window centre.

@@ -47,8 +47,17 @@ vbp0 bp0 0 {beta0v}
 vbp1 bp1 0 {beta1v}
 vbn0 bn0 0 {vdd-beta0v}
 vbn1 bn1 0 {vdd-beta1v}
-xmirror vdda 0 pg vin x mirror
-xtrim vdda 0 pg x dump tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
+xmirror vdda 0 pg vin x
++ fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 fd8 fd9 fd10 fd11 fd12 fd13 fd14 fd15 fd16 fd17 fd18 fd19
++ fd20 fd21 fd22 fd23 fd24 fd25 fd26 fd27 fd28 fd29 fd30 fdh mirror
+xtrim vdda 0 x dump
++ fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 fd8 fd9 fd10 fd11 fd12 fd13 fd14 fd15 fd16 fd17 fd18 fd19
++ fd20 fd21 fd22 fd23 fd24 fd25 fd26 fd27 fd28 fd29 fd30 fdh
++ tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tph tph tph tph tph tph tph
++ tph tph tph tph tph tph tph tph tph
++ tph tpl trim_dac
 ex xs 0 vin 0 1
 vx xs x 0
 vdump dump 0 {vdd-0.21}

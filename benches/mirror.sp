@@ -14,19 +14,41 @@ vrest vdda vin dc 0.21
 vtph tph 0 {vdd}
 vtpl tpl 0 0
 
-* Trim code 15 with the half step on: bits 0 to 3 and the half finger to X, bit 4 to DUMP
+* Trim code 15 with the half step on: fingers 0 to 14 and the half finger to X, the rest to DUMP
 vina vin vina 0
 vxa vina xa 0
 vdumpa vina dumpa 0
-xmirrora vdda 0 pg vina xa mirror
-xtrima vdda 0 pg xa dumpa tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
+xmirrora vdda 0 pg vina xa
++ fda0 fda1 fda2 fda3 fda4 fda5 fda6 fda7 fda8 fda9 fda10 fda11 fda12 fda13 fda14 fda15
++ fda16 fda17 fda18 fda19 fda20 fda21 fda22 fda23 fda24 fda25 fda26 fda27 fda28 fda29 fda30
++ fdah mirror
+xtrima vdda 0 xa dumpa
++ fda0 fda1 fda2 fda3 fda4 fda5 fda6 fda7 fda8 fda9 fda10 fda11 fda12 fda13 fda14 fda15
++ fda16 fda17 fda18 fda19 fda20 fda21 fda22 fda23 fda24 fda25 fda26 fda27 fda28 fda29 fda30
++ fdah
++ tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tph tph tph tph tph tph tph
++ tph tph tph tph tph tph tph tph tph
++ tph tpl trim_dac
 
 * Every trim finger to DUMP, so X carries M21 alone
 vinb vin vinb 0
 vxb vinb xb 0
 vdumpb vinb dumpb 0
-xmirrorb vdda 0 pg vinb xb mirror
-xtrimb vdda 0 pg xb dumpb tpl tpl tpl tpl tpl tph tph tph tph tph tpl tph trim_dac
+xmirrorb vdda 0 pg vinb xb
++ fdb0 fdb1 fdb2 fdb3 fdb4 fdb5 fdb6 fdb7 fdb8 fdb9 fdb10 fdb11 fdb12 fdb13 fdb14 fdb15
++ fdb16 fdb17 fdb18 fdb19 fdb20 fdb21 fdb22 fdb23 fdb24 fdb25 fdb26 fdb27 fdb28 fdb29 fdb30
++ fdbh mirror
+xtrimb vdda 0 xb dumpb
++ fdb0 fdb1 fdb2 fdb3 fdb4 fdb5 fdb6 fdb7 fdb8 fdb9 fdb10 fdb11 fdb12 fdb13 fdb14 fdb15
++ fdb16 fdb17 fdb18 fdb19 fdb20 fdb21 fdb22 fdb23 fdb24 fdb25 fdb26 fdb27 fdb28 fdb29 fdb30
++ fdbh
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl
++ tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph
++ tph tph tph tph tph tph tph tph tph
++ tpl tph trim_dac
 
 .control
 set num_threads=1

@@ -35,10 +35,7 @@ rc0 c0s c0 200
 rc1 c1s c1 200
 rb0 b0s b0 200
 rb1 b1s b1 200
-rt0 vts t0 200
-rt1 vts t1 200
-rt2 vts t2 200
-rt3 vts t3 200
+rt vts t 200
 rt4 t4s t4 200
 rhalf halfs half 200
 rsel lows sel 200
@@ -57,7 +54,10 @@ vm20 m20d vins 0
 ipgac 0 xdut.xcore.pg dc 0 ac 0
 
 xdut vdda 0 ibias_pin iref_pin out_pin
-+ c0 c1 c1 c1 c1 c1 c1 c1 t0 t1 t2 t3 t4 half b0 b1 sel iref_en sum_rst stb cmp dac_analog
++ c0 c1 c1 c1 c1 c1 c1 c1
++ t t t t t t t t t t t t t t t
++ t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4
++ half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
 .control
 set num_threads=1

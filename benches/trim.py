@@ -12,6 +12,7 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = 127.5e-6
 SETTLE_WAIT = 31
+UNITS = 31
 LEVELS = ["spice/core.spice", "spice/dac_analog.spice", "spice/dac_logic.spice", "spice/dac_top.spice"]
 
 SEARCH = """
@@ -54,13 +55,9 @@ vmeas out_pin out 0
 vout out 0 0.55
 vhigh high 0 {vdd}
 vlow low 0 0
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-xdut vdda 0 ibias_pin iref_pin out_pin high high high high high high high high
-+ t0 t1 t2 t3 t4 high low low low low high low cmp dac_analog
+{unit_sources}xdut vdda 0 ibias_pin iref_pin out_pin high high high high high high high high
+{unit_nets}
++ high low low low low high low cmp dac_analog
 .control
 op
 let vsup = v(vdda)
@@ -69,11 +66,13 @@ set vsupply = "$&vsup"
 
 
 def sweep_deck():
-    lines = [SWEEP]
+    sources = "".join(f"vu{unit} u{unit} 0 0\n" for unit in range(UNITS))
+    nets = "+ " + " ".join(f"u{unit}" for unit in range(UNITS))
+    lines = [SWEEP.replace("{unit_sources}", sources).replace("{unit_nets}", nets)]
     for code in range(32):
-        for bit in range(5):
-            level = "$vsupply" if (code >> bit) & 1 else "0"
-            lines.append(f"alter vt{bit} dc = {level}")
+        for unit in range(UNITS):
+            level = "$vsupply" if unit < code else "0"
+            lines.append(f"alter vu{unit} dc = {level}")
         lines.append("op")
         lines.append("let ifs = i(vmeas)")
         lines.append(f'echo "code {code} $&ifs" >> sweep.txt')

@@ -13,6 +13,7 @@ module dac_ctrl #(
     output logic [7:0] dac_code,
     output logic [1:0] beta,
     output logic [4:0] trim,
+    output logic [30:0] trim_units,  // finger n steered to X while trim > n
     output logic       half,
     output logic       sel_sum,
     output logic       iref_en,
@@ -26,6 +27,9 @@ module dac_ctrl #(
     logic       searching;
     logic [1:0] phase;     // 0 apply, 1 settle, 2 integrate, 3 strobe
     logic [4:0] mask;      // trim bit under trial
+    logic [4:0] trim_after; // trim code once the bit under trial is decided
+
+    assign trim_after = (cmp ? trim & ~mask : trim) | (mask >> 1);
 
     // Gain group of the CCII from the leading one: 64 to 255, 16 to 63, 4 to 15, 0 to 3
     function automatic logic [1:0] beta_of(input logic [7:0] value);
@@ -39,6 +43,11 @@ module dac_ctrl #(
             return 2'd3;
     endfunction
 
+    // Thermometer code of the unit trim fingers
+    function automatic logic [30:0] units_of(input logic [4:0] value);
+        return 31'((32'd1 << value) - 32'd1);
+    endfunction
+
     // TRIM SEARCH
     // Every output is a flop, so the analog switches never see a decode glitch.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -49,6 +58,7 @@ module dac_ctrl #(
             phase     <= 2'd0;
             mask      <= 5'b10000;
             trim      <= 5'd15;
+            trim_units <= units_of(5'd15);
             half      <= 1'b1;
             sel_sum   <= 1'b1;
             iref_en   <= 1'b1;
@@ -62,6 +72,7 @@ module dac_ctrl #(
         end else if (!searching && !ready) begin
             searching <= 1'b1;
             trim      <= mask;
+            trim_units <= units_of(mask);
             half      <= 1'b0;
         end else if (searching) begin
             phase <= phase + 2'd1;
@@ -72,7 +83,8 @@ module dac_ctrl #(
                     strobe  <= 1'b0;
                     sum_rst <= 1'b1;
                     mask    <= mask >> 1;
-                    trim    <= (cmp ? trim & ~mask : trim) | (mask >> 1);
+                    trim    <= trim_after;
+                    trim_units <= units_of(trim_after);
                     if (mask[0]) begin
                         searching <= 1'b0;
                         half      <= 1'b1;

@@ -10,9 +10,9 @@ WIRE_FF = [10, 11, 12, 14, 18, 26, 42, 74]
 NAND_UNITS = [1, 1, 2, 3, 5, 8, 16, 31]     # 0.5 um each, one per 12 fF of load
 INV_UNITS = [1, 1, 1, 1, 1, 2, 3, 6]        # 1 um / 0.5 um each
 
-PAIRS = [("T0", "TP0", "TN0"), ("T1", "TP1", "TN1"), ("T2", "TP2", "TN2"),
-         ("T3", "TP3", "TN3"), ("T4", "TP4", "TN4"), ("HALF", "HP", "HN"),
-         ("B0", "BP0", "BN0"), ("B1", "BP1", "BN1"), ("SEL", "SP", "SN")]
+UNITS = 31                                  # unit trim fingers
+PAIRS = [(f"U{k}", f"TP{k}", f"TN{k}") for k in range(UNITS)]
+PAIRS += [("HALF", "HP", "HN"), ("B0", "BP0", "BN0"), ("B1", "BP1", "BN1"), ("SEL", "SP", "SN")]
 
 lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
          "T {Typed out by xschem/drivers_sch.py; edit that script, not this file} -600 -460 0 0 0.2 0.2 {}"]
@@ -60,11 +60,12 @@ def text(x, y, words):
 # PORTS
 ports = [("iopin", "VDDA"), ("iopin", "VSSA")]
 ports += [("ipin", f"C{k}") for k in range(8)]
-ports += [("ipin", name) for name in ["T0", "T1", "T2", "T3", "T4", "HALF", "B0", "B1", "SEL"]]
+ports += [("ipin", f"U{k}") for k in range(UNITS)]
+ports += [("ipin", name) for name in ["HALF", "B0", "B1", "SEL"]]
 ports += [("opin", f"D{k}") for k in range(8)]
 ports += [("opin", f"DB{k}") for k in range(8)]
-ports += [("opin", f"TP{k}") for k in range(5)]
-ports += [("opin", f"TN{k}") for k in range(5)]
+ports += [("opin", f"TP{k}") for k in range(UNITS)]
+ports += [("opin", f"TN{k}") for k in range(UNITS)]
 ports += [("opin", name) for name in ["HP", "HN", "BP0", "BP1", "BN0", "BN1", "SP", "SN"]]
 for index, (kind, name) in enumerate(ports):
     lines.append(f"C {{{kind}.sym}} -600 {-400 + 20 * index} 0 0 {{name=p{index + 1} lab={name}}}")

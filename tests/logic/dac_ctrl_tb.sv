@@ -16,6 +16,7 @@ module dac_ctrl_tb;
     logic [7:0] dac_code;
     logic [1:0] beta;
     logic [4:0] trim;
+    logic [30:0] trim_units;
     logic       half, sel_sum, iref_en, sum_rst, strobe, ready;
 
     dac_ctrl dut (.*);
@@ -72,6 +73,13 @@ module dac_ctrl_tb;
         return best;
     endfunction
 
+    // UNIT FINGERS
+    // Finger n is on while the trim code exceeds n, checked between clock edges.
+    always @(negedge clk)
+        if (rst_n !== 1'bx)
+            check(trim_units === (31'h7fffffff >> (5'd31 - trim)),
+                  $sformatf("unit fingers %b at trim %0d", trim_units, trim));
+
     // TRIM SEQUENCE
     // rst_n is released 30 ns after an edge, away from the clock.
     task automatic run_trim(output int cycles);
@@ -97,7 +105,7 @@ module dac_ctrl_tb;
 
     // Icarus 13 gets $isunknown wrong on a concatenation, so the outputs are
     // gathered into one vector first.
-    wire [20:0] outputs = {dac_code, beta, trim, half, sel_sum, iref_en, sum_rst, strobe, ready};
+    wire [51:0] outputs = {dac_code, beta, trim, trim_units, half, sel_sum, iref_en, sum_rst, strobe, ready};
 
     function automatic bit outputs_known();
         return !$isunknown(outputs);
