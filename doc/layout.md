@@ -6,17 +6,28 @@ Every device keeps the orientation of its neighbours, and every matched row is c
 
 ## Mirror
 
-M20 and M21 are made of one kind of finger, 6u/0.6u with a single gate, in one row of 19 places between two dummies. M20 takes places 2, 7, 11 and 16, which are symmetric about place 9, so the two devices share one centroid along the row and a linear gradient moves both alike. Every finger has its own diffusion island and its drain on the left.
+M20 and M21 are made of one kind of finger, 6u/0.6u with a single gate, in one row of 19 places between two dummies. M20 takes places 2, 7, 11 and 16, which are symmetric about place 9, so the two devices share one centroid along the row and a linear gradient moves both alike. Every finger has its own diffusion island and its drain on the left. The gates are joined by a Metal1 bar along the top of the row. Below the row, Metal2 rails carry X, VIN and VDDA. The VDDA rail is 1.5 um wide and joins the well ring at both ends, so the drop along the sources stays symmetric about the centroid.
 
-The gates are joined by a Metal1 bar along the top of the row. Below the row, Metal2 rails carry X, VIN and VDDA. The VDDA rail is 1.5 um wide and joins the well ring at both ends, so the drop along the sources stays symmetric about the centroid.
+The 31 unit trim fingers (0.33u/0.6u) and the half-step finger MTH (0.17u/0.6u) stand in a second row directly above the first, in the same N-well and at the same 1.6 um pitch. They keep the drain on the left, but their gate contacts are at the bottom, facing the mirror's bar. A second PG bar runs under them and is joined to the first by five short stubs. The row has 35 places centred on place 9 of the mirror row:
+
+- unit 0 takes the centre place,
+- unit 2j-1 takes the place j to the right of it and unit 2j the place j to the left (j = 1 to 15),
+- MTH takes place 16 on the right, and a dummy takes place 16 on the left to balance it,
+- a dummy closes each end (place 17 on both sides).
+
+The logic adds the units in the order 0, 1, 2, and so on, so at every odd code the units that are on are centred on the mirror's centroid. A linear gradient along the row gives unit 2j-1 an error proportional to j and unit 2j the opposite one, so the error of the group never exceeds that of a single unit instead of building up over the codes. The trim row sits 4.2 um above the centre of the mirror row, so a gradient across the rows is not cancelled.
+
+Each unit has its drain on a Metal2 line of its own that runs straight up across both rings to a port at the top edge (FD0 to FD30 and FDH, 1.6 um apart). The sources go up on Metal1 to the N+ ring. MTH has its gate contact 0.06 um further from the gate than the generator draws it, because the bar runs under its source and drain contacts and the default leaves their Metal1 too close to it (failure note `mirror-half-step-contact`).
+
+The trim row is 22.4 um wider than the mirror row, so the well has an empty corner of about 11 um × 9 um on either side of the mirror row. The cell is 60.2 um × 15.3 um. Extracted wiring from `signoff run signoff/core.toml -j 2` on commit 2e3fd87 (extracted netlist of the mirror, junctions excluded) is 27.5 fF on PG, 24.9 fF on X and 13.1 fF on VIN. Each FD line carries 0.45 fF to 0.51 fF. With the binary fingers in the trim DAC (Results below), the two cells put 19.1 fF and 14.5 fF on PG. The step bench (`signoff sim signoff/dac.toml step --corner tt` on the same commit, every drawn cell extracted) gives C(PG) of 0.214 pF at code 1 and 0.621 pF at code 255, and a settling time of 684 ns on the falling edge (184 ns rising).
 
 ![mirror layout](mirror_layout.png)
 
 ## Trim DAC
 
-The 31 binary fingers are 0.33u/0.6u and sit in one row at the mirror's pitch and orientation. Bit 0 takes the centre place, and every other bit takes places in pairs symmetric about it, so all five bits share one centroid. The half-step finger (0.17u/0.6u) closes the row before the right-hand dummy. Its gate contact is drawn 0.03 um further from the gate than the generator's default, because the default leaves its Metal1 under the spacing rule at that width.
+The trim DAC holds only the drain switches, 64 single-finger PMOS of 0.5u/0.13u in one N-well on VDDA. They stand in 32 columns at a 1.2 um pitch, with MXk above MDk in column k and MXH over MDH in the last column. Both switches of a column have their finger side on the left contact. These two contacts are joined on Metal1 straight across the X and DUMP rails, and the line rises from the middle on Metal3 to its FD port at the top edge. The right contacts of the upper row drop to X and those of the lower row rise to DUMP. Both rails are Metal2 between the rows and run across the whole cell, with their ports at the left edge. Every gate runs on Metal2 to a port of its own at the nearer edge, TN0 to TN30 and HN at the top and TP0 to TP30 and HP at the bottom.
 
-Each finger's drain goes down to the Metal2 rail of its bit (FD0 to FD4, FDH), and its source to VDDA. The steering switches (0.5u/0.13u, with as many fingers as their bit has) sit in a second row below the X and DUMP rails. Their finger-side contacts rise to the FD rails on Metal3, because the finger drains already fill the Metal1 columns over the rails. Every switch gate has its own Metal2 pin along the bottom edge.
+The cell is 43.4 um × 10.6 um. Extracted wiring from the same run is 17.8 fF on X and 16.3 fF on DUMP, 1.5 fF to 1.75 fF on each FD line and about 0.6 fF on each gate line.
 
 ![trim DAC layout](trim_dac_layout.png)
 
@@ -85,7 +96,7 @@ On the commit that drew the CCII, the gate bench (`signoff sim signoff/dac.toml 
 ## Kit rules
 
 - LU.b. The only N+ diffusion outside a well in the first three cells is in the two NMOS switches of the cascode, which lie within 1 um of the substrate ring. In the gate amplifier and the CCII every NMOS row has its own P+ tie strip on VSSA directly below its rails, and every PMOS row its own N+ strip. The kit's deck checks the rule in every cell.
-- Wide metal. The wide lines are the VDDA rails on Metal2 (1.5 um in the mirror, 0.6 um in the trim DAC). Every Metal2 rail keeps at least 0.3 um to its neighbours, above the 0.24 um that M2.e asks beside a line wider than 0.39 um. Metal1 is at most 0.3 um wide, except for the short straps over the gate pads of the end dummies (about 0.37 um by 1.3 um) and one pad of the same height in the trim DAC.
+- Wide metal. The wide line is the mirror's VDDA rail on Metal2 (1.5 um). Every Metal2 rail keeps at least 0.3 um to its neighbours, above the 0.24 um that M2.e asks beside a line wider than 0.39 um. Metal1 is at most 0.3 um wide, except for the short straps over the gate pads of the end dummies (about 0.37 um by 1.3 um).
 - MIM. Via4 must stay 0.81 um and TopVia1 1.12 um from the MIM area. The stacks of the gate amplifier and the CCII stand 3.1 um away.
 - No script of our own measures these rules as well. The kit's deck, run by the drc check of `signoff run signoff/core.toml`, measures both.
 
@@ -96,17 +107,17 @@ On the commit that drew the CCII, the gate bench (`signoff sim signoff/dac.toml 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Ratio of M21 to M20 with every trim finger on DUMP (`mirror_ratio`) | 3.7425 to 3.7575 | 3.750 | 3.750 | 3.750 | 3.750 |
-| Change of the ratio at trim code 15 between the two window edges (`mirror_edges`) | at most 0.1 % | 0.040 % | 0.029 % | 0.061 % | 0.056 % |
+| Change of the ratio at trim code 15 between the two window edges (`mirror_edges`) | at most 0.1 % | 0.038 % | 0.027 % | 0.061 % | 0.054 % |
 | Rise of X per volt of OUT at 127.5 uA and OUT at 0.70 V (`cascode_saturation`) | at most 0.1 | 0.025 | 0.054 | 0.043 | 0.020 |
-| VDDA current of the gate amplifier alone at code 255, 2 uA into IB (`gate_amp_alone_supply`) | at most 25 uA | 20.37 uA | 18.95 uA | 17.97 uA | 23.29 uA |
+| VDDA current of the gate amplifier alone at code 255, 2 uA into IB (`gate_amp_alone_supply`) | at most 25 uA | 19.63 uA | 18.62 uA | 17.79 uA | 21.02 uA |
 
-The gate amplifier's row bench (`benches/gate_amp_alone.sp`) feeds IB from a supply of its own, holds VIN at the window centre and both BETA lines low. It prints the drop of VREF below VDDA without a row: 209.7 mV at tt, 222.7 mV at ss_hot, 215.9 mV at ss_cold and 198.0 mV at ff_cold. The limit of 25 uA is that of the DAC's own `gate_amp_supply` row. The rows are from `signoff run signoff/core.toml -j 2` on the commit that narrows the replica in the layout, which ended with SIGNOFF PASS.
+The gate amplifier's row bench (`benches/gate_amp_alone.sp`) feeds IB from a supply of its own, holds VIN at the window centre and both BETA lines low. It prints the drop of VREF below VDDA without a row: 209.7 mV at tt, 222.7 mV at ss_hot, 215.9 mV at ss_cold and 198.0 mV at ff_cold. The limit of 25 uA is that of the DAC's own `gate_amp_supply` row. The rows are from `signoff run signoff/core.toml -j 2` on commit 2e3fd87, which ended with SIGNOFF PASS.
 
-With the first replica (1.5u/0.6u) the supply row was missed at ff_cold, at 25.58 uA extracted and 25.74 uA on the schematic, because with no M20 on PG the open loop leaves PG only 0.5 V below VDDA and MRP carried 3.9 uA there. The schematic now has a replica a third as wide with three MRS, and the row reads 23.29 uA extracted and 23.35 uA on the schematic at ff_cold (failure note `gate-amp-replica-supply`).
+With the first replica (1.5u/0.6u) the supply row was missed at ff_cold, at 25.58 uA extracted and 25.74 uA on the schematic, because with no M20 on PG the open loop leaves PG only 0.5 V below VDDA and MRP carried 3.9 uA there. The schematic now has a replica a third as wide with three MRS. On the commit that made that change the row read 23.29 uA extracted and 23.35 uA on the schematic at ff_cold (failure note `gate-amp-replica-supply`).
 
-The ratio at trim code 15 is printed as `mirror.trim_ratio` without a row. It is 4.001 at tt, 3.979 at ss_hot, 3.975 at ss_cold and 4.049 at ff_cold, so the narrow trim fingers carry the corner spread of the untrimmed gain. Without the OTA the full-scale current moves by 0.5 LSB (ff_cold) to 1.2 LSB (ss_hot) over the output range in the cascode bench, against 0.05 LSB in the compliance bench with the loop closed.
+The ratio at trim code 15 is printed as `mirror.trim_ratio` without a row. It is 4.009 at tt, 3.987 at ss_hot, 3.983 at ss_cold and 4.057 at ff_cold in the same run, so the narrow trim fingers carry the corner spread of the untrimmed gain. Without the OTA the full-scale current moves by 0.5 LSB (ff_cold) to 1.2 LSB (ss_hot) over the output range in the cascode bench, against 0.05 LSB in the compliance bench with the loop closed.
 
-The planted layout fault (`tests/faults/mirror_extra_finger.patch`) adds place 9 to the list of M20's places in the mirror script, a slip that gives M20 a fifth finger and M21 one fewer. The fault is applied to a copy of the project, which is rebuilt with `make layout`, and LVS must then fail on the mirror. In the run below it did, with M20 at W = 30 um against 24 um in the schematic and M21 at 84 um against 90 um.
+The planted layout fault (`tests/faults/mirror_extra_finger.patch`) adds place 9 to the list of M20's places in the mirror script, a slip that gives M20 a fifth finger and M21 one fewer. The fault is applied to a copy of the project, which is rebuilt with `make layout`, and LVS must then fail on the mirror. In the run of commit 2e3fd87 it did, with M20 at W = 30 um against 24 um in the schematic and M21 at 84 um against 90 um. A copy of the project with the patch applied by `patch -p1`, rebuilt with `make layout` and checked with `signoff run signoff/core.toml --only lvs`, failed LVS of the mirror with the same figures.
 
 ## Planted circuit fault
 
@@ -131,7 +142,7 @@ The supply row catches the fault as well, but `ccii_idle` is the direct figure o
 
 ## Results
 
-From `signoff run signoff/core.toml -j 2` on a fresh clone of commit 1c6bd9c after `make netlists layout`. The scripts of these three cells have not changed since that commit. The verdict was SIGNOFF PASS, and a second run in the working clone, where the lock is compared as well, gave the same items. Capacitances are the extracted wiring of each cell to every other net, junctions excluded, summed from the extracted netlists of that run.
+From `signoff run signoff/core.toml -j 2` on a fresh clone of commit 1c6bd9c after `make netlists layout`, with the binary trim fingers still in the trim DAC. The cascode script has not changed since that commit, and the present mirror and trim DAC are described in their own sections. The verdict was SIGNOFF PASS, and a second run in the working clone, where the lock is compared as well, gave the same items. Capacitances are the extracted wiring of each cell to every other net, junctions excluded, summed from the extracted netlists of that run.
 
 | Cell | Size | Area | DRC | LVS | Devices matched |
 |---|---|---|---|---|---|
@@ -219,5 +230,5 @@ The layout costs 0.3 deg to 6.5 deg, again most at the fast codes of the upper g
 ## Not done yet
 
 - The CCII's spine and long rails put 86 fF on its Z port (named PG in the cell, on the gate amplifier's VC in the core) and 54 fF on VIN. The whole sign-off has since run with the CCII extracted (settling note).
-- The trim fingers are drawn in their own row in the trim DAC, not inside the mirror's array, and the two cells are not yet placed together. A gradient between the trim fingers and M20 is therefore not cancelled.
+- The mirror and the trim DAC are not yet placed together, so the 32 FD lines between them are not drawn and their wiring is missing from the extracted figures. The trim row is 4.2 um above the mirror row, so a gradient across the rows is not cancelled.
 - Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.
