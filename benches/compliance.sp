@@ -35,15 +35,15 @@ xdut vdda 0 ibias_pin iref_pin out_pin
 
 * REST AT THE WINDOW EDGES
 * The first sweep leaves VREF where the gate amplifier's own resistor sets it, at the window centre.
-* For the next two, a 1 S conductance holds VREF at VDDA - 0.16 V or VDDA - 0.26 V, so the gate
-* amplifier rests VIN at the window's upper or lower edge; X follows VIN through the OTA.
+* For the next two, a 1 S conductance holds the gate amplifier's VREF at the window's upper or lower
+* edge (VDDA - 0.16 V or VDDA - 0.26 V), and VIN rests between it and the centre where the CCII lets it.
 vforce force 0 0
 vedge edge 0 0
 bforce xdut.xcore.xgamp.vref 0 i = v(force)*(v(xdut.xcore.xgamp.vref) - v(vdda) + 0.21 - v(edge))
 
 .control
 set num_threads=1
-save i(vmeas) v(out) v(xdut.vin) v(vdda) v(xdut.xcore.xgamp.vref)
+save i(vmeas) v(out) v(xdut.vin)
 tran 5n 9u
 meas tran i_low avg i(vmeas) from=5.5u to=6u
 meas tran i_high avg i(vmeas) from=8.5u to=9u

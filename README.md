@@ -73,7 +73,7 @@ The drawn cells pass the kit's DRC and match their schematics in `signoff/core.t
 
 In normal operation the code register drives the array once per clock, and BETA[1:0] follows the code's leading one in four groups: codes 64 to 255, 16 to 63, 4 to 15 and 0 to 3. BETA sets the CCII's Z gain (a quarter at codes 64 to 255, with boost paths of gain one and eight added towards the low codes and limited together to 0.5 uA) and the gate amplifier's input tail, which grows towards the low codes. The two largest parts of that tail fade as a replica of I(M20) passes about 4 uA, so the low-code gain does not act while M20 still carries a large current after a falling step. While RST_N is low the IP holds the trim set-up: code 255, the output on M23s into SUM, IREF connected, SUM in reset and trim code 15. After the release of RST_N the set-up stays held for 32 cycles, so that a short reset still leaves the bias and a core woken from code 0 settled. The logic then sets the trim code MSB first, four cycles a bit (apply, settle with SUM in reset, integrate, strobe). The half-step finger is off during the comparisons and on otherwise, so the search rounds to the nearest code. The search takes 22 cycles, its start cycle included, and its last cycle applies the result, steers the output to OUT, opens IREF and raises READY, 53 cycles after the release.
 
-The trim fingers stay on PG, and only their drains are steered between X and the array's DUMP node, so a trim step does not disturb PG.
+The trim is made of 31 unit fingers and a half-step finger inside the mirror's array. The logic decodes the trim code, and finger n is steered to X while the code exceeds n, so a trim step is one finger and its DNL is that finger's own mismatch. The fingers stay on PG, and only their drains are steered between X and the array's DUMP node, so a trim step does not disturb PG.
 
 ## Getting started
 
@@ -103,7 +103,7 @@ make test        # the tests: measurement code and the Icarus test of the trim l
 | tests | tests of the measurement code (pytest) and of the logic (Icarus) |
 | doc | the design review, design notes, the layout note and plots |
 
-The array, trim DAC and drivers are regular cells, typed out by a short script beside their schematic (`xschem/CELL_sch.py`), which lists each device with its reason. Every other schematic (bias, mirror, gate amplifier, CCII, OTA, cascode, comparator) is irregular and is its own source, edited directly. The drawn cells have a Magic script beside their schematic (`xschem/CELL_layout.tcl`), and `make layout` writes their GDS into `build/layout`.
+The array, the mirror with its unit trim fingers, the trim DAC's steering switches and the drivers are regular cells, typed out by a short script beside their schematic (`xschem/CELL_sch.py`), which lists each device with its reason. Every other schematic (bias, gate amplifier, CCII, OTA, cascode, comparator) is irregular and is its own source, edited directly. The drawn cells have a Magic script beside their schematic (`xschem/CELL_layout.tcl`), and `make layout` writes their GDS into `build/layout`.
 
 ## CPU time
 
