@@ -15,10 +15,12 @@ NEEDED_HZ = 1 / (2 * math.pi * 10e-9)
 
 
 def loop_figures(freq, loop_gain):
-    """First unity crossing of T and the worst phase margin over all its unity crossings.
+    """Crossover, phase margin and the largest gain above the crossover of a loop gain T (feedback is -T).
 
     The phase is unwrapped from the lowest frequency, where the active loop's gain is real and
-    positive, so a resonance that winds the phase past -180 degrees gives a negative margin.
+    positive, so a loop whose phase passes -180 degrees above unity gain gives a negative margin.
+    A resonance above the crossover is reported by its peak gain, because the unwrapped phase of a
+    sharp peak depends on the sampling.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(loop_gain, dtype=complex)
@@ -27,17 +29,18 @@ def loop_figures(freq, loop_gain):
     magnitude = np.log(np.abs(gain))
     if magnitude[0] <= 0:
         raise measure.MeasureError("loop_figures: loop gain below unity at the lowest frequency")
+    if gain[0].real <= 0:
+        raise measure.MeasureError("loop_figures: loop gain not positive at the lowest frequency (feedback sign)")
+    below = np.nonzero(magnitude <= 0)[0]
+    if below.size == 0:
+        raise measure.MeasureError("loop_figures: no unity crossing")
+    k = below[0]
     phase = np.unwrap(np.angle(gain))
     phase = phase - round(phase[0] / (2 * math.pi)) * 2 * math.pi
-    crossings = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
-    if crossings.size == 0:
-        raise measure.MeasureError("loop_figures: no unity crossing")
-    margins, frequencies = [], []
-    for k in crossings:
-        fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
-        margins.append(180 + math.degrees(phase[k] + fraction * (phase[k + 1] - phase[k])))
-        frequencies.append(math.exp(math.log(freq[k]) + fraction * math.log(freq[k + 1] / freq[k])))
-    return frequencies[0], min(margins)
+    fraction = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
+    margin = 180 + math.degrees(phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
+    crossover = math.exp(math.log(freq[k - 1]) + fraction * math.log(freq[k] / freq[k - 1]))
+    return crossover, margin, float(np.abs(gain[k:]).max())
 
 
 def handover(errors, crossovers):
@@ -89,10 +92,11 @@ def figures_of(runs):
         crossovers, margins = [], []
         for error in errors:
             freq, loop_gain, gm20 = runs[(side, error)]
-            crossover, margin = loop_figures(freq, loop_gain)
+            crossover, margin, peak = loop_figures(freq, loop_gain)
             label = f"{side}_{round(error * 1e9)}na"
             result[f"crossover_{label}_mhz"] = crossover / 1e6
             result[f"margin_{label}_deg"] = margin
+            result[f"peak_{label}"] = peak
             result[f"gm20_{label}_us"] = gm20 * 1e6
             # beta/C(PG) seen by the loop: crossover rate over gm20
             result[f"beta_cpg_{label}_per_pf"] = 2 * math.pi * crossover / gm20 * 1e-12
