@@ -27,7 +27,7 @@ Gate amplifier bench, loop broken at the gate amplifier's input, `signoff sim si
 
 The crossover rises by 2 to 3 times across each group, because the tail steps only at the group's boundary while gm20 grows by 4. The margin therefore falls to 50 deg to 54 deg at the fastest code of each group, under the 60 deg of the gate amplifier's margin row, and τ_lin at code 1 (33 ns) is more than three times the 10 ns of the settling budget. The drawn cell costs 8 deg at code 255 against its schematic (layout note). The gate amplifier draws 21.9 uA at code 255.
 
-The CCII bench at the same corner and commit gives 32.9 uA into VIN 20 mV below the lower edge and 49.7 uA out of VIN 40 mV above the upper edge, 4.3 nA into VIN at the window's centre and 8.6 uA of supply. The active-state margin of the CCII at each group (Σ atan(k/p) over its internal poles), its loop rate k for each β group and the handover error at codes 1, 3 and 255 outside the step bench are not measured yet; they are listed in signoff/pending.
+The CCII bench at the same corner and commit gives 32.9 uA into VIN 20 mV below the lower edge and 49.7 uA out of VIN 40 mV above the upper edge, 4.3 nA into VIN at the window's centre and 8.6 uA of supply. The CCII's active state has a bench of its own (next section).
 
 ## Attempts
 
@@ -115,3 +115,40 @@ On the step from 255 to 1 the 254 VIN-side steering switches that turn off kick 
 | ff_cold | 144 | 582 | 0.177 | 0.574 | 0.70 | 138 | 147 |
 
 The fall was shorter at every corner, most at ss_cold (328 ns against 706 ns), and its spike was gone. The dummies add 125 fF to C(VIN), so in the gate bench τ at code 1 grew from 39 ns to 50 ns at tt, and the worst margin rose from 39 deg to 44 deg at ff_cold code 255. The same CI run failed the array's unit output resistance row at ff_cold (1.91 GOhm against 2 GOhm), with the 254 dummies of bits 1 to 7 on, their channels on VIN; which of their currents moves with VIN was not traced. The dummies were therefore taken out again, and the design stands as in attempt 6. The best settle figure stays 244 ns at tt (attempt 4); this attempt's worst corner, 662 ns, is the best figure on the drawn core.
+
+## The CCII in its active state
+
+The ccii_active testbench holds the CCII active with VIN just outside its window and measures the loop that the architecture describes, Z on PG with the mirror and the trim DAC at code 15 as its load, the gate amplifier absent. A bounded servo sets PG at DC so that the CCII conveys a chosen error e (0.25 uA, 1 uA, 4 uA and 16 uA), out of VIN for the VIN-high half (falling edge) and into VIN for the VIN-low half (rising edge). The VIN-low half cannot convey more than the array sinks, so its errors stop below 0.8 times the code current, and code 1 has none. The loop is broken at PG: the mirror and trim DAC on the injection side carry the currents into VIN and X, and a second copy on the Z side loads it with the DAC's C(PG), its drains on a buffered copy of VIN. The crossover of T is the loop rate k, and the margin is read at the first unity crossing with the phase unwrapped from 1 kHz. The largest gain above the crossover is printed as well, because a sharp resonance there is not resolved by the phase.
+
+We define the handover error e_h as the error below which the active loop crosses over under 1/(2π·10 ns) = 15.9 MHz, the rate the settling budget books for the gate loop's linear tail at code 1. Below e_h the CCII is slower than the tail that has to finish the approach. When the crossover is above 15.9 MHz even at 0.25 uA, e_h is printed as 0.25 uA (an upper bound), and when it stays under 15.9 MHz up to the largest error, as that error (a lower bound).
+
+`signoff sim -j 2 signoff/dac.toml ccii_active --corner CORNER` at commit 5ae3cb6 (drawn CCII, mirror and trim DAC extracted; schematic bias and array). Crossover at 1 uA and 16 uA (4 uA where 16 uA is above the code current), worst margin over the errors with the error where it occurs, and e_h:
+
+| Corner | Code | Half | Crossover (MHz) | Worst margin (deg) | e_h (uA) |
+|---|---|---|---|---|---|
+| tt | 1 | high | 1.8, 9.0 | 72.2 at 0.25 uA | ≥ 16 |
+| tt | 3 | high | 2.0, 9.0 | 65.9 at 0.25 uA | ≥ 16 |
+| tt | 3 | low | 1.3 at 0.25 uA | 64.1 | ≥ 0.25 |
+| tt | 15 | high | 3.1, 9.6 | 62.5 at 1 uA | ≥ 16 |
+| tt | 15 | low | 5.3 | 3.4 at 0.25 uA | ≥ 1 |
+| tt | 63 | high | 7.7, 13.9 | 31.7 at 1 uA | ≥ 16 |
+| tt | 63 | low | 16.6, 14.1 | -212 at 0.25 uA | ≤ 0.25 |
+| tt | 255 | high | 7.3, 16.1 | -236 at 0.25 uA | 15.4 |
+| tt | 255 | low | 40.2, 19.8 | -233 at 0.25 uA | ≤ 0.25 |
+| ff_cold | 1 | high | 2.3, 10.7 | 70.1 at 0.25 uA | ≥ 16 |
+| ff_cold | 3 | high | 2.6, 10.8 | 62.8 at 0.25 uA | ≥ 16 |
+| ff_cold | 3 | low | 2.1 at 0.25 uA | 60.0 | ≥ 0.25 |
+| ff_cold | 15 | high | 3.9, 11.4 | 64.9 at 1 uA | ≥ 16 |
+| ff_cold | 15 | low | 8.4 | -2.4 at 0.25 uA | ≥ 1 |
+| ff_cold | 63 | high | 9.0, 16.8 | 34.3 at 1 uA | 13.3 |
+| ff_cold | 63 | low | 26.0, 20.4 | -216 at 0.25 uA | ≤ 0.25 |
+| ff_cold | 255 | high | 8.3, 19.4 | -241 at 0.25 uA | 8.2 |
+| ff_cold | 255 | low | 51.5, 26.6 | -229 at 0.25 uA | ≤ 0.25 |
+
+The worst margins at ss_hot and ss_cold in the same runs are -261 deg (code 63) and -241 deg (code 255) for the VIN-high half, and -46.7 deg and -33.8 deg (code 255) for the VIN-low half. e_h of the VIN-high half at code 1 is at least 16 uA at all four corners, and that of the VIN-low half at code 255 is 1.41 uA at ss_hot and 0.74 uA at ss_cold.
+
+What the figures show:
+
+- The BETA setting does not reach the active loop. For the VIN-high half the crossover over gm20 gives β/C(PG) of 0.19 to 0.23 per pF at 16 uA at codes 1, 3, 15 and 255 alike, with no step between the groups, against the 13 per pF of the block table. This points at the boost legs' 0.5 uA limit: above about 60 nA of conveyed error only the fixed quarter-size Z legs add current. At code 1 the VIN-high half therefore crosses over at 7.0 MHz (ss_hot) to 10.7 MHz (ff_cold) even at 16 uA, and never reaches 15.9 MHz.
+- At codes 1 and 3 the crossover falls with e, because gm20 follows I(M20), and the margin stays at 59 deg to 82 deg. At codes 63 and 255 gm20 is set by the code and keeps the crossover at 6 MHz to 52 MHz while e falls, and the loop loses its margin at 1 uA and below. At 0.25 uA the phase passes -180 deg above unity gain, so the active state is unstable there. At 1 uA the VIN-high half at code 255 has a gain peak of 2.5 to 7.6 above its crossover. Which node inside the CCII sets these poles was not traced.
+- In the core the Z output drives the gate amplifier's integrator VC and not PG, so the loop measured here is the one of the block table, not the one inside the step bench.
