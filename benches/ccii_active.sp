@@ -38,29 +38,51 @@ vdb6 db6 0 {vdd-b6v}
 vdb7 db7 0 {vdd-b7v}
 xbias vdda 0 ibias_pin nb nc ibo ibc ibg vcm bias
 ribo ibo 0 1meg
-ribg ibg 0 1meg
 xarray vdda 0 vin dump nb nc d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 array
 vdump dump 0 {vdd-0.21}
 
 * MIRROR AND TRIM CODE 15
 * The loop is broken at PG. The copies on pgm carry the currents into VIN and X; those on pg
-* only load the Z output with the DAC's C(PG), their drains on a buffered copy of VIN.
+* only load the gate amplifier's output with the DAC's C(PG), their drains on a buffered copy of VIN.
 vtp tph 0 {vdd}
 vtl tpl 0 0
-xmirror vdda 0 pgm vin x mirror
-xtrim vdda 0 pgm x dump tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
-xmirrorload vdda 0 pg vinc vinc mirror
-xtrimload vdda 0 pg vinc dump tph tph tph tph tpl tpl tpl tpl tpl tph tph tpl trim_dac
+xmirror vdda 0 pgm vin x
++ fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 fd8 fd9 fd10 fd11 fd12 fd13 fd14 fd15 fd16 fd17 fd18 fd19
++ fd20 fd21 fd22 fd23 fd24 fd25 fd26 fd27 fd28 fd29 fd30 fdh mirror
+xtrim vdda 0 x dump
++ fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 fd8 fd9 fd10 fd11 fd12 fd13 fd14 fd15 fd16 fd17 fd18 fd19
++ fd20 fd21 fd22 fd23 fd24 fd25 fd26 fd27 fd28 fd29 fd30 fdh
++ tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tph tph tph tph tph tph tph
++ tph tph tph tph tph tph tph tph tph
++ tph tpl trim_dac
+xmirrorload vdda 0 pg vinc vinc
++ fdl0 fdl1 fdl2 fdl3 fdl4 fdl5 fdl6 fdl7 fdl8 fdl9 fdl10 fdl11 fdl12 fdl13 fdl14 fdl15
++ fdl16 fdl17 fdl18 fdl19 fdl20 fdl21 fdl22 fdl23 fdl24 fdl25 fdl26 fdl27 fdl28 fdl29 fdl30
++ fdlh mirror
+xtrimload vdda 0 vinc dump
++ fdl0 fdl1 fdl2 fdl3 fdl4 fdl5 fdl6 fdl7 fdl8 fdl9 fdl10 fdl11 fdl12 fdl13 fdl14 fdl15
++ fdl16 fdl17 fdl18 fdl19 fdl20 fdl21 fdl22 fdl23 fdl24 fdl25 fdl26 fdl27 fdl28 fdl29 fdl30
++ fdlh
++ tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl
++ tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tph tph tph tph tph tph tph
++ tph tph tph tph tph tph tph tph tph
++ tph tpl trim_dac
 evinc vinc 0 vin 0 1
 ex xs 0 vin 0 1
 vx xs x 0
 
-* CCII
+* CCII AND GATE AMPLIFIER
+* As in the core, Z drives the gate amplifier's VC, so the active loop runs through CI, RZ and the
+* follower onto PG. The gate amplifier's input pair sees VIN outside the window, as in a step.
 vbp0 bp0 0 {beta0v}
 vbp1 bp1 0 {beta1v}
 vxsense vin vinx 0
-vzsense pgz pg 0
-xdut vdda 0 vinx pgz ibc bp0 bp1 ccii
+vzsense vcz vc 0
+xdut vdda 0 vinx vcz ibc bp0 bp1 ccii
+xgamp vdda 0 vin pg vc ibg bp0 bp1 gate_amp
 
 * ERROR SERVO AND LOOP BREAK
 * At DC a bounded servo sets PG so that the CCII conveys the target error e (positive out of VIN,
@@ -70,8 +92,14 @@ vtarget target 0 dc 0
 bservo pgset 0 v = v(vdda) - 0.35 + 0.35*tanh(3e7*(i(vxsense) - v(target)))
 rservo pgset pgdc 1
 cservo pgdc 0 1
-lload pg pgdc 1e6
 lloop pgm pgdc 1e6
+* A second servo holds VC through an inductor where the follower puts PG at the same voltage as
+* pgm. The inductor takes the DC current of Z and of the saturated input stage, which in a step
+* charges CI.
+bvcset vcset 0 v = v(vdda)*(0.5 + 0.5*tanh(300*(v(pgm) - v(pg))))
+rvcset vcset vcdc 1
+cvcset vcdc 0 1
+lvc vc vcdc 1e6
 cbreak pgm inj 1
 vinj inj 0 dc 0 ac 1
 

@@ -143,13 +143,13 @@ Findings
    * - R21
      - A mirror at gm/ID = 12 leaves saturation at the window's top edge at ss_hot, and binary trim fingers of 0.23 um2 miss the trim DNL over mismatch.
      - medium
-     - X = VIN keeps the copy. The trim DNL over 20 samples is printed by the trim bench but held by no row; it is 0.10 to 0.62 steps, 10 samples over 0.25 (mismatch note). Unit fingers are not built.
-     - trim bench, figure ``trim_dnl_step`` over the 20 samples of the CI run; compliance bench, rows ``compliance_rest_edges`` (met) and ``gain_rest_edges`` (missed, listed)
+     - X = VIN keeps the copy. The binary fingers gave 0.10 to 0.62 steps over the 20 samples, 10 of them over 0.25 (failure note trim-binary-dnl). The logic now decodes the trim code into 31 unit fingers, drawn in a row of the mirror's array, so every step is one finger; a sweep of the 32 trim codes over the same 20 samples at tt gave 0.09 to 0.16 steps with the drawn cells extracted (mismatch note).
+     - trim bench, row ``trim_dnl_mismatch`` over the 20 samples that the gain-error row runs; compliance bench, rows ``compliance_rest_edges`` (met) and ``gain_rest_edges`` (missed, listed)
    * - R22
      - Two non-dominant CCII poles at 2.5 k leave 46 degrees, and three gain groups with a high gain at codes 1 to 7 ring.
      - medium
-     - Four groups in the logic. The four-group CCII measured 28 to 61 degrees of lag at ff_cold against 30, three of its four groups over, and was not kept; the kept CCII's active-state margin is not measured.
-     - listed in signoff/pending
+     - Four groups in the logic. The four-group CCII measured 28 to 61 degrees of lag at ff_cold against 30, three of its four groups over, and was not kept. The kept CCII drives the gate amplifier's VC, and its active loop through C_I (ccii_active bench) keeps 1.3 deg to 55 deg at codes 63 and 255 and has positive feedback at low frequency at codes 1 to 15 at errors between 0.25 uA and 4 uA (settling note).
+     - ccii_active bench, rows ``ccii_active_margin_high`` and ``ccii_active_margin_low`` (missed, listed in signoff/pending)
    * - G1
      - Step 1 to 255: the CCII's Z current into the integrator stops only when VIN re-enters the window, so VC undershoots its final value by 38 mV at tt (56 mV at ff_cold), and the integrator then recovers at its tail current over C_I, about 0.2 mV/ns for codes 64 to 255. In the reviewer's bench the output peaked at 299 LSB and settled in 239 ns.
      - high

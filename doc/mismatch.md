@@ -80,7 +80,7 @@ The step bench also prints the output at code 1 and at code 255 before trim.
 
 ## Trim DNL
 
-The trim bench prints the worst trim step against the mean step (`trim_dnl_step`) in each of the 20 mismatch samples that the locked gain-error row runs, but the project's trim DNL row holds it at the four corners only. In the CI run of commit 4f26e95 (extracted trim DAC) the 20 samples at tt gave 0.10 to 0.62 steps, and 10 of them exceed the row's 0.25 steps. The CI run of commit 8d12d7d gave 0.10 to 0.61 steps, again with 10 over. The binary fingers of 0.33 um by 0.6 um are too small to match to a quarter of the LSB finger. The found code still lands within one code of the best in every sample, and the gain error after trim stays at or under 0.24 % in both runs.
+The trim bench prints the worst trim step against the mean step (`trim_dnl_step`) in each of the 20 mismatch samples that the locked gain-error row runs, and the row `trim_dnl_mismatch` holds it to 0.25 steps. With binary fingers the CI runs of commits 4f26e95 and 8d12d7d gave 0.10 to 0.62 steps, with 10 samples over 0.25, because the carry from code 15 to 16 exchanges all 31 fingers (failure note trim-binary-dnl). The unit fingers decoded by the logic make every step one finger. A sweep of the 32 trim codes alone over the same 20 samples at tt (the trim bench's DC sweep without its search, run with `signoff sim` from a scratch configuration on the commit that added the unit fingers, every drawn cell extracted) gave 0.09 to 0.16 steps. The same sweep with the mirror and the trim DAC as schematics gave 0.08 to 0.20 steps.
 
 ## Findings on the first cut of the gate amplifier
 

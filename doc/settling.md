@@ -27,7 +27,7 @@ Gate amplifier bench, loop broken at the gate amplifier's input, `signoff sim si
 
 The crossover rises by 2 to 3 times across each group, because the tail steps only at the group's boundary while gm20 grows by 4. The margin therefore falls to 50 deg to 54 deg at the fastest code of each group, under the 60 deg of the gate amplifier's margin row, and τ_lin at code 1 (33 ns) is more than three times the 10 ns of the settling budget. The drawn cell costs 8 deg at code 255 against its schematic (layout note). The gate amplifier draws 21.9 uA at code 255.
 
-The CCII bench at the same corner and commit gives 32.9 uA into VIN 20 mV below the lower edge and 49.7 uA out of VIN 40 mV above the upper edge, 4.3 nA into VIN at the window's centre and 8.6 uA of supply. The CCII's active state has a bench of its own (next section).
+The CCII bench at the same corner and commit gives 32.9 uA into VIN 20 mV below the lower edge and 49.7 uA out of VIN 40 mV above the upper edge, 4.3 nA into VIN at the window's centre and 8.6 uA of supply. The CCII's active state has a bench of its own (section on the CCII in its active state).
 
 ## Attempts
 
@@ -118,37 +118,28 @@ The fall was shorter at every corner, most at ss_cold (328 ns against 706 ns), a
 
 ## The CCII in its active state
 
-The ccii_active testbench holds the CCII active with VIN just outside its window and measures the loop that the architecture describes, Z on PG with the mirror and the trim DAC at code 15 as its load, the gate amplifier absent. A bounded servo sets PG at DC so that the CCII conveys a chosen error e (0.25 uA, 1 uA, 4 uA and 16 uA), out of VIN for the VIN-high half (falling edge) and into VIN for the VIN-low half (rising edge). The VIN-low half cannot convey more than the array sinks, so its errors stop below 0.8 times the code current, and code 1 has none. The loop is broken at PG: the mirror and trim DAC on the injection side carry the currents into VIN and X, and a second copy on the Z side loads it with the DAC's C(PG), its drains on a buffered copy of VIN. The crossover of T is the loop rate k, and the margin is read at the first unity crossing with the phase unwrapped from 1 kHz. The largest gain above the crossover is printed as well, because a sharp resonance there is not resolved by the phase.
+The ccii_active testbench holds the CCII active with VIN just outside its window and measures the active loop as the core has it. Z drives the gate amplifier's VC, so the loop runs from VIN through the CCII, C_I and R_Z to VI, and through the follower onto PG and M20. The gate amplifier's input pair sees the same VIN and is saturated, as it is during a step. The mirror and the trim DAC at code 15 load PG, and the array and the bias are those of the DAC. A bounded servo sets PG at DC so that the CCII conveys a chosen error e (0.25 uA, 1 uA, 4 uA and 16 uA), out of VIN for the VIN-high half (falling edge) and into VIN for the VIN-low half (rising edge). The VIN-low half cannot convey more than the array sinks, so its errors stop below 0.8 times the code current. A second servo holds VC through an inductor at the level where the follower puts PG at the servo's value, and the inductor takes the DC current of Z and of the saturated input stage, which in a step would charge C_I. The loop is broken at PG. The mirror and the trim DAC on the injection side carry the currents into VIN and X, and a second copy loads the gate amplifier's output with the DAC's C(PG). The crossover of the loop gain is the loop rate k, and the margin is read at the first unity crossing with the phase unwrapped from 1 kHz. The largest gain above the crossover is printed as well.
 
 We define the handover error e_h as the error below which the active loop crosses over under 1/(2π·10 ns) = 15.9 MHz, the rate the settling budget books for the gate loop's linear tail at code 1. Below e_h the CCII is slower than the tail that has to finish the approach. When the crossover is above 15.9 MHz even at 0.25 uA, e_h is printed as 0.25 uA (an upper bound), and when it stays under 15.9 MHz up to the largest error, as that error (a lower bound).
 
-`signoff sim -j 2 signoff/dac.toml ccii_active --corner CORNER` at commit 5ae3cb6 (drawn CCII, mirror and trim DAC extracted; schematic bias and array). Crossover at 1 uA and 16 uA (4 uA where 16 uA is above the code current), worst margin over the errors with the error where it occurs, and e_h:
+`signoff sim signoff/dac.toml ccii_active --corner CORNER -j 3`, one corner at a time, on the commit that added the unit trim fingers (drawn cells extracted, bias and array as schematics):
 
-| Corner | Code | Half | Crossover (MHz) | Worst margin (deg) | e_h (uA) |
+| Corner | Code | Worst margin, VIN-high half (deg) | Worst margin, VIN-low half (deg) | Crossover at 1 uA, high and low half (MHz) | e_h, high and low half (uA) |
 |---|---|---|---|---|---|
-| tt | 1 | high | 1.8, 9.0 | 72.2 at 0.25 uA | ≥ 16 |
-| tt | 3 | high | 2.0, 9.0 | 65.9 at 0.25 uA | ≥ 16 |
-| tt | 3 | low | 1.3 at 0.25 uA | 64.1 | ≥ 0.25 |
-| tt | 15 | high | 3.1, 9.6 | 62.5 at 1 uA | ≥ 16 |
-| tt | 15 | low | 5.3 | 3.4 at 0.25 uA | ≥ 1 |
-| tt | 63 | high | 7.7, 13.9 | 31.7 at 1 uA | ≥ 16 |
-| tt | 63 | low | 16.6, 14.1 | -212 at 0.25 uA | ≤ 0.25 |
-| tt | 255 | high | 7.3, 16.1 | -236 at 0.25 uA | 15.4 |
-| tt | 255 | low | 40.2, 19.8 | -233 at 0.25 uA | ≤ 0.25 |
-| ff_cold | 1 | high | 2.3, 10.7 | 70.1 at 0.25 uA | ≥ 16 |
-| ff_cold | 3 | high | 2.6, 10.8 | 62.8 at 0.25 uA | ≥ 16 |
-| ff_cold | 3 | low | 2.1 at 0.25 uA | 60.0 | ≥ 0.25 |
-| ff_cold | 15 | high | 3.9, 11.4 | 64.9 at 1 uA | ≥ 16 |
-| ff_cold | 15 | low | 8.4 | -2.4 at 0.25 uA | ≥ 1 |
-| ff_cold | 63 | high | 9.0, 16.8 | 34.3 at 1 uA | 13.3 |
-| ff_cold | 63 | low | 26.0, 20.4 | -216 at 0.25 uA | ≤ 0.25 |
-| ff_cold | 255 | high | 8.3, 19.4 | -241 at 0.25 uA | 8.2 |
-| ff_cold | 255 | low | 51.5, 26.6 | -229 at 0.25 uA | ≤ 0.25 |
+| tt | 63 | 52.7 at 1 uA | 35.3 at 0.25 uA | 4.1, 5.5 | ≥ 16, ≥ 4 |
+| tt | 255 | 30.1 at 1 uA | 35.1 at 0.25 uA | 4.4, 7.6 | ≥ 16, ≥ 16 |
+| ss_hot | 63 | 55.2 | 44.3 | 3.2, 3.3 | ≥ 16, ≥ 4 |
+| ss_hot | 255 | 29.5 | 47.2 | 3.5, 4.5 | ≥ 16, ≥ 16 |
+| ss_cold | 63 | 10.0 | 44.7 | 5.3, 3.1 | ≥ 16, ≥ 4 |
+| ss_cold | 255 | 1.3 | 53.4 | 5.8, 3.4 | ≥ 16, ≥ 16 |
+| ff_cold | 63 | 51.4 at 1 uA | 23.3 at 0.25 uA | 5.1, 9.7 | ≥ 16, ≥ 4 |
+| ff_cold | 255 | 31.4 at 1 uA | 19.2 at 0.25 uA | 5.3, 13.6 | ≥ 16, 3.07 |
 
-The worst margins at ss_hot and ss_cold in the same runs are -261 deg (code 63) and -241 deg (code 255) for the VIN-high half, and -46.7 deg and -33.8 deg (code 255) for the VIN-low half. e_h of the VIN-high half at code 1 is at least 16 uA at all four corners, and that of the VIN-low half at code 255 is 1.41 uA at ss_hot and 0.74 uA at ss_cold.
+At codes 1, 3 and 15 no margin is defined. For the VIN-high half the loop gain at 1 kHz is negative, -0.5 to -29, at 1 uA and 4 uA at codes 1 and 3 (at ff_cold code 1 only at 4 uA) and at 0.25 uA and 1 uA at code 15 (tt and ff_cold; the other two corners fail the same way), so the DC point that the servos hold has positive feedback and the circuit runs through it rather than resting there. In these groups the gate amplifier's large tail fades as its replica of I(M20) passes about 4 uA, and as PG rises the replica's current falls and the tail grows, which drives VI further the same way. The post script refuses such a loop gain, so the margin rows and the code-1 handover row have no value at these codes and are listed.
 
 What the figures show:
 
-- The BETA setting does not reach the active loop. For the VIN-high half the crossover over gm20 gives β/C(PG) of 0.19 to 0.23 per pF at 16 uA at codes 1, 3, 15 and 255 alike, with no step between the groups, against the 13 per pF of the block table. This points at the boost legs' 0.5 uA limit: above about 60 nA of conveyed error only the fixed quarter-size Z legs add current. At code 1 the VIN-high half therefore crosses over at 7.0 MHz (ss_hot) to 10.7 MHz (ff_cold) even at 16 uA, and never reaches 15.9 MHz.
-- At codes 1 and 3 the crossover falls with e, because gm20 follows I(M20), and the margin stays at 59 deg to 82 deg. At codes 63 and 255 gm20 is set by the code and keeps the crossover at 6 MHz to 52 MHz while e falls, and the loop loses its margin at 1 uA and below. At 0.25 uA the phase passes -180 deg above unity gain, so the active state is unstable there. At 1 uA the VIN-high half at code 255 has a gain peak of 2.5 to 7.6 above its crossover. Which node inside the CCII sets these poles was not traced.
-- In the core the Z output drives the gate amplifier's integrator VC and not PG, so the loop measured here is the one of the block table, not the one inside the step bench.
+- The active loop through C_I is slow. Its crossover is 3 MHz to 14 MHz at every code and corner run, under the 15.9 MHz of the definition, so e_h is a lower bound (at least 4 uA to 16 uA) nearly everywhere. The CCII slews VC, but the approach to the handover is not the fast de/dt = -k·e of the budget.
+- The margin of the VIN-high half falls with e at codes 63 and 255 and is worst at 1 uA, 30 deg at tt and 1.3 deg at ss_cold code 255.
+- The architecture's loop, with Z on PG and the gate amplifier absent, was run first. It measured -236 deg to -261 deg at codes 63 and 255, because it left out C_I and R_Z, and it is not the loop of the core. The bench now follows the core.
+
