@@ -37,11 +37,11 @@ rb1 b1s b1 200
 
 * TRIM AND COMPARATOR
 vt vts 0 {vdd}
-vt4 t4s 0 0
+vtoff toffs 0 0
 vhalf halfs 0 {vdd}
 vlow lows 0 0
-rt vts t 200
-rt4 t4s t4 200
+rton vts ton 200
+rtoff toffs toff 200
 rhalf halfs half 200
 rsel lows sel 200
 rirefen lows iref_en 200
@@ -50,8 +50,8 @@ rstb lows stb 200
 
 xdut vdda 0 ibias_pin iref_pin out_pin
 + c0 c1 c2 c3 c4 c5 c6 c7
-+ t t t t t t t t t t t t t t t
-+ t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4
++ ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton
++ toff toff toff toff toff toff toff toff toff toff toff toff toff toff toff toff
 + half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
 .control

@@ -19,8 +19,8 @@ vlow lows 0 0
 rc codes code 200
 rb0 lows b0 200
 rb1 lows b1 200
-rt highs t 200
-rt4 lows t4 200
+rton highs ton 200
+rtoff lows toff 200
 rhalf highs half 200
 rsel lows sel 200
 rirefen lows iref_en 200
@@ -29,8 +29,8 @@ rstb lows stb 200
 
 xdut vdda 0 ibias_pin iref_pin out_pin
 + code code code code code code code code
-+ t t t t t t t t t t t t t t t
-+ t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4
++ ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton
++ toff toff toff toff toff toff toff toff toff toff toff toff toff toff toff toff
 + half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
 * REST AT THE WINDOW EDGES

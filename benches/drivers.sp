@@ -28,9 +28,15 @@ xw6 c6 0 cparasitic C=10f
 xw7 c7 0 cparasitic C=10f
 xws sw 0 cparasitic C=30f
 
-xdut vdda 0 c0 c1 c2 c3 c4 c5 c6 c7 sw sw sw sw sw sw sw sw sw
+xdut vdda 0 c0 c1 c2 c3 c4 c5 c6 c7
++ sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw sw
++ sw sw sw sw sw
 + d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7
-+ tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 hp hn bp0 bp1 bn0 bn1 sp sn drivers
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19
++ tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19
++ tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30
++ hp hn bp0 bp1 bn0 bn1 sp sn drivers
 
 * SWITCH GATES
 * Group k has 2^k units, so the gate load of a steering switch grows from 5 fF to 300 fF.
@@ -55,11 +61,63 @@ xltp1 tp1 0 cparasitic C=20f
 xltp2 tp2 0 cparasitic C=20f
 xltp3 tp3 0 cparasitic C=20f
 xltp4 tp4 0 cparasitic C=20f
+xltp5 tp5 0 cparasitic C=20f
+xltp6 tp6 0 cparasitic C=20f
+xltp7 tp7 0 cparasitic C=20f
+xltp8 tp8 0 cparasitic C=20f
+xltp9 tp9 0 cparasitic C=20f
+xltp10 tp10 0 cparasitic C=20f
+xltp11 tp11 0 cparasitic C=20f
+xltp12 tp12 0 cparasitic C=20f
+xltp13 tp13 0 cparasitic C=20f
+xltp14 tp14 0 cparasitic C=20f
+xltp15 tp15 0 cparasitic C=20f
+xltp16 tp16 0 cparasitic C=20f
+xltp17 tp17 0 cparasitic C=20f
+xltp18 tp18 0 cparasitic C=20f
+xltp19 tp19 0 cparasitic C=20f
+xltp20 tp20 0 cparasitic C=20f
+xltp21 tp21 0 cparasitic C=20f
+xltp22 tp22 0 cparasitic C=20f
+xltp23 tp23 0 cparasitic C=20f
+xltp24 tp24 0 cparasitic C=20f
+xltp25 tp25 0 cparasitic C=20f
+xltp26 tp26 0 cparasitic C=20f
+xltp27 tp27 0 cparasitic C=20f
+xltp28 tp28 0 cparasitic C=20f
+xltp29 tp29 0 cparasitic C=20f
+xltp30 tp30 0 cparasitic C=20f
 xltn0 tn0 0 cparasitic C=20f
 xltn1 tn1 0 cparasitic C=20f
 xltn2 tn2 0 cparasitic C=20f
 xltn3 tn3 0 cparasitic C=20f
 xltn4 tn4 0 cparasitic C=20f
+xltn5 tn5 0 cparasitic C=20f
+xltn6 tn6 0 cparasitic C=20f
+xltn7 tn7 0 cparasitic C=20f
+xltn8 tn8 0 cparasitic C=20f
+xltn9 tn9 0 cparasitic C=20f
+xltn10 tn10 0 cparasitic C=20f
+xltn11 tn11 0 cparasitic C=20f
+xltn12 tn12 0 cparasitic C=20f
+xltn13 tn13 0 cparasitic C=20f
+xltn14 tn14 0 cparasitic C=20f
+xltn15 tn15 0 cparasitic C=20f
+xltn16 tn16 0 cparasitic C=20f
+xltn17 tn17 0 cparasitic C=20f
+xltn18 tn18 0 cparasitic C=20f
+xltn19 tn19 0 cparasitic C=20f
+xltn20 tn20 0 cparasitic C=20f
+xltn21 tn21 0 cparasitic C=20f
+xltn22 tn22 0 cparasitic C=20f
+xltn23 tn23 0 cparasitic C=20f
+xltn24 tn24 0 cparasitic C=20f
+xltn25 tn25 0 cparasitic C=20f
+xltn26 tn26 0 cparasitic C=20f
+xltn27 tn27 0 cparasitic C=20f
+xltn28 tn28 0 cparasitic C=20f
+xltn29 tn29 0 cparasitic C=20f
+xltn30 tn30 0 cparasitic C=20f
 xlhp hp 0 cparasitic C=20f
 xlhn hn 0 cparasitic C=20f
 xlbp0 bp0 0 cparasitic C=20f

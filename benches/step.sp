@@ -28,15 +28,15 @@ vc1 c1s 0 pwl(0 0 5u 0 '5u+tr' {vdd} 7u {vdd} '7u+tr' 0)
 vb0 b0s 0 pwl(0 {vdd} 5u {vdd} '5u+tr' 0 7u 0 '7u+tr' {vdd})
 vb1 b1s 0 pwl(0 {vdd} 5u {vdd} '5u+tr' 0 7u 0 '7u+tr' {vdd})
 vt vts 0 {vdd}
-vt4 t4s 0 0
+vtoff toffs 0 0
 vhalf halfs 0 {vdd}
 vlow lows 0 0
 rc0 c0s c0 200
 rc1 c1s c1 200
 rb0 b0s b0 200
 rb1 b1s b1 200
-rt vts t 200
-rt4 t4s t4 200
+rton vts ton 200
+rtoff toffs toff 200
 rhalf halfs half 200
 rsel lows sel 200
 rirefen lows iref_en 200
@@ -55,8 +55,8 @@ ipgac 0 xdut.xcore.pg dc 0 ac 0
 
 xdut vdda 0 ibias_pin iref_pin out_pin
 + c0 c1 c1 c1 c1 c1 c1 c1
-+ t t t t t t t t t t t t t t t
-+ t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4 t4
++ ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton
++ toff toff toff toff toff toff toff toff toff toff toff toff toff toff toff toff
 + half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
 .control

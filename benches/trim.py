@@ -15,7 +15,10 @@ SETTLE_WAIT = 31
 UNITS = 31
 LEVELS = ["spice/core.spice", "spice/dac_analog.spice", "spice/dac_logic.spice", "spice/dac_top.spice"]
 
+# With the unit trim fingers the search at ss_cold stopped 0.83 us into the supply ramp with too
+# small a time step. 1 TOhm from every node to ground lets it through and draws about 1 pA a node.
 SEARCH = """
+.option rshunt=1e12
 vsupa vsa 0 pwl(0 0 0.1u 0 1.1u {vdd})
 rsupa vsa vdda 10
 vsupd vsd 0 pwl(0 0 0.1u 0 1.1u {vddd})

@@ -143,7 +143,7 @@ Findings
    * - R21
      - A mirror at gm/ID = 12 leaves saturation at the window's top edge at ss_hot, and binary trim fingers of 0.23 um2 miss the trim DNL over mismatch.
      - medium
-     - X = VIN keeps the copy. The binary fingers gave 0.10 to 0.62 steps over the 20 samples, 10 of them over 0.25 (failure note trim-binary-dnl). The logic now decodes the trim code into 31 unit fingers, drawn in a row of the mirror's array, so every step is one finger; a sweep of the 32 trim codes over the same 20 samples at tt gave 0.09 to 0.16 steps with the drawn cells extracted (mismatch note).
+     - X = VIN keeps the copy. The binary fingers gave 0.10 to 0.62 steps over the 20 samples, 10 of them over 0.25 (failure note trim-binary-dnl). The logic now decodes the trim code into 31 unit fingers, drawn in a row of the mirror's array, so every step is one finger; the CI run of commit 6cba632 gave 0.09 to 0.16 steps over the same 20 samples, drawn core extracted (mismatch note).
      - trim bench, row ``trim_dnl_mismatch`` over the 20 samples that the gain-error row runs; compliance bench, rows ``compliance_rest_edges`` (met) and ``gain_rest_edges`` (missed, listed)
    * - R22
      - Two non-dominant CCII poles at 2.5 k leave 46 degrees, and three gain groups with a high gain at codes 1 to 7 ring.

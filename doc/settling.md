@@ -122,7 +122,7 @@ The ccii_active testbench holds the CCII active with VIN just outside its window
 
 We define the handover error e_h as the error below which the active loop crosses over under 1/(2π·10 ns) = 15.9 MHz, the rate the settling budget books for the gate loop's linear tail at code 1. Below e_h the CCII is slower than the tail that has to finish the approach. When the crossover is above 15.9 MHz even at 0.25 uA, e_h is printed as 0.25 uA (an upper bound), and when it stays under 15.9 MHz up to the largest error, as that error (a lower bound).
 
-`signoff sim signoff/dac.toml ccii_active --corner CORNER -j 3`, one corner at a time, on the commit that added the unit trim fingers (drawn cells extracted, bias and array as schematics):
+`signoff sim signoff/dac.toml ccii_active --corner CORNER -j 3`, one corner at a time, on commit 6cba632 (drawn cells extracted, bias and array as schematics). The CI run of the same commit gives the same figures.
 
 | Corner | Code | Worst margin, VIN-high half (deg) | Worst margin, VIN-low half (deg) | Crossover at 1 uA, high and low half (MHz) | e_h, high and low half (uA) |
 |---|---|---|---|---|---|
