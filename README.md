@@ -25,7 +25,7 @@ The three phases of a step, their equations and the figures of each design that 
 
 ## Results
 
-The table is copied from `spec/table.md` of the CI run of commit 8d12d7d (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25), as signoff wrote it. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
+The table is copied from `spec/table.md` of the CI run of commit efcf8e6 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26), as signoff wrote it. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
 
 The drawn cells pass the kit's DRC and match their schematics in `signoff/core.toml`, which signs off with SIGNOFF PASS ([layout note](doc/layout.md)). The project's own rows on the blocks are in the [datasheet](doc/datasheet.md). Settling misses its 60 ns by a factor of ten or more on the drawn core. The seven designs that were tried, and why the fall ends in a slow linear tail, are in the [settling note](doc/settling.md). The whole-circuit rows over mismatch and the blocks at the crossing corners are recorded outside CI ([mismatch note](doc/mismatch.md), [crossings note](doc/crossings.md)).
 
@@ -33,20 +33,20 @@ The drawn cells pass the kit's DRC and match their schematics in `signoff/core.t
 |---|---|---|---|---|---|---|---|
 | Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.030745 | % | tt | 0.030745 | 0.030745 | met on the schematic |
 | Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.13302 | % | ff_cold | 0.017725 | 0.13302 | met on the schematic |
-| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 706.2 | ns | ss_cold | 592.9 | 706.2 | missed on the schematic |
-| Settling, stretch goal | at most 30 | 706.2 | ns | ss_cold | 592.9 | 706.2 | missed on the schematic (stretch) |
-| Output excursion over the second half of each hold | at most 0.5 | 0.2871 | LSB | ss_cold | 0.1816 | 0.2871 | met on the schematic |
-| Full-scale gain error after trim | at most 0.8 | 0.1333 | % | ff_cold | 0.01647 | 0.1333 | met on the schematic |
-| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2345 | % | tt sample 9 | 0.0102 | 0.2345 | met on the schematic |
+| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 707.1 | ns | ss_cold | 593 | 707.1 | missed on the schematic |
+| Settling, stretch goal | at most 30 | 707.1 | ns | ss_cold | 593 | 707.1 | missed on the schematic (stretch) |
+| Output excursion over the second half of each hold | at most 0.5 | 0.2661 | LSB | ss_cold | 0.1816 | 0.2661 | met on the schematic |
+| Full-scale gain error after trim | at most 0.8 | 0.1333 | % | ff_cold | 0.01725 | 0.1333 | met on the schematic |
+| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2502 | % | tt sample 7 | 0.0149 | 0.2502 | met on the schematic |
 | Full-scale gain error before trim (reported) | no limit | 1.211 | % | tt | 0.1255 | 2.133 | measured on the schematic (stretch) |
-| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 2.151 | % | tt sample 1 | 0.1035 | 2.399 | measured on the schematic (stretch) |
+| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 1.053 | % | tt sample 1 | 0.01412 | 2.936 | measured on the schematic (stretch) |
 | Trim search length in 10 MHz clock cycles | at most 24 | 22 | cycles | tt | 22 | 22 | met on the schematic |
 | Distance of the found trim code from the best one | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1132 | LSB | tt sample 15 | 0.02313 | 0.1132 | met on the schematic |
 | Worst \|DNL\|, stretch goal | at most 0.25 | 0.1132 | LSB | tt sample 15 | 0.02313 | 0.1132 | met on the schematic (stretch) |
 | Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0554 | LSB | ff_cold | 0.012 | 0.0554 | met on the schematic |
-| Supply current at code 255, output current excluded | at most 160 | 97.282 | uA | tt | 97.282 | 97.282 | met on the schematic |
-| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 60.98 | deg | ff_cold code=1 | 60.98 | 78.28 | met on the schematic |
+| Supply current at code 255, output current excluded | at most 160 | 97.29 | uA | tt | 97.29 | 97.29 | met on the schematic |
+| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 62.71 | deg | ff_cold code=1 | 62.71 | 78.59 | met on the schematic |
 | Model full-scale settling time against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Self-checking trim bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
@@ -107,23 +107,24 @@ The array, the mirror with its unit trim fingers, the trim DAC's steering switch
 
 ## CPU time
 
-CPU time of each bench in the CI run of commit 8d12d7d (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the CPU table of the Architecture (Budgets).
+CPU time of each bench in the CI run of commit efcf8e6 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26), from the time stamps of its run folders (one ngspice thread a run, 8 runs at a time on 8 cores), against the CPU table of the Architecture (Budgets).
 
 | Bench | Runs | Minutes a run | CPU minutes | Planned CPU minutes |
 |---|---|---|---|---|
-| trim | 24 | 7.61 | 182.6 | 48 |
-| function | 4 | 3.64 | 14.5 | 16 |
-| step | 4 | 3.97 | 15.9 | 8 |
-| codes | 4 | 4.39 | 17.6 |  |
-| reset | 1 | 5.77 | 5.8 |  |
-| supply | 1 | 3.04 | 3.0 | 3 |
-| dnl | 20 | 0.02 | 0.5 | 10 |
-| compliance (three sweeps a run) | 4 | 2.51 | 10.0 | 2 |
-| loop | 8 | 1.39 | 11.1 | 4 |
-| block benches (array, bias, ccii, comparator, drivers, gate_amp, ota) | 96 | | 12.7 | 20 |
-| total | | | 273.7 | 149 |
+| trim | 24 | 7.22 | 173.3 | 48 |
+| function | 4 | 4.47 | 17.9 | 16 |
+| step | 4 | 4.53 | 18.1 | 8 |
+| codes | 4 | 4.99 | 19.9 |  |
+| reset | 1 | 6.94 | 6.9 |  |
+| supply | 1 | 3.82 | 3.8 | 3 |
+| dnl | 20 | 0.03 | 0.5 | 10 |
+| compliance (three sweeps a run) | 4 | 3.13 | 12.5 | 2 |
+| loop | 8 | 1.54 | 12.4 | 4 |
+| ccii_active | 20 | 0.61 | 12.1 |  |
+| block benches (array, bias, ccii, comparator, drivers, gate_amp, ota) | 96 | | 13.2 | 20 |
+| total | | | 290.7 | 149 |
 
-The whole CI run took 36 minutes on 8 cores. It was not run on 2 cores. From its CPU total of 274 minutes it would take over two hours there, about four times CI's 30-minute aim. The trim bench's 24 whole-circuit searches take most of it, and every whole-circuit run takes two and a half to four times as long as in the run of commit e0cc1ba, before the gate amplifier was added and any cell was drawn.
+The whole CI run took 40 minutes on 8 cores. It was not run on 2 cores. From its CPU total of 291 minutes it would take about two and a half hours there, about five times CI's 30-minute aim. The trim bench's 24 whole-circuit searches take most of it. The unit trim fingers added 31 logic outputs, drivers and switch pairs. Against the CI run of commit 8d12d7d, a function, step, codes, reset, supply or compliance run took 14 % to 26 % longer, and a trim run 5 % less, by the same time stamps.
 
 ## Notes on the specification
 
