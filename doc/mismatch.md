@@ -80,7 +80,7 @@ The step bench also prints the output at code 1 and at code 255 before trim.
 
 ## Trim DNL
 
-The trim bench prints the worst trim step against the mean step (`trim_dnl_step`) in each of the 20 mismatch samples that the locked gain-error row runs, and the row `trim_dnl_mismatch` holds it to 0.25 steps. With binary fingers the CI runs of commits 4f26e95 and 8d12d7d gave 0.10 to 0.62 steps, with 10 samples over 0.25, because the carry from code 15 to 16 exchanges all 31 fingers (failure note trim-binary-dnl). The unit fingers decoded by the logic make every step one finger. In the CI run of commit 6cba632 (drawn core extracted, tt) the 20 samples gave 0.09 to 0.16 steps, and the gain error after trim stayed at or under 0.25 % with the found code within one of the best. A sweep of the 32 trim codes alone, with the mirror and the trim DAC as schematics, gave 0.08 to 0.20 steps over the same samples.
+The trim bench prints the worst trim step against the mean step (`trim_dnl_step`) in each of the 20 mismatch samples that the locked gain-error row runs, and the row `trim_dnl_mismatch` holds it to 0.25 steps. With binary fingers the CI runs of commits 4f26e95 and 8d12d7d gave 0.10 to 0.62 steps, with 10 samples over 0.25, because the carry from code 15 to 16 exchanges all 31 fingers (failure note trim-binary-dnl). The unit fingers decoded by the logic make every step one finger. In the CI run of commit 6cba632 (drawn core extracted, tt) the 20 samples gave 0.09 to 0.16 steps, and the gain error after trim stayed at 0.251 % or less, with the found code within one of the best. A sweep of the 32 trim codes alone, with the mirror and the trim DAC as schematics, gave 0.08 to 0.20 steps over the same samples.
 
 ## Findings on the first cut of the gate amplifier
 

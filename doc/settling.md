@@ -118,7 +118,7 @@ The fall was shorter at every corner, most at ss_cold (328 ns against 706 ns), a
 
 ## The CCII in its active state
 
-The ccii_active testbench holds the CCII active with VIN just outside its window and measures the active loop as the core has it. Z drives the gate amplifier's VC, so the loop runs from VIN through the CCII, C_I and R_Z to VI, and through the follower onto PG and M20. The gate amplifier's input pair sees the same VIN and is saturated, as it is during a step. The mirror and the trim DAC at code 15 load PG, and the array and the bias are those of the DAC. A bounded servo sets PG at DC so that the CCII conveys a chosen error e (0.25 uA, 1 uA, 4 uA and 16 uA), out of VIN for the VIN-high half (falling edge) and into VIN for the VIN-low half (rising edge). The VIN-low half cannot convey more than the array sinks, so its errors stop below 0.8 times the code current. A second servo holds VC through an inductor at the level where the follower puts PG at the servo's value, and the inductor takes the DC current of Z and of the saturated input stage, which in a step would charge C_I. The loop is broken at PG. The mirror and the trim DAC on the injection side carry the currents into VIN and X, and a second copy loads the gate amplifier's output with the DAC's C(PG). The crossover of the loop gain is the loop rate k, and the margin is read at the first unity crossing with the phase unwrapped from 1 kHz. The largest gain above the crossover is printed as well.
+The ccii_active testbench holds the CCII active, conveying a set error with VIN at the edge of its window, and measures the active loop as the core has it. Z drives the gate amplifier's VC, so the loop runs from VIN through the CCII, C_I and R_Z to VI, and through the follower onto PG and M20. The gate amplifier's input pair sees the same VIN, as it does during a step. The mirror and the trim DAC at code 15 load PG, and the array and the bias are those of the DAC. A bounded servo sets PG at DC so that the CCII conveys a chosen error e (0.25 uA, 1 uA, 4 uA and 16 uA), out of VIN for the VIN-high half (falling edge) and into VIN for the VIN-low half (rising edge). The VIN-low half cannot convey more than the array sinks, so its errors stop below 0.8 times the code current. A second servo holds VC through an inductor at the level where the follower puts PG at the servo's value, and the inductor takes the DC current of Z and of the saturated input stage, which in a step would charge C_I. The loop is broken at PG. The mirror and the trim DAC on the injection side carry the currents into VIN and X, and a second copy loads the gate amplifier's output with the DAC's C(PG). The crossover of the loop gain is the loop rate k, and the margin is read at the first unity crossing with the phase unwrapped from 1 kHz. The largest gain above the crossover is printed as well.
 
 We define the handover error e_h as the error below which the active loop crosses over under 1/(2π·10 ns) = 15.9 MHz, the rate the settling budget books for the gate loop's linear tail at code 1. Below e_h the CCII is slower than the tail that has to finish the approach. When the crossover is above 15.9 MHz even at 0.25 uA, e_h is printed as 0.25 uA (an upper bound), and when it stays under 15.9 MHz up to the largest error, as that error (a lower bound).
 
@@ -135,11 +135,11 @@ We define the handover error e_h as the error below which the active loop crosse
 | ff_cold | 63 | 51.4 at 1 uA | 23.3 at 0.25 uA | 5.1, 9.7 | ≥ 16, ≥ 4 |
 | ff_cold | 255 | 31.4 at 1 uA | 19.2 at 0.25 uA | 5.3, 13.6 | ≥ 16, 3.07 |
 
-At codes 1, 3 and 15 no margin is defined. For the VIN-high half the loop gain at 1 kHz is negative, -0.5 to -29, at 1 uA and 4 uA at codes 1 and 3 (at ff_cold code 1 only at 4 uA) and at 0.25 uA and 1 uA at code 15 (tt and ff_cold; the other two corners fail the same way), so the DC point that the servos hold has positive feedback and the circuit runs through it rather than resting there. In these groups the gate amplifier's large tail fades as its replica of I(M20) passes about 4 uA, and as PG rises the replica's current falls and the tail grows, which drives VI further the same way. The post script refuses such a loop gain, so the margin rows and the code-1 handover row have no value at these codes and are listed.
+At codes 1, 3 and 15 no margin is defined. At every corner the VIN-high half has a negative loop gain at 1 kHz (-0.25 to -29) at one or two of the errors between 0.25 uA and 4 uA, so the DC point that the servos hold has positive feedback and the circuit runs through it rather than resting there. At code 3 the VIN-low half has a loop gain of only 0.64 to 0.98 at 1 kHz at 0.25 uA. Where these codes do give a loop, read point by point from the same runs, the crossover is 0.5 MHz to 7.4 MHz with 77 deg to 162 deg of margin (one point, ff_cold code 3 at 0.25 uA, reads 22 MHz with its phase unwrapped past a full turn). A likely cause, not traced node by node, is the fade of the gate amplifier's large tail in these groups: as PG rises, its replica of I(M20) falls below about 4 uA, the tail grows and drives VI further the same way. The post script refuses such a loop gain, so the margin rows and the code-1 handover row have no value at these codes and are listed.
 
 What the figures show:
 
-- The active loop through C_I is slow. Its crossover is 3 MHz to 14 MHz at every code and corner run, under the 15.9 MHz of the definition, so e_h is a lower bound (at least 4 uA to 16 uA) nearly everywhere. The CCII slews VC, but the approach to the handover is not the fast de/dt = -k·e of the budget.
+- The active loop through C_I is slow. At codes 63 and 255 its crossover is 1.4 MHz to 16.5 MHz, and under the 15.9 MHz of the definition at every point but one (ff_cold, code 255, VIN-low half at 4 uA), so e_h is a lower bound (at least 4 uA to 16 uA) nearly everywhere. The CCII slews VC, but the approach to the handover is not the fast de/dt = -k·e of the budget.
 - The margin of the VIN-high half falls with e at codes 63 and 255 and is worst at 1 uA, 30 deg at tt and 1.3 deg at ss_cold code 255.
-- The architecture's loop, with Z on PG and the gate amplifier absent, was run first. It measured -236 deg to -261 deg at codes 63 and 255, because it left out C_I and R_Z, and it is not the loop of the core. The bench now follows the core.
+- A first version of the bench put Z on PG with the gate amplifier absent, as the Architecture describes the loop, and measured -236 deg to -261 deg at codes 63 and 255 (commit 5ae3cb6). That is not the loop of the core, which the bench now follows.
 
