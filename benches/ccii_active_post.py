@@ -17,30 +17,17 @@ NEEDED_HZ = 1 / (2 * math.pi * 10e-9)
 def loop_figures(freq, loop_gain):
     """Crossover, phase margin and the largest gain above the crossover of a loop gain T (feedback is -T).
 
-    The phase is unwrapped from the lowest frequency, where the active loop's gain is real and
-    positive, so a loop whose phase passes -180 degrees above unity gain gives a negative margin.
-    A resonance above the crossover is reported by its peak gain, because the unwrapped phase of a
-    sharp peak depends on the sampling.
+    The margin is the project's phase margin referred to DC, where the active loop's gain must be
+    real and positive: a loop whose phase passes -180 degrees above unity gain gives a negative
+    margin, and a loop gain of the wrong sign is refused. A resonance above the crossover is
+    reported by its peak gain, because the unwrapped phase of a sharp peak depends on the sampling.
     """
-    freq = np.asarray(freq, dtype=float)
+    margin, crossover = measure.phase_margin(freq, loop_gain)
     gain = np.asarray(loop_gain, dtype=complex)
-    if freq.size != gain.size or freq.size < 2 or not np.all(np.isfinite(gain)):
-        raise measure.MeasureError("loop_figures: unequal, short or non-finite data")
-    magnitude = np.log(np.abs(gain))
-    if magnitude[0] <= 0:
-        raise measure.MeasureError("loop_figures: loop gain below unity at the lowest frequency")
     if gain[0].real <= 0:
         raise measure.MeasureError("loop_figures: loop gain not positive at the lowest frequency (feedback sign)")
-    below = np.nonzero(magnitude <= 0)[0]
-    if below.size == 0:
-        raise measure.MeasureError("loop_figures: no unity crossing")
-    k = below[0]
-    phase = np.unwrap(np.angle(gain))
-    phase = phase - round(phase[0] / (2 * math.pi)) * 2 * math.pi
-    fraction = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
-    margin = 180 + math.degrees(phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
-    crossover = math.exp(math.log(freq[k - 1]) + fraction * math.log(freq[k] / freq[k - 1]))
-    return crossover, margin, float(np.abs(gain[k:]).max())
+    above = np.nonzero(np.abs(gain) <= 1.0)[0][0]
+    return crossover, margin, float(np.abs(gain[above:]).max())
 
 
 def handover(errors, crossovers):
