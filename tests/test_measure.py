@@ -66,6 +66,12 @@ def test_worst_rejects_nan_and_empty():
 
 # LINEARITY
 
+def binary_currents(bits):
+    """Output current at every code of a binary DAC whose eight groups carry these currents."""
+    weights = (np.arange(256)[:, None] >> np.arange(8)[None, :]) & 1
+    return weights @ np.asarray(bits)
+
+
 def test_dnl_ideal_is_zero():
     assert measure.dnl(np.arange(256) * 0.5e-6) == pytest.approx(0.0, abs=1e-9)
 
@@ -74,7 +80,7 @@ def test_dnl_midscale_error_known_answer():
     bits = 0.5e-6 * 2.0 ** np.arange(8)
     bits[7] *= 1.0 + 0.3 / 128
     # code 127 to 128 step is 1 + 0.3 LSB, less the slight change of the end-point LSB
-    currents = measure.code_currents(bits)
+    currents = binary_currents(bits)
     lsb = (currents[-1] - currents[0]) / 255
     expected = abs((currents[128] - currents[127]) / lsb - 1)
     assert measure.dnl(currents) == pytest.approx(expected, rel=1e-6)
@@ -86,8 +92,8 @@ def test_dnl_worst_in_both_orders():
     high = low.copy()
     low[6] *= 1 - 0.2 / 64
     high[7] *= 1 + 0.4 / 128
-    a = measure.dnl(measure.code_currents(low))
-    b = measure.dnl(measure.code_currents(high))
+    a = measure.dnl(binary_currents(low))
+    b = measure.dnl(binary_currents(high))
     assert b > a
 
 
@@ -96,8 +102,23 @@ def test_dnl_garbled_input_fails():
         measure.dnl(np.arange(100))
     with pytest.raises(measure.MeasureError):
         measure.dnl(-np.arange(256))
-    with pytest.raises(measure.MeasureError):
-        measure.code_currents([1.0] * 7)
+
+
+def test_code_steps_known_answer():
+    currents = np.arange(256) * 0.5e-6
+    currents[5:] += 0.25e-6
+    steps = measure.code_steps(currents)
+    # the end-point LSB grows by 0.25 uA over 255 steps
+    lsb = (255 * 0.5e-6 + 0.25e-6) / 255
+    assert steps[4] == pytest.approx(0.75e-6 / lsb, rel=1e-9)
+    assert steps[3] == pytest.approx(0.5e-6 / lsb, rel=1e-9)
+    assert steps.size == 255
+
+
+def test_code_steps_reversed_step_is_negative():
+    currents = np.arange(256) * 0.5e-6
+    currents[4:] -= 2e-6
+    assert measure.code_steps(currents)[3] == pytest.approx(-3.0, abs=0.05)
 
 
 # STABILITY

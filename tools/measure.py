@@ -154,26 +154,20 @@ def worst(values):
 
 # LINEARITY
 
-def dnl(currents):
-    """Worst |DNL| in LSB of 256 output currents ordered by code, from the end-point LSB."""
+def code_steps(currents):
+    """Steps between neighbouring codes of 256 output currents ordered by code, in end-point LSB."""
     currents = np.asarray(currents, dtype=float)
     if currents.size != 256 or not np.all(np.isfinite(currents)):
-        raise MeasureError("dnl: need 256 finite currents")
+        raise MeasureError("code_steps: need 256 finite currents")
     lsb = (currents[-1] - currents[0]) / 255.0
     if lsb <= 0:
-        raise MeasureError("dnl: output does not rise with the code")
-    steps = np.diff(currents) / lsb - 1.0
-    return float(np.max(np.abs(steps)))
+        raise MeasureError("code_steps: output does not rise with the code")
+    return np.diff(currents) / lsb
 
 
-def code_currents(bit_currents, offset=0.0):
-    """Output current at every code from the currents of the eight binary groups (superposition at fixed VIN)."""
-    bits = np.asarray(bit_currents, dtype=float)
-    if bits.size != 8 or not np.all(np.isfinite(bits)):
-        raise MeasureError("code_currents: need eight finite group currents")
-    codes = np.arange(256)
-    weights = (codes[:, None] >> np.arange(8)[None, :]) & 1
-    return offset + weights @ bits
+def dnl(currents):
+    """Worst |DNL| in LSB of 256 output currents ordered by code, from the end-point LSB."""
+    return float(np.max(np.abs(code_steps(currents) - 1.0)))
 
 
 # STABILITY
