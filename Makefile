@@ -92,13 +92,18 @@ signoff: netlists rtl
 # CROSSINGS
 # The blocks' short benches at the corners of signoff/crossings.toml, outside CI. Every row line is kept,
 # missed or not, in build/crossings.txt.
+# The whole-loop DC transfer of the dnl bench runs at every crossing corner as well.
 CROSS_BENCHES := bias array drivers comparator ccii gate_amp ota
 CROSS_CORNERS := ff_hot_low ss_cold_rc_fast ss_hot_rc_fast ff_cold_rc_slow
+TRANSFER_CORNERS := $(CROSS_CORNERS) ss_hot_high ss_cold_high tt_cold_high tt_cold_low ff_cold_low
 crossings: netlists layout
 	@rm -f build/crossings.txt
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 	  signoff sim signoff/crossings.toml $$bench --corner $$corner 2>&1 | grep -E '^(row|$$bench )' | tee -a build/crossings.txt; \
 	done; done
+	@for corner in $(TRANSFER_CORNERS); do \
+	  signoff sim signoff/crossings.toml dnl --corner $$corner 2>&1 | grep -E '^(row|dnl )' | tee -a build/crossings.txt; \
+	done
 
 # MISMATCH
 # The whole-circuit rows over 20 mismatch samples at tt, outside CI. Every row line is kept in build/mismatch.txt.
