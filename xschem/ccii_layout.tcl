@@ -1,10 +1,13 @@
 source [file join [file dirname [info script]] layout_common.tcl]
 start_cell ccii
 
-# A matched pair as two fingers each, in A B B A order
-proc abba {finger a gate_a nets_a b gate_b nets_b} {
-    return [list [list ${a}_0 $finger $gate_a $nets_a] [list ${b}_0 $finger $gate_b $nets_b] \
-        [list ${b}_1 $finger $gate_b $nets_b] [list ${a}_1 $finger $gate_a $nets_a]]
+# A matched pair as two fingers each, in A B B A order. B may have fingers of its own width.
+proc abba {finger a gate_a nets_a b gate_b nets_b {finger_b {}}} {
+    if {$finger_b eq {}} {
+        set finger_b $finger
+    }
+    return [list [list ${a}_0 $finger $gate_a $nets_a] [list ${b}_0 $finger_b $gate_b $nets_b] \
+        [list ${b}_1 $finger_b $gate_b $nets_b] [list ${a}_1 $finger $gate_a $nets_a]]
 }
 
 # DEVICES
@@ -12,12 +15,27 @@ set bias_unit [make_device sg13_lv_nmos w 2 l 2 nf 1 topc 1 botc 0]
 set tail_z [make_device sg13_lv_nmos w 1 l 2 nf 1 topc 1 botc 0]
 set pair_finger [make_device sg13_lv_nmos w 4 l 0.5 nf 1 topc 1 botc 0]
 set load_finger [make_device sg13_lv_pmos w 3 l 0.3 nf 1 topc 1 botc 0]
-set drive_finger [make_device sg13_lv_pmos w 2 l 0.13 nf 1 topc 1 botc 0]
-foreach fingers {1 2 16} {
+set load_finger_low [make_device sg13_lv_pmos w 3.6 l 0.3 nf 1 topc 1 botc 0]
+set load_finger_high [make_device sg13_lv_pmos w 3.15 l 0.3 nf 1 topc 1 botc 0]
+set switch_p [make_device sg13_lv_pmos w 4 l 0.3 nf 2 topc 1 botc 0 conn_gates 1]
+set degeneration_p [make_device sg13_lv_pmos w 0.3 l 0.63 nf 1 topc 1 botc 0]
+set pmos_bias [make_device sg13_lv_pmos w 1 l 2 nf 1 topc 1 botc 0]
+set pmos_bleed [make_device sg13_lv_pmos w 0.5 l 2 nf 1 topc 1 botc 0]
+foreach fingers {1 2 4} {
+    set copy_p($fingers) [make_device sg13_lv_pmos w 0.8 l 0.13 nf $fingers topc 1 botc 0 conn_gates 1]
+}
+foreach fingers {1 2 4 28} {
     set small_p($fingers) [make_device sg13_lv_pmos w 0.5 l 0.13 nf $fingers topc 1 botc 0 conn_gates 1]
 }
-foreach fingers {1 2 6 8 31} {
-    set small_n($fingers) [make_device sg13_lv_nmos w 1 l 0.13 nf $fingers topc 1 botc 0 conn_gates 1]
+foreach fingers {1 2} {
+    set half_n($fingers) [make_device sg13_lv_nmos w 0.5 l 0.13 nf $fingers topc 1 botc 0 conn_gates 1]
+}
+foreach fingers {1 3 6 10} {
+    set unit_n($fingers) [make_device sg13_lv_nmos w 0.3 l 0.13 nf $fingers topc 1 botc 0 conn_gates 1]
+}
+set switch_n [make_device sg13_lv_nmos w 1 l 0.13 nf 1 topc 1 botc 0]
+foreach {name width length} {narrow 0.6 2 middle 1.6 2 wide 3 2 long 0.5 5} {
+    set bleed_n($name) [make_device sg13_lv_nmos w $width l $length nf 1 topc 1 botc 0]
 }
 set rh_segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 40.27 nx 1 m 1 guard 0 vias 0 bar 0]
 set rl_segment [magic::gencell_makecell sg13g2::rppd w 0.5 l 37.795 nx 1 m 1 guard 0 vias 0 bar 0]
@@ -28,7 +46,7 @@ load $::top
 # VIN and PG face the DAC, so their trunks are nearest the devices.
 set spine_left 86.0
 set spine_pitch 1.0
-set spine_nets {VIN PG GL GU DL DU TL TU VL VH NDL NDU NDZ PDU NL1 NL2 NU1 NU2 IB BP0 BP1 VDDA VSSA}
+set spine_nets {VIN PG GL GU DL DU TL TU VL VH SL SD NDL NDLB PDL NDU NDZ NDZB PDU PB NL1 NL2 NU1 NU2 IB BP0 BP1 VDDA VSSA}
 set ring_left -3.0
 set ring_right [expr {$spine_left + [llength $spine_nets] * $spine_pitch + 1.0}]
 
@@ -73,7 +91,18 @@ foreach device {MB2 MB1 MB0 MB2 MB3 MB1 MB0 MB1 MB2} {
     incr place
 }
 lappend items [dummy DUMMY_BIAS_1 $bias_unit]
-set bottom [expr {[row 0.0 [line_up 2.0 0.5 $items] {IB TL TU VL} IB psd VSSA $ring_left $ring_right] + 0.5}]
+
+# The bleeds on IB stand in the same row to the right of the bank.
+lappend items {GAP 2.0} \
+    [dummy DUMMY_BLEED_0 $bleed_n(narrow)] \
+    [list MBU $bleed_n(narrow) IB {NDU VSSA}] \
+    [list MBZ $bleed_n(narrow) IB {NDZ VSSA}] \
+    [list MBL $bleed_n(middle) IB {NDL VSSA}] \
+    [list MBZB $bleed_n(wide) IB {NDZB VSSA}] \
+    [list MBLB $bleed_n(wide) IB {NDLB VSSA}] \
+    [list MBN $bleed_n(long) IB {PB VSSA}] \
+    [dummy DUMMY_BLEED_1 $bleed_n(narrow)]
+set bottom [expr {[row 0.0 [line_up 2.0 0.5 $items] {IB TL TU VL NDU NDZ NDL NDZB NDLB PB} IB psd VSSA $ring_left $ring_right] + 0.5}]
 
 # INPUT PAIRS
 # Each 8u device is two 4u fingers in A B B A order, both pairs between dummies.
@@ -85,83 +114,106 @@ set items [list \
     [dummy DUMMY_PAIR_2 $pair_finger]]
 set bottom [row $bottom [line_up 40.0 0.5 $items] {DL GL GU DU TL TU} {VIN VL VH} psd VSSA $ring_left $ring_right 1.0]
 
-# PMOS LOADS AND CONVEYORS
+# PMOS LOADS, SWITCH AND BLEEDS
 # One N-well on VDDA holds two rows. The loads and the PDU mirror are matched pairs of fingers
-# in A B B A order. In the row above, MLD stands in the middle of MPL and MUD in the middle of
-# MZC, with MPLB and MHC at the outer ends.
+# in A B B A order. MSL and its replica MSD follow, and the PMOS bleeds close the row.
+set well_left 3.0
 set well_bottom [expr {$bottom + 1.5}]
 set bottom [expr {$well_bottom + 0.5}]
 set items [list \
     [dummy DUMMY_LOAD_0 $load_finger] \
-    {*}[abba $load_finger MLP1 DL {DL VDDA} MLP2 DL {GL VDDA}] \
+    {*}[abba $load_finger MLP1 DL {DL VDDA} MLP2 DL {GL VDDA} $load_finger_low] \
     [dummy DUMMY_LOAD_1 $load_finger] \
-    {*}[abba $load_finger MUP1 DU {DU VDDA} MUP2 DU {GU VDDA}] \
+    {*}[abba $load_finger MUP1 DU {DU VDDA} MUP2 DU {GU VDDA} $load_finger_high] \
     [dummy DUMMY_LOAD_2 $load_finger] \
     {GAP 1.0} \
-    [dummy DUMMY_DRIVE_0 $drive_finger] \
-    {*}[abba $drive_finger MPDU PDU {PDU VDDA} MZU PDU {PG VDDA}] \
-    [dummy DUMMY_DRIVE_1 $drive_finger]]
-set bottom [row $bottom [line_up 40.0 0.5 $items] {DL GL DU GU PDU PG} {DL DU PDU} nsd VDDA 36.0 [expr {$spine_left - 2.0}] 1.0]
-
-set items [list \
-    [dummy DUMMY_CONVEY_0 $small_p(1)] \
-    [list MPLB_0 $small_p(2) GL [alternate 2 NDL VDDA]] \
-    [list MPL_0 $small_p(16) GL [alternate 16 VIN VDDA]] \
-    [list MLD $small_p(1) GL {GL VDDA}] \
-    [list MPL_1 $small_p(16) GL [alternate 16 VIN VDDA]] \
-    [list MPLB_1 $small_p(2) GL [alternate 2 NDL VDDA]] \
-    [dummy DUMMY_CONVEY_1 $small_p(1)] \
+    [dummy DUMMY_DRIVE_0 $load_finger] \
+    {*}[abba $load_finger MPDU PDU {PDU VDDA} MZU PDU {PG VDDA}] \
+    [dummy DUMMY_DRIVE_1 $load_finger] \
     {GAP 1.0} \
-    [dummy DUMMY_CONVEY_2 $small_p(1)] \
-    [list MHC_0 $small_p(2) GU [alternate 2 NDU VDDA]] \
-    [list MZC_0 $small_p(2) GU [alternate 2 NDZ VDDA]] \
-    [list MUD $small_p(1) GU {GU VDDA}] \
-    [list MZC_1 $small_p(2) GU [alternate 2 NDZ VDDA]] \
-    [list MHC_1 $small_p(2) GU [alternate 2 NDU VDDA]] \
-    [dummy DUMMY_CONVEY_3 $small_p(1)]]
-set band_top [row [expr {$bottom + 0.3}] [line_up 40.0 0.5 $items] {GL VIN NDL GU NDU NDZ} {GL GU} nsd VDDA 36.0 [expr {$spine_left - 2.0}] 1.0]
+    [dummy DUMMY_SWITCH_P0 $degeneration_p] \
+    [list MSL $switch_p PDL {SL VDDA SL}] \
+    [list MSD $degeneration_p VSSA {SD VDDA}] \
+    [dummy DUMMY_SWITCH_P1 $degeneration_p] \
+    {GAP 1.0} \
+    [dummy DUMMY_BIAS_P0 $pmos_bleed] \
+    [list MBPU $pmos_bleed PB {PDU VDDA}] \
+    [list MBP $pmos_bias PB {PB VDDA}] \
+    [list MBPL $pmos_bleed PB {PDL VDDA}] \
+    [dummy DUMMY_BIAS_P1 $pmos_bleed]]
+set bottom [row $bottom [line_up [expr {$well_left + 4.5}] 0.5 $items] {DL GL DU GU PDU PG SL SD PDL PB} {DL DU PDU PDL VSSA PB} nsd VDDA [expr {$well_left + 0.5}] [expr {$spine_left - 2.0}] 1.0]
+
+# PMOS COPIES
+# Every copy of GL and GU is made of its rectifier's own finger, 0.5 um on GL and 0.8 um on GU.
+# MLD stands in the middle of MPL, MPLB and MPLBB, and MUD in the middle of MZC, MHC and MZCB.
+set items [list \
+    [dummy DUMMY_COPY_0 $small_p(1)] \
+    [list MPLBB_0 $small_p(4) GL [alternate 4 NDLB VDDA]] \
+    [list MPLB_0 $small_p(2) GL [alternate 2 NDL VDDA]] \
+    [list MPL_0 $small_p(28) GL [alternate 28 VIN SL]] \
+    [list MLD $small_p(1) GL {GL SD}] \
+    [list MPL_1 $small_p(28) GL [alternate 28 VIN SL]] \
+    [list MPLB_1 $small_p(2) GL [alternate 2 NDL VDDA]] \
+    [list MPLBB_1 $small_p(4) GL [alternate 4 NDLB VDDA]] \
+    [dummy DUMMY_COPY_1 $small_p(1)] \
+    {GAP 1.0} \
+    [dummy DUMMY_COPY_2 $copy_p(1)] \
+    [list MZCB_0 $copy_p(4) GU [alternate 4 NDZB VDDA]] \
+    [list MHC_0 $copy_p(2) GU [alternate 2 NDU VDDA]] \
+    [list MZC_0 $copy_p(2) GU [alternate 2 NDZ VDDA]] \
+    [list MUD $copy_p(1) GU {GU VDDA}] \
+    [list MZC_1 $copy_p(2) GU [alternate 2 NDZ VDDA]] \
+    [list MHC_1 $copy_p(2) GU [alternate 2 NDU VDDA]] \
+    [list MZCB_1 $copy_p(4) GU [alternate 4 NDZB VDDA]] \
+    [dummy DUMMY_COPY_3 $copy_p(1)]]
+set band_top [row [expr {$bottom + 0.3}] [line_up [expr {$well_left + 4.5}] 0.5 $items] {GL NDL NDLB GU NDU NDZ NDZB SL SD VIN} {GL GU} nsd VDDA [expr {$well_left + 0.5}] [expr {$spine_left - 2.0}] 1.0]
 set well_top [expr {$row_y + 2.0}]
-rect nwell 35.5 $well_bottom [expr {$spine_left - 1.5}] $well_top
+rect nwell $well_left $well_bottom [expr {$spine_left - 1.5}] $well_top
 set bottom [expr {[substrate_strip [expr {max($band_top, $well_top) + 1.2}]] + 1.2}]
 
-# Z MIRRORS
-# The diodes MDL, MDU and MDZ each head the devices that copy them, and MLL and MLU, which set
-# the gain of the rectified copies, sit beside them.
+# NMOS MIRRORS
+# Each diode heads the devices that copy it. The boost diodes MDLB and MDZB are three fingers in
+# series, whose inner contacts stay unconnected.
 set items [list \
-    [dummy DUMMY_MIRROR_0 $small_n(1)] \
-    [list MDL $small_n(1) NDL {NDL VSSA}] \
-    [list MZL0 $small_n(2) NDL [alternate 2 PG VSSA]] \
-    [list MZL1 $small_n(6) NDL [alternate 6 NL1 SLL]] \
-    [list MZL2_0 $small_n(31) NDL [alternate 31 NL2 SLL]] \
-    [list MZL2_1 $small_n(31) NDL [alternate 31 SLL NL2]] \
-    [dummy DUMMY_MIRROR_1 $small_n(1)] \
+    [dummy DUMMY_MIRROR_0 $half_n(1)] \
+    [list MDL $half_n(1) NDL {NDL VSSA}] \
+    [list MXL $half_n(2) NDL [alternate 2 PDL VSSA]] \
+    [list MZL0 $half_n(2) NDL [alternate 2 PG VSSA]] \
+    [dummy DUMMY_MIRROR_1 $half_n(1)] \
+    [dummy DUMMY_MIRROR_2 $unit_n(1)] \
+    [list MDLB $unit_n(3) NDLB {NDLB - - VSSA}] \
+    [list MZL1 $unit_n(1) NDLB {NL1 SLL}] \
+    [list MZL2 $unit_n(6) NDLB [alternate 6 NL2 SLL]] \
+    [dummy DUMMY_MIRROR_3 $unit_n(1)] \
     [list MLL $tail_z IB {SLL VSSA}] \
     {GAP 1.0} \
     [list MLU $tail_z IB {SLU VSSA}] \
-    [dummy DUMMY_MIRROR_2 $small_n(1)] \
-    [list MDU $small_n(1) NDU {NDU VSSA}] \
-    [list MXH $small_n(8) NDU [alternate 8 VIN VSSA]] \
-    [list MDZ $small_n(1) NDZ {NDZ VSSA}] \
-    [list MCU0 $small_n(2) NDZ [alternate 2 PDU VSSA]] \
-    [list MCU1 $small_n(6) NDZ [alternate 6 NU1 SLU]] \
-    [list MCU2_0 $small_n(31) NDZ [alternate 31 NU2 SLU]] \
-    [list MCU2_1 $small_n(31) NDZ [alternate 31 SLU NU2]] \
-    [dummy DUMMY_MIRROR_3 $small_n(1)]]
-set bottom [expr {[row $bottom [line_up -1.0 0.5 $items] {NDL PG NL1 NL2 SLL NDU VIN PDU NU1 NU2 SLU NDZ} {NDL IB NDU NDZ} psd VSSA $ring_left $ring_right] + 0.5}]
+    [dummy DUMMY_MIRROR_4 $unit_n(1)] \
+    [list MDU $unit_n(1) NDU {NDU VSSA}] \
+    [list MXH $unit_n(10) NDU [alternate 10 VIN VSSA]] \
+    [dummy DUMMY_MIRROR_5 $unit_n(1)] \
+    [dummy DUMMY_MIRROR_6 $half_n(1)] \
+    [list MDZ $half_n(1) NDZ {NDZ VSSA}] \
+    [list MCU0 $half_n(2) NDZ [alternate 2 PDU VSSA]] \
+    [dummy DUMMY_MIRROR_7 $half_n(1)] \
+    [dummy DUMMY_MIRROR_8 $unit_n(1)] \
+    [list MDZB $unit_n(3) NDZB {NDZB - - VSSA}] \
+    [list MCU1 $unit_n(1) NDZB {NU1 SLU}] \
+    [list MCU2 $unit_n(6) NDZB [alternate 6 NU2 SLU]] \
+    [dummy DUMMY_MIRROR_9 $unit_n(1)]]
+set bottom [expr {[row $bottom [line_up -1.0 0.5 $items] {NDL PDL PG NDLB NL1 NL2 SLL SLU NDU NDZ PDU NDZB NU1 NU2 VIN} {NDL NDLB IB NDU NDZ NDZB} psd VSSA $ring_left $ring_right] + 0.5}]
 
 # BETA SWITCHES
 set items [list \
-    [dummy DUMMY_SWITCH_0 $small_n(1)] \
-    [list MZLS1 $small_n(6) BP0 [alternate 6 PG NL1]] \
-    [list MZLS2_0 $small_n(31) BP1 [alternate 31 PG NL2]] \
-    [list MZLS2_1 $small_n(31) BP1 [alternate 31 NL2 PG]] \
-    [dummy DUMMY_SWITCH_1 $small_n(1)] \
+    [dummy DUMMY_SWITCH_0 $switch_n] \
+    [list MZLS1 $switch_n BP0 {PG NL1}] \
+    [list MZLS2 $switch_n BP1 {PG NL2}] \
+    [dummy DUMMY_SWITCH_1 $switch_n] \
     {GAP 1.0} \
-    [dummy DUMMY_SWITCH_2 $small_n(1)] \
-    [list MCUS1 $small_n(6) BP0 [alternate 6 PDU NU1]] \
-    [list MCUS2_0 $small_n(31) BP1 [alternate 31 PDU NU2]] \
-    [list MCUS2_1 $small_n(31) BP1 [alternate 31 NU2 PDU]] \
-    [dummy DUMMY_SWITCH_3 $small_n(1)]]
+    [dummy DUMMY_SWITCH_2 $switch_n] \
+    [list MCUS1 $switch_n BP0 {PDU NU1}] \
+    [list MCUS2 $switch_n BP1 {PDU NU2}] \
+    [dummy DUMMY_SWITCH_3 $switch_n]]
 set bottom [expr {[row $bottom [line_up -1.0 0.5 $items] {PG NL1 NL2 PDU NU1 NU2} {BP0 BP1} psd VSSA $ring_left $ring_right] + 1.0}]
 
 # WINDOW STRING

@@ -179,7 +179,7 @@ proc substrate_strip {bottom} {
 # bottom up. Each entry is {name cell x gate {net of contact 0, net of contact 1, ...}}, and
 # pitch is the spacing of the rails.
 # Contacts on the tie's own net go straight down to the strip, and dummies are tied off to it
-# by gate, source and drain.
+# by gate, source and drain. A contact on the net "-" gets only a strap of minimum area, as between two fingers in series.
 proc row {bottom entries below above tie_kind tie_net tie_x1 tie_x2 {pitch 0.66}} {
     set contact_low 0
     set pad_high 0
@@ -228,6 +228,10 @@ proc row {bottom entries below above tie_kind tie_net tie_x1 tie_x2 {pitch 0.66}
         foreach net $nets {
             set cx [contact_x $cell $x $k]
             incr k
+            if {$net eq "-"} {
+                strap $cx $top [expr {[contact_bottom $cell $y] - 0.2}]
+                continue
+            }
             if {$net eq $tie_net} {
                 strap $cx $top $tie_y
                 continue
