@@ -61,37 +61,35 @@ The cell is 99.0 um × 157.3 um (15,589 um²). The thirteen-place tail rows and 
 
 ## CCII
 
-The CCII is built from rows in the same way as the gate amplifier, with a spine of 23 trunks along the right edge and VIN and PG on the trunks nearest the devices. From the bottom up the rows are:
+The CCII is built from rows in the same way as the gate amplifier, with a spine of 27 trunks along the right edge and VIN and PG on the trunks nearest the devices. From the bottom up the rows are:
 
-- the bias bank, nine 2u/2u units on IB in one row (MB2 MB1 MB0 MB2 MB3 MB1 MB0 MB1 MB2), with MB0 symmetric about MB3 in the middle,
+- the bias bank, nine 2u/2u units on IB in one row (MB2 MB1 MB0 MB2 MB3 MB1 MB0 MB1 MB2), with MB0 symmetric about MB3 in the middle, and to its right the bleeds on IB (MBU, MBZ, MBL, MBZB, MBLB and the 130 nA reference MBN) between dummies,
 - the two input pairs, each 8u device drawn as two 4u fingers in A B B A order, with a dummy at both ends and one between the pairs,
-- one N-well on VDDA with two PMOS rows. The lower holds the loads (two 3u fingers each, A B B A) and the PDU mirror (MPDU and MZU, two 2u fingers each, A B B A). The upper holds the conveyor copies, with MLD in the middle of MPL (two devices of 16 fingers) and MPLB at both ends, and MUD in the middle of MZC with MHC at both ends,
-- the Z mirrors, each diode (MDL, MDU, MDZ) at the head of the devices that copy it, with MLL and MLU beside them,
-- the BETA switches MZLS1, MZLS2, MCUS1 and MCUS2.
+- one N-well on VDDA with two PMOS rows. The lower holds the loads (two fingers each, A B B A, with MLP2 and MUP2 at 3.6 um and 3.15 um against 3 um), the PDU mirror (MPDU and MZU, two 3u/0.3u fingers each, A B B A), the switch MSL (two 4u/0.3u fingers) with its replica MSD, and the PMOS bleeds MBPU and MBPL around their diode MBP. The upper holds the copies of GL and GU: MLD in the middle of MPL (two devices of 28 fingers of 0.5u/0.13u), MPLB and MPLBB, and MUD in the middle of MZC, MHC and MZCB (0.8 um fingers),
+- the NMOS mirrors, each diode (MDL, MDLB, MDU, MDZ, MDZB) at the head of the devices that copy it, with MLL and MLU beside them. The boost diodes MDLB and MDZB are three 0.3 um fingers in series, whose inner contacts carry only a strap of minimum area (the net "-" of the row procedure),
+- the BETA switches MZLS1, MZLS2, MCUS1 and MCUS2, one 1u finger each.
 
-The ratioed mirrors keep the unit width of the schematic (0.5 um PMOS and 1 um NMOS fingers) in multi-finger devices, and the 62-unit devices are two devices of 31 fingers. Every group of fingers has a dummy at each end. RH is six segments of 40.27 um and RL four of 37.795 um. Each segment adds the resistance of its two heads (about 140 ohm at tt), so the segments are 0.6 % shorter than an even split of 243 um and 152 um, which keeps the window where the schematic puts it. An even split moved VL 1.4 mV lower and cost 1.5 uA of the current conveyed below the window. CH and CL (10 um × 10 um) have their top plates on VDDA in TopMetal1 and their bottom plates on Metal5, with the via stacks 3.1 um from the MIM as in the gate amplifier.
+Every group of fingers has a dummy at each end. RH is six segments of 40.27 um and RL four of 37.795 um. Each segment adds the resistance of its two heads (about 140 ohm at tt), so the segments are 0.6 % shorter than an even split of 243 um and 152 um, which keeps the window where the schematic puts it. An even split moved VL 1.4 mV lower and cost 1.5 uA of the current conveyed below the window. CH and CL (10 um x 10 um) have their top plates on VDDA in TopMetal1 and their bottom plates on Metal5, with the via stacks 3.1 um from the MIM as in the gate amplifier.
+
+VIN's rails run next to quiet nets only (SD, the tie strips and NU2). In a first draw they ran beside NDU and NDZ, whose rise as the upper half starts pushed VIN up through 9.7 fF and 8.0 fF, so the upper half snapped at code 0 (failure note `ccii-hot-leakage`). In the extracted netlist of the ccii bench at tt on commit dc254b7 the wiring is 152 fF on VIN, of which 84 fF is to SL (MPL's source fingers interleave with its drains), 66 fF on PG, 55 fF on GL and 43 fF on GU. The bleed nodes carry 79 fF (NDL) to 104 fF (NDLB), most of it on the trunks that join the bias bank to the mirror and copy rows.
 
 ![CCII layout](ccii_layout.png)
 
-The cell is 113.0 um × 117.5 um (13,296 um²). The Z mirror and switch rows are the widest, and the rows of the pairs and PMOS leave the left half of their band empty.
+The cell is 119.0 um x 138.1 um (16,449 um²), and the drawn cell matches its schematic (67 devices and 7 ports in netgen's count, `signoff run signoff/core.toml` on commit dc254b7, which ended with SIGNOFF PASS).
 
-The schematic no longer holds the two wire-load estimates of 3 fF on GL and GU, which LVS refused as ideal elements, and the drawn cell matches it (40 devices and 7 ports in `signoff run signoff/core.toml -j 2`). The extracted wiring stands in for them. It is 36 fF on GL and 30 fF on GU, and 54 fF on VIN and 86 fF on PG (extracted netlist of the ccii bench at tt). Most of it is in the Metal2 rails that cross the Z mirror and switch rows to reach the spine.
-
-From `signoff sim signoff/dac.toml ccii --corner tt -j 1`, once as the configuration stands and once from a copy of it without the CCII's layout key:
+From `signoff sim signoff/dac.toml ccii --corner tt` on commit dc254b7, once as the configuration stands and once with `--schematic`:
 
 | Figure | Row | Extracted | Schematic |
 |---|---|---|---|
-| Current into VIN, 40 mV below the window | at least 32 uA | 32.89 uA | 33.15 uA |
-| Current out of VIN, 40 mV above the window | at least 32 uA | 49.71 uA | 43.25 uA |
-| Current at VIN, window centre | at most 20 nA | 4.30 nA | 4.38 nA |
-| Current at PG, window centre | | 1.44 nA | 1.47 nA |
-| Gain to PG, BETA0 set, above the window | | -0.1847 | -0.1855 |
-| Gain to PG, BETA0 set, below the window | | 0.4316 | 0.4310 |
-| Supply current, idle | at most 10 uA | 8.60 uA | 8.64 uA |
+| Current into VIN, 40 mV below the window | at least 32 uA | 41.93 uA | 41.65 uA |
+| Current out of VIN, 40 mV above the window | at least 32 uA | 60.29 uA | 60.29 uA |
+| Current at VIN, window centre | at most 20 nA | 0.008 nA | 0.009 nA |
+| Current at PG, window centre | | 0.007 nA | 0.007 nA |
+| Gain to PG, BETA0 set, above the window | | -0.1770 | -0.1770 |
+| Gain to PG, BETA0 set, below the window | | 0.3035 | 0.3058 |
+| Supply current, idle | at most 10 uA | 8.75 uA | 8.75 uA |
 
-The current above the window rises by 15 %, because the model gives a 4 um finger of the input pair a threshold about 17 mV higher than an 8 um one. A copy of the schematic with the pairs as two 4u devices gives 49.8 uA as well (failure note `ccii-pair-fingers`).
-
-On the commit that drew the CCII, the gate bench (`signoff sim signoff/dac.toml gate_amp --corner tt -j 1`) was run again with the CCII extracted as well. C(VIN) at code 255 rose from 0.354 pF to 0.399 pF, C(PG) stayed at 0.570 pF, and the phase margins rose by 1 deg to 4 deg, to 63.0 deg at code 1, 52.5 deg at code 63 and 50.6 deg at code 255.
+The schematic draws the pairs as two 4u devices, as the layout does, so both give the same current above the window (failure note `ccii-pair-fingers`).
 
 ## Kit rules
 
@@ -121,20 +119,20 @@ The planted layout fault (`tests/faults/mirror_extra_finger.patch`) adds place 9
 
 ## Planted circuit fault
 
-Every bench of `signoff/dac.toml` simulates the extracted CCII, so a circuit fault in that cell must be planted in its layout script as well as in its schematic. `tests/faults/ccii_crossed_comparator.patch` crosses the inputs of the lower comparator in both, with VL on the two fingers of ML1 and VIN on the two fingers of ML2. The cell stays LVS-clean, as it would for a designer who made the slip in both views. The rectifier MLD then carries the difference current while VIN is above VL, not below it, so the VIN-low half conveys into VIN inside the window. The fault is listed in `signoff/dac.toml` with `make netlists layout` as its build and must fail `spec:ccii_idle`.
+Every bench of `signoff/dac.toml` simulates the extracted CCII, so a circuit fault in that cell must be planted in its layout script as well as in its schematic. `tests/faults/ccii_crossed_comparator.patch` crosses the inputs of the lower comparator in both, with VL on the two fingers of ML1 and VIN on the two fingers of ML2. The cell stays LVS-clean, as it would for a designer who made the slip in both views. The rectifier MLD then carries the difference current while VIN is above VL, not below it, NDL closes the switch MSL, and the VIN-low half conveys into VIN inside the window. The fault is listed in `signoff/dac.toml` with `make netlists layout` as its build and must fail `spec:ccii_idle`.
 
-The row was checked with `signoff sim signoff/dac.toml ccii --corner CORNER -j 1` on the clean design and on a copy of the project with the patch applied and rebuilt. In that copy `signoff run signoff/core.toml -j 1` ended with SIGNOFF PASS, with the CCII matching its patched schematic.
+The row was checked with `signoff sim signoff/dac.toml ccii --corner CORNER -j 1` on commit dc254b7 and on a copy of it with the patch applied and rebuilt with `make netlists layout`.
 
 | Figure | Row | Corner | Clean | Crossed comparator |
 |---|---|---|---|---|
-| Current at VIN, window centre (`ccii_idle`) | at most 20 nA | tt | 4.30 nA | 43.8 uA |
-| | | ss_hot | 16.56 nA | 32.6 uA |
-| | | ss_cold | 0.0075 nA | 39.4 uA |
-| | | ff_cold | 2.30 nA | 51.5 uA |
-| Supply current, idle (`ccii_supply`) | at most 10 uA | tt | 8.60 uA | 16.50 uA |
-| | | ss_hot | 8.18 uA | 13.53 uA |
-| | | ss_cold | 7.67 uA | 14.14 uA |
-| | | ff_cold | 9.18 uA | 19.57 uA |
+| Current at VIN, window centre (`ccii_idle`) | at most 20 nA | tt | 0.008 nA | 54.4 uA |
+| | | ss_hot | 0.49 nA | 37.2 uA |
+| | | ss_cold | 0.0002 nA | 46.3 uA |
+| | | ff_cold | 0.009 nA | 72.2 uA |
+| Supply current, idle (`ccii_supply`) | at most 10 uA | tt | 8.75 uA | 33.8 uA |
+| | | ss_hot | 8.29 uA | 23.8 uA |
+| | | ss_cold | 7.81 uA | 27.2 uA |
+| | | ff_cold | 9.37 uA | 45.3 uA |
 
 In the CI run of commit 4f26e95 the faults check of `signoff run signoff/dac.toml` caught the fault through `ccii_idle` at all four corners (32.6 uA to 51.5 uA against 20 nA).
 
@@ -229,6 +227,6 @@ The layout costs 0.3 deg to 6.5 deg, again most at the fast codes of the upper g
 
 ## Not done yet
 
-- The CCII's spine and long rails put 86 fF on its Z port (named PG in the cell, on the gate amplifier's VC in the core) and 54 fF on VIN. The whole sign-off has since run with the CCII extracted (settling note).
+- The CCII's spine and long rails put 66 fF on its Z port (named PG in the cell, on the gate amplifier's VC in the core) and 152 fF on VIN, 84 fF of it to MPL's source SL (commit dc254b7). The whole sign-off has since run with the CCII extracted (settling note).
 - The mirror and the trim DAC are not yet placed together, so the 32 FD lines between them are not drawn and their wiring is missing from the extracted figures. The trim row is 4.2 um above the mirror row, so a gradient across the rows is not cancelled.
 - Only capacitance is extracted. The source drop along the mirror's VDDA rail is therefore not simulated.
