@@ -39,10 +39,10 @@ C {lab_pin.sym} 820 260 0 1 {name=l14 lab=VSSA}
 T {long pair: its Vgs keeps the pair saturated with VIN 0.21 V below VDDA} 840 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l15 lab=D2}
-C {lab_pin.sym} 1580 260 0 0 {name=l16 lab=VREF}
+C {lab_pin.sym} 1580 260 0 0 {name=l16 lab=REFC}
 C {lab_pin.sym} 1620 290 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 1620 260 0 1 {name=l18 lab=VSSA}
-T {its current reaches VI through M3B, M5 and the M6 and M7 mirror} 1640 300 0 0 0.2 0.2 {}
+T {its current reaches VI through M3B, M5 and the M6 and M7 mirror; gate on REFC, which the integrator below moves until VIN sits at VREF} 1640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 260 0 0 {name=M3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 230 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 2380 260 0 0 {name=l20 lab=D1}
@@ -138,10 +138,10 @@ C {sg13g2_pr/rppd.sym} 800 1040 0 0 {name=RZ w=0.5u l=76u model=rppd body=VSSA s
 C {lab_pin.sym} 800 1010 0 1 {name=l63 lab=VI}
 C {lab_pin.sym} 800 1070 0 1 {name=l64 lab=VC}
 T {38 kOhm, proportional gain with the tail's gm; half the old value, so the VI pole on MPF's gate stays above the crossover} 840 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CI model=cap_cmim w=20u l=25u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CI model=cap_cmim w=20u l=27.5u m=2 spiceprefix=X}
 C {lab_pin.sym} 1600 1010 0 1 {name=l65 lab=VC}
 C {lab_pin.sym} 1600 1070 0 1 {name=l66 lab=VSSA}
-T {integrator, two plates, so the PI zero stays with the halved RZ; the CCII's Z current enters here, so the integrator follows every slew} 1640 1080 0 0 0.2 0.2 {}
+T {integrator, two plates, so the PI zero stays with the halved RZ; the CCII's Z current enters here, so the integrator follows every slew; 27.5 um long for the phase that the offset integrator takes at the slowest crossovers} 1640 1080 0 0 0.2 0.2 {}
 T {BUFFER TO PG} 2400 1040 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MPF l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l75 lab=PG}
@@ -197,3 +197,102 @@ C {lab_pin.sym} -20 1820 0 0 {name=l108 lab=RD}
 C {lab_pin.sym} 20 1850 0 1 {name=l109 lab=VSSA}
 C {lab_pin.sym} 20 1820 0 1 {name=l110 lab=VSSA}
 T {takes three replicas, I(M20)/16, out of the boost; the low-code gain must not act while M20 still carries a large current} 40 1860 0 0 0.2 0.2 {}
+T {OFFSET INTEGRATOR} 0 2080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2080 0 0 {name=MC1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2050 0 1 {name=l127 lab=C1}
+C {lab_pin.sym} 780 2080 0 0 {name=l128 lab=VIN}
+C {lab_pin.sym} 820 2110 0 1 {name=l129 lab=TC}
+C {lab_pin.sym} 820 2080 0 1 {name=l130 lab=VSSA}
+T {integrator pair, 2 um square for a low offset; its gate adds under 1 fF to VIN} 840 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2080 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2050 0 1 {name=l131 lab=C2}
+C {lab_pin.sym} 1580 2080 0 0 {name=l132 lab=VREF}
+C {lab_pin.sym} 1620 2110 0 1 {name=l133 lab=TC}
+C {lab_pin.sym} 1620 2080 0 1 {name=l134 lab=VSSA}
+T {the pair's other half, on VREF itself} 1640 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2080 0 0 {name=MCT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2050 0 1 {name=l135 lab=TC}
+C {lab_pin.sym} 2380 2080 0 0 {name=l136 lab=IB}
+C {lab_pin.sym} 2420 2110 0 1 {name=l137 lab=VSSA}
+C {lab_pin.sym} 2420 2080 0 1 {name=l138 lab=VSSA}
+T {one tail unit, 125 nA} 2440 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 2080 0 0 {name=MCE l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 2050 0 1 {name=l139 lab=VDDA}
+C {lab_pin.sym} 3180 2080 0 0 {name=l140 lab=VC}
+C {lab_pin.sym} 3220 2110 0 1 {name=l141 lab=VDDC}
+C {lab_pin.sym} 3220 2080 0 1 {name=l142 lab=VDDA}
+T {cuts the integrator's supply once VC, which follows VI at DC, is within 0.1 V of VDDA, as at code 0 when M20 leaks more than the array sinks, so INT does not wind up there; on VC, not VI, to keep VI's trunk short} 3240 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MC3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=l143 lab=VDDC}
+C {lab_pin.sym} -20 2340 0 0 {name=l144 lab=C1}
+C {lab_pin.sym} 20 2370 0 1 {name=l145 lab=C1}
+C {lab_pin.sym} 20 2340 0 1 {name=l146 lab=VDDA}
+T {wide diode, so MC1 keeps its drain headroom with VIN 0.21 V below VDDA at ff 105 C} 40 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2340 0 0 {name=MC4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2310 0 1 {name=l147 lab=VDDC}
+C {lab_pin.sym} 780 2340 0 0 {name=l148 lab=C2}
+C {lab_pin.sym} 820 2370 0 1 {name=l149 lab=C2}
+C {lab_pin.sym} 820 2340 0 1 {name=l150 lab=VDDA}
+T {the same for MC2} 840 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2340 0 0 {name=MC5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2310 0 1 {name=l151 lab=VDDC}
+C {lab_pin.sym} 1580 2340 0 0 {name=l152 lab=C1}
+C {lab_pin.sym} 1620 2370 0 1 {name=l153 lab=INT}
+C {lab_pin.sym} 1620 2340 0 1 {name=l154 lab=VDDA}
+T {a sixteenth of MC3 into INT, for a crossover near 10 kHz, far under the gate loop's} 1640 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2340 0 0 {name=MC6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2310 0 1 {name=l155 lab=VDDC}
+C {lab_pin.sym} 2380 2340 0 0 {name=l156 lab=C2}
+C {lab_pin.sym} 2420 2370 0 1 {name=l157 lab=C3K}
+C {lab_pin.sym} 2420 2340 0 1 {name=l158 lab=VDDA}
+T {a sixteenth of MC4 into the NMOS mirror} 2440 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2340 0 0 {name=MC7K l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 2310 0 1 {name=l159 lab=C3K}
+C {lab_pin.sym} 3180 2340 0 0 {name=l160 lab=C3K}
+C {lab_pin.sym} 3220 2370 0 1 {name=l161 lab=C3}
+C {lab_pin.sym} 3220 2340 0 1 {name=l162 lab=VSSA}
+T {stacked diode, the cascode bias of MC8K} 3240 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2340 0 0 {name=MC7 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 2310 0 1 {name=l163 lab=C3}
+C {lab_pin.sym} 3980 2340 0 0 {name=l164 lab=C3}
+C {lab_pin.sym} 4020 2370 0 1 {name=l165 lab=VSSA}
+C {lab_pin.sym} 4020 2340 0 1 {name=l166 lab=VSSA}
+T {narrow and long: at 8 nA and 105 C a wider diode would sit under 3 UT} 4040 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 2340 0 0 {name=MC8K l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 2310 0 1 {name=l167 lab=INT}
+C {lab_pin.sym} 4780 2340 0 0 {name=l168 lab=C3K}
+C {lab_pin.sym} 4820 2370 0 1 {name=l169 lab=C4}
+C {lab_pin.sym} 4820 2340 0 1 {name=l170 lab=VSSA}
+T {cascode, so MC8 sees MC7's drain voltage while INT sits at MCR's gate level} 4840 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2340 0 0 {name=MC8 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 2310 0 1 {name=l171 lab=C4}
+C {lab_pin.sym} 5580 2340 0 0 {name=l172 lab=C3}
+C {lab_pin.sym} 5620 2370 0 1 {name=l173 lab=VSSA}
+C {lab_pin.sym} 5620 2340 0 1 {name=l174 lab=VSSA}
+T {copy of MC7} 5640 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2600 0 0 {name=CA model=cap_cmim w=20u l=25u m=2 spiceprefix=X}
+C {lab_pin.sym} 800 2570 0 1 {name=l175 lab=INT}
+C {lab_pin.sym} 800 2630 0 1 {name=l176 lab=VSSA}
+T {1.5 pF to VSSA, a pure integrator; a plate on a diode node would add a proportional path within the gate loop's band} 840 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=MCR l=10u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2570 0 1 {name=l177 lab=REFC}
+C {lab_pin.sym} 1580 2600 0 0 {name=l178 lab=INT}
+C {lab_pin.sym} 1620 2630 0 1 {name=l179 lab=VSSA}
+C {lab_pin.sym} 1620 2600 0 1 {name=l180 lab=VSSA}
+T {sinks up to about 0.3 uA from REFC; long, so INT rises to some 0.3 V to 0.8 V before it acts} 1640 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2600 0 0 {name=MCF l=4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2570 0 1 {name=l181 lab=REFC}
+C {lab_pin.sym} 2380 2600 0 0 {name=l182 lab=IB}
+C {lab_pin.sym} 2420 2630 0 1 {name=l183 lab=VSSA}
+C {lab_pin.sym} 2420 2600 0 1 {name=l184 lab=VSSA}
+T {four units, half of MR through twice RR} 2440 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 2600 0 0 {name=RC w=0.5u l=606u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 2570 0 1 {name=l185 lab=VDDA}
+C {lab_pin.sym} 3200 2630 0 1 {name=l186 lab=REFC}
+T {twice RR, so with MCR off REFC sits at VREF; the correction can only pull REFC down, and an integrator not yet charged leaves VIN where the amplifier alone puts it} 3240 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2600 0 0 {name=MCD l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 2570 0 1 {name=l200 lab=VSSA}
+C {lab_pin.sym} 3980 2600 0 0 {name=l201 lab=REFC}
+C {lab_pin.sym} 4020 2630 0 1 {name=l202 lab=VSSA}
+C {lab_pin.sym} 4020 2600 0 1 {name=l203 lab=VSSA}
+T {gate capacitor of about 0.15 pF on REFC, in inversion there; holds M2's gate against TAIL's swing} 4040 2640 0 0 0.2 0.2 {}
