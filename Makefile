@@ -102,7 +102,7 @@ crossings: netlists layout
 	  signoff sim signoff/crossings.toml $$bench --corner $$corner 2>&1 | grep -E '^(row|$$bench )' | tee -a build/crossings.txt; \
 	done; done
 	@for corner in $(TRANSFER_CORNERS); do \
-	  signoff sim signoff/crossings.toml dnl --corner $$corner 2>&1 | grep -E '^(row|dnl )' | tee -a build/crossings.txt; \
+	  signoff sim signoff/crossings.toml dnl --corner $$corner --samples 0 2>&1 | grep -E '^(row|dnl )' | tee -a build/crossings.txt; \
 	done
 
 # MISMATCH

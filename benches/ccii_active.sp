@@ -13,7 +13,7 @@
 .param beta1v={code < 16 ? vdd : 0}
 .param beta0v={(code < 4) || ((code >= 16) && (code < 64)) ? vdd : 0}
 
-.option itl6=5000 rshunt=1e12 noopiter
+.option rshunt=1e12 noopiter
 
 vsupply vdda 0 {vdd}
 ibias 0 ibias_pin 1u
@@ -103,6 +103,12 @@ lvc vc vcdc 1e6
 cbreak pgm inj 1
 vinj inj 0 dc 0 ac 1
 
+* DC CHECK
+* B-source instances keep their DC current through the AC analysis, so this copy of the conveyed
+* current tells a DC point that meets the servo from a fallback state that does not.
+bchk 0 chk i = i(vxsense)
+rchk chk 0 1
+
 * SENSE
 epgs pgs 0 pgm 0 1
 evins vins 0 vin 0 1
@@ -112,6 +118,10 @@ vm20s m20d vins 0
 
 .control
 set num_threads=1
+
+* Adaptive gmin and source stepping. The transient fallback is cut to 2 ns, because for an AC
+* analysis from 1 kHz it would otherwise run for 100 us; a state it leaves is refused below.
+optran 0 1 1 1n 2n 0
 
 * ERRORS OF 0.25 UA TO 16 UA ON EITHER SIDE
 * The VIN-low half can convey no more than the array sinks, so its errors stop below the code current.
@@ -126,13 +136,20 @@ while side < 2
     if (side = 0) | (errors[n] < 0.8*code*125e-9)
       alter vtarget dc = $&target
       ac dec 40 1k 1g
-      let re = real(-v(pg)/v(pgm))
-      let im = imag(-v(pg)/v(pgm))
-      let gm20 = re*0 + abs(real(i(vm20s)[0]))
-      set name = "active_{$&side}_{$&n}.txt"
-      wrdata $name re im gm20
       let error = errors[n]
-      echo "point $&side $&n $&error" >> points.txt
+      let wanted = sides[side]*error
+      let conveyed = @bchk[i]
+      echo "DC point $&side $&n: wanted $&wanted conveyed $&conveyed"
+      if abs(conveyed - wanted) < 0.25*error
+        let re = real(-v(pg)/v(pgm))
+        let im = imag(-v(pg)/v(pgm))
+        let gm20 = re*0 + abs(real(i(vm20s)[0]))
+        set name = "active_{$&side}_{$&n}.txt"
+        wrdata $name re im gm20
+        echo "point $&side $&n $&error" >> points.txt
+      else
+        echo "nodc $&side $&n $&error" >> points.txt
+      end
     end
     let n = n + 1
   end

@@ -49,21 +49,29 @@ def handover(errors, crossovers):
 
 
 def read_points(path):
-    """The (side, index, error) lines that the deck wrote for the runs it made."""
+    """The (side, index, error) lines that the deck wrote for the runs it made.
+
+    A point where the deck found no DC point that meets its servo fails the run, because the worst
+    margin and the handover are only defined over every error.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().split("\n")[1:]
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}")
-    points = []
+    points, missing = [], []
     for line in filter(None, (line.strip() for line in lines)):
         words = line.split()
         try:
-            if len(words) != 4 or words[0] != "point":
+            if len(words) != 4 or words[0] not in ("point", "nodc"):
                 raise ValueError(line)
-            points.append((SIDES[int(words[1])], int(words[2]), float(words[3])))
+            point = (SIDES[int(words[1])], int(words[2]), float(words[3]))
         except (ValueError, IndexError):
             raise measure.MeasureError(f"{path}: garbled line '{line}'")
+        (points if words[0] == "point" else missing).append(point)
+    if missing:
+        listed = ", ".join(f"{side} {error * 1e6:g} uA" for side, _, error in missing)
+        raise measure.MeasureError(f"{path}: no DC point at {listed}")
     if not any(side == "high" for side, _, _ in points):
         raise measure.MeasureError(f"{path}: no run on the VIN-high half")
     return points

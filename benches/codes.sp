@@ -2,6 +2,10 @@
 .include spice/core.spice
 .include spice/dac_analog.spice
 
+* A shunt on every node, as in the step bench, so that the power-up does not crawl at ss_cold
+* (failure note bench-power-up-shunt).
+.option rshunt=1e12
+
 * SUPPLY AND BIAS
 vsupply vs 0 pwl(0 0 0.1u 0 1.1u {vdd})
 rsupply vs vdda 10

@@ -34,12 +34,14 @@ xdut vdda 0 ibias_pin iref_pin out_pin
 + half b0 b1 sel iref_en sum_rst stb cmp dac_analog
 
 * REST AT THE WINDOW EDGES
-* The first sweep leaves VREF where the gate amplifier's own resistor sets it, at the window centre.
-* For the next two, a 1 S conductance holds the gate amplifier's VREF at the window's upper or lower
-* edge (VDDA - 0.16 V or VDDA - 0.26 V), and VIN rests between it and the centre where the CCII lets it.
+* The first sweep leaves the gate amplifier's reference where its own resistor and offset integrator
+* set it. For the next two, a 1 S conductance holds REFC, the reference that the input pair sees, at
+* the window's upper or lower edge (VDDA - 0.16 V or VDDA - 0.26 V), and VIN rests between it and the
+* centre where the CCII lets it. VREF itself would not do, because the integrator that follows it
+* takes far longer than the sweep to move REFC.
 vforce force 0 0
 vedge edge 0 0
-bforce xdut.xcore.xgamp.vref 0 i = v(force)*(v(xdut.xcore.xgamp.vref) - v(vdda) + 0.21 - v(edge))
+bforce xdut.xcore.xgamp.refc 0 i = v(force)*(v(xdut.xcore.xgamp.refc) - v(vdda) + 0.21 - v(edge))
 
 .control
 set num_threads=1

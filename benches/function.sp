@@ -5,6 +5,10 @@
 .include spice/dac_logic.spice
 .include spice/dac_top.spice
 
+* A shunt on every node, as in the step bench, so that the power-up does not crawl at ss_cold
+* (failure note bench-power-up-shunt).
+.option rshunt=1e12
+
 * SUPPLIES through their source resistance
 vsupa vsa 0 pwl(0 0 0.1u 0 1.1u {vdd})
 rsupa vsa vdda 10

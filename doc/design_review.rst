@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. A second reading of the plan added five cases (C1 to C5), and the first whole-circuit runs added R10. The first cut's waveforms were then read against a revised settling budget (R11 to R22), and the gate amplifier with the CCII's Z output on its integrator was reviewed by a reviewer who had no part in it (G1 to G9). The table keeps each finding, its fix and the run that covers it. Where the run does not exist yet, or the fix is not made, the table says so.
+The plan was reviewed before any design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. A second reading of the plan added five cases (C1 to C5), and the first whole-circuit runs added R10. The first cut's waveforms were then read against a revised settling budget (R11 to R22), and the gate amplifier with the CCII's Z output on its integrator was reviewed by a reviewer who had no part in it (G1 to G9). The whole-loop DC transfer at 105 C and over mismatch added H1, and the CCII's bleeds and the gate amplifier's offset integrator that mend it were reviewed by another reviewer with no part in them (K1 to K4). The table keeps each finding, its fix and the run that covers it. Where the run does not exist yet, or the fix is not made, the table says so.
 
 Findings
 --------
@@ -139,12 +139,12 @@ Findings
      - Finishing the code-255 tail through the dead zone needs gds20 of 62.5 uS or more, which makes the gain depend on VIN's rest position.
      - high
      - The dead-zone route is dropped; the gate amplifier finishes the tail and M20 stays at L = 0.6 um.
-     - step bench; compliance bench, rows ``compliance_rest_edges`` and ``gain_rest_edges`` with the gate amplifier's reference held at either window edge. The gain moves by 0.8 % to 2.3 % between the edges, because the CCII starts to convey there; the row is missed and listed
+     - step bench; compliance bench, rows ``compliance_rest_edges`` and ``gain_rest_edges`` with the gate amplifier's reference REFC held at either window edge. The gain moves by 1.3 % to 8.5 % between the edges, because the CCII conveys there (commit 2657470); both rows are missed at some corners and listed
    * - R21
      - A mirror at gm/ID = 12 leaves saturation at the window's top edge at ss_hot, and binary trim fingers of 0.23 um2 miss the trim DNL over mismatch.
      - medium
      - X = VIN keeps the copy. The binary fingers gave 0.10 to 0.62 steps over the 20 samples, 10 of them over 0.25 (failure note trim-binary-dnl). The logic now decodes the trim code into 31 unit fingers, drawn in a row of the mirror's array, so every step is one finger; the CI run of commit 6cba632 gave 0.09 to 0.16 steps over the same 20 samples, drawn core extracted (mismatch note).
-     - trim bench, row ``trim_dnl_mismatch`` over the 20 samples that the gain-error row runs; compliance bench, rows ``compliance_rest_edges`` (met) and ``gain_rest_edges`` (missed, listed)
+     - trim bench, row ``trim_dnl_mismatch`` over the 20 samples that the gain-error row runs; compliance bench, rows ``compliance_rest_edges`` and ``gain_rest_edges`` (missed, listed)
    * - R22
      - Two non-dominant CCII poles at 2.5 k leave 46 degrees, and three gain groups with a high gain at codes 1 to 7 ring.
      - medium
@@ -163,8 +163,8 @@ Findings
    * - G3
      - At 105 C the CCII has no dead zone: at tt and code 0 its high side sinks 0.70 uA from VIN, so codes 0 to 4 are non-monotonic; its Z leak into VC is close to the gate amplifier's tail at ff 105 C.
      - high
-     - Not fixed in the kept CCII. A standing current that sets a dead zone and long devices in its mirror chains are proposed.
-     - crossing runs of the ccii bench (row ``ccii_idle`` 298 nA at ff 105 C 1.08 V); dnl bench at ss_hot
+     - Every rectified mirror node of the CCII has a bleed, and its X-low output reaches VDDA only through a series switch (failure note ccii-hot-leakage). Alone, the CCII draws at most 14.3 nA with VIN between VDDA - 0.24 V and VDDA - 0.18 V at 105 C. Nearer its upper edge it still conducts (K2).
+     - ccii bench, row ``ccii_idle``; dnl bench in ``signoff/hot.toml``, rows ``low_code_steps_hot`` and ``dnl_hot``
    * - G4
      - A code step switches BETA at once, so the gain of codes 0 to 3 acts while M20 still carries tens of microamps. Frozen at code 255 with the group of codes 0 to 3, a 1 LSB kick grows into a limit cycle of 58 to 774 LSB.
      - high
@@ -183,8 +183,8 @@ Findings
    * - G7
      - The gate amplifier's offset (about 20 mV at 3 sigma) and the CCII's soft edge leave VIN 12 mV to 40 mV from an edge, so a 10 mV to 20 mV offset makes code 1 read 1.19 to 1.76 LSB at tt.
      - medium
-     - Not fixed. Measured over 20 mismatch samples at tt: code 1 reads 0.52 uA to 3.19 uA, and one sample cycles at codes 0 and 1 (mismatch note). The cause is the gate amplifier's output ceiling: at codes 0 and 1 PG stops at 0.958 V at tt, M20 still carries 107 nA at code 0, and VIN rises until the CCII's upper half sinks the excess (failure note gate-amp-output-ceiling). The gate loop's gain at 10 kHz at code 1 is 1.1 dB with the CCII and 59 dB without it. A reference taken from the CCII's own window string and a bleed at the CCII's rectifier diodes were tried and did not help. Fixed in the circuit by the symmetric first stage (settling note, attempt 6): code 1 now reads 0.51 uA to 0.57 uA at the four corners on the drawn core (step bench, commit 8d12d7d). ``make mismatch`` on that commit gives 0.52 uA to 0.58 uA at code 1 in 16 of 20 samples and 0.66 uA to 2.38 uA in the other four, where the offset still puts VIN near the upper edge; no sample cycles (mismatch note).
-     - gate bench, row ``gate_amp_offset``; ``make mismatch`` (outside CI)
+     - A slow integrator in the gate amplifier moves M2's reference until VIN rests at VREF, so neither the offset nor the first stage's low gain moves the rest point (failure note gate-amp-dc-gain). Over 20 samples at tt code 1 reads 0.476 uA to 0.527 uA at DC.
+     - dnl bench, row ``dnl`` over 20 samples at tt; gate bench, row ``gate_amp_offset``
    * - G8
      - Bias bookkeeping: the tail is 153 nA and not 125 nA, and the pull-up 25 uA; the gate amplifier took 33 uA at code 255.
      - low
@@ -195,3 +195,28 @@ Findings
      - low
      - Follows G2 and G3.
      - step bench, row ``core_startup`` at every corner
+   * - H1
+     - With the whole loop closed at DC, the CCII conducted at rest at 105 C and over mismatch: fast devices at 1.32 V read 10.3 uA at code 0 and fell 6.7 LSB from code 3 to 4.
+     - high
+     - Fixed with G3 and G7.
+     - dnl bench reading OUT, rows ``dnl``, ``low_code_steps_hot``, ``dnl_hot`` and the crossing runs
+   * - K1
+     - Power-up with CA discharged, fast devices, 1.32 V, 105 C: the offset correction builds at about 5 mV/us on INT, so code 0 reads 5.8 uA after 0.5 us and code 1, applied at 5 us, stays outside 0.5 LSB until 33 us.
+     - high
+     - Not fixed.
+     - scratch transients of the whole analog part from power-up; no bench holds it (signoff/pending, ``integrator_powerup``)
+   * - K2
+     - At 105 C the CCII's upper half conducts 10 mV to 19 mV inside VH: 2.4 uA to 2.7 uA at 10 mV inside with fast devices at 1.32 V, against the 25 mV that the gate amplifier's offset row keeps at the edge.
+     - medium
+     - Not fixed. The likely cause, argued from node voltages, is MUP2 at only 1.05 times MUP1, so GU leaves VDDA gradually as VIN nears VH.
+     - scratch sweeps of the CCII alone across the window; the ccii bench reads the idle current only at the centre (signoff/pending, ``ccii_upper_onset_hot``)
+   * - K3
+     - MCE only starves the offset integrator at code 0, and INT winds up. With mismatch seed 2 at tt, after 1.46 ms at code 0 a step to code 4 leaves OUT under 0.012 uA with VIN past the CCII's lower edge, and the state holds.
+     - high
+     - Not fixed. An always supplied integrator winds up the other way with fast devices at 105 C (failure note gate-amp-integrator-code0). A hold line from the logic at code 0 is proposed.
+     - scratch transients of the whole analog part after a long idle at code 0 (signoff/pending, ``integrator_code0``)
+   * - K4
+     - Settling at ss_cold grew from 707 ns to 895 ns, and VIN dips to 0.161 V on the rise. The likely cause, argued and not traced, is that every CCII output now waits for its rectified current to pass a bleed.
+     - medium
+     - Not fixed. The settle row was missed before and stays missed.
+     - step bench at every corner, row ``settle``

@@ -136,3 +136,13 @@ def test_read_points_garbled_or_missing_fails(tmp_path):
         post.read_points(path)
     with pytest.raises(measure.MeasureError):
         post.read_points(tmp_path / "missing.txt")
+
+
+def test_read_points_without_a_dc_point_fails(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("side index error\npoint 0 0 2.5E-07\nnodc 1 1 1E-06\n")
+    with pytest.raises(measure.MeasureError, match="low 1 uA"):
+        post.read_points(path)
+    path.write_text("side index error\nnodc 0 0 2.5E-07\npoint 1 1 1E-06\n")
+    with pytest.raises(measure.MeasureError, match="high 0.25 uA"):
+        post.read_points(path)

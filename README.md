@@ -2,14 +2,15 @@
 
 This IP is an 8-bit current-output DAC for a general-purpose microcontroller, built with the sg13_lv devices of the IHP SG13G2 PDK. It sources code × 0.5 uA (0.5 uA to 127.5 uA) into a load held between 0.45 V and 0.70 V, from a 1.08 V to 1.32 V supply, between -40 C and 105 C. After every reset it trims its own full-scale gain against a 127.5 uA reference.
 
-A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a PMOS mirror, which copies it 1:4 to the output through a regulated cascode. A linear gate amplifier holds VIN near the centre of a window 160 mV to 260 mV below VDDA by driving the mirror's gate line PG, so small steps and the end of every step settle in a plain linear loop. A non-linear current conveyor (CCII) watches VIN as well. It is idle inside the window, and when a large step drives VIN out of it, it conveys the error current into VIN and its amplified copy onto the gate amplifier's integrator, so PG slews. The OTA of the regulated cascode holds the output device's drain X at VIN, so the copy stays exact wherever VIN rests inside the window.
+A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a PMOS mirror, which copies it 1:4 to the output through a regulated cascode. A linear gate amplifier holds VIN near the centre of a window 160 mV to 260 mV below VDDA by driving the mirror's gate line PG, so small steps and the end of every step settle in a plain linear loop. A slow integrator inside the gate amplifier trims the amplifier's reference until VIN rests at VREF, near the window's centre, so neither the amplifier's offset nor its finite gain moves the rest point towards an edge. At code 0 the integrator is held, and VIN rests lower in the window. A non-linear current conveyor (CCII) watches VIN as well. It is idle inside the window, and when a large step drives VIN out of it, it conveys the error current into VIN and its amplified copy onto the gate amplifier's integrator, so PG slews. The OTA of the regulated cascode holds the output device's drain X at VIN, so the copy stays exact wherever VIN rests inside the window.
 
 ```
  VDDA ──┬──────────────┬───────────────┬──────────────┐
         M20 (1)        M21 (3.752)     trim_dac       ota replica bias
         │  PG ─────────┴───────────────┘ (5 bits + half-step finger)
   VIN ──┤   ▲
-   │    │   gate_amp: VIN ─► symmetric OTA, PI integrator VC ─► follower ─► PG, gain set by BETA[1:0]
+   │    │   gate_amp: VIN ─► symmetric OTA, PI integrator VC ─► follower ─► PG, gain set by BETA[1:0];
+   │    │             slow offset integrator on its reference holds VIN at VREF
    │    │   ▲
    │    └── ccii: X = VIN, Z = VC, gain set by BETA[1:0]
    │                        X ──┬── ota(+VIN, -X) ──► cascode gates
@@ -62,7 +63,7 @@ The drawn cells pass the kit's DRC and match their schematics in `signoff/core.t
 | VDDD, VSSD | supply | logic, same range |
 | IBIAS | in | 1 uA sunk by the IP from the bench |
 | IREF | in | 127.5 uA trim reference, sunk by the bench from SUM while READY is low; the IP opens its switch once trimmed |
-| OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; at code 0 it still carries 0.13 uA at tt, 1.9 us after the supply ramp (listed in signoff/pending) |
+| OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; at code 0 it carries 5 nA at tt and 22 nA at ss_hot, 1.4 us to 1.9 us after the supply ramp (step bench) |
 | CLK | in | 10 MHz |
 | RST_N | in | while low, the IP holds the trim set-up; the search starts on its release |
 | CODE[7:0] | in | sampled on the rising CLK edge |

@@ -53,11 +53,13 @@ The boost devices add two rails below the PMOS row and one above it, which makes
 
 The narrower replica, the two extra MRS fingers and MT2 on NB3 leave the loop nodes where they were. The extracted netlist of `signoff run signoff/core.toml -j 2` on the commit that made these changes gives 3.6 fF on D1, 10.2 fF on VI, 23.3 fF on VS, 12.3 fF on TAIL and 30.6 fF on PG. NB3 carries 172 fF and RD 50 fF.
 
-The symmetric first stage (commit 8d12d7d) removes VS and the two MNB rows, and adds D2 and D3. Its extracted netlist (`signoff run signoff/core.toml` on that commit) gives 3.6 fF on D1, 8.0 fF on D2, 8.0 fF on D3, 12.8 fF on VI, 16.0 fF on TAIL, 34.6 fF on PG and 16.5 fF on VC, with NB3 at 168 fF and RD at 53 fF. The spine moved 3 um to the right to make room for the two new devices of each row. The cell is 103 um × 152 um.
+The symmetric first stage (commit 8d12d7d) removes VS and the two MNB rows, and adds D2 and D3. Its extracted netlist (`signoff run signoff/core.toml` on that commit) gives 3.6 fF on D1, 8.0 fF on D2, 8.0 fF on D3, 12.8 fF on VI, 16.0 fF on TAIL, 34.6 fF on PG and 16.5 fF on VC, with NB3 at 168 fF and RD at 53 fF. The spine moved 3 um to the right to make room for the two new devices of each row.
+
+The offset integrator (commit d35185c) adds MC1 and MC2 to the pair row on VIN's rail. The rest of its transconductor stands in rows above the resistor block, so VI's trunk keeps its length. MCT and MCF take a new bank row, and RC and CA form an integrator block of their own at the top of the cell, with CA as two 20 um × 25 um plates beside RC.
 
 ![gate amplifier layout](gate_amp_layout.png)
 
-The cell is 99.0 um × 157.3 um (15,589 um²). The thirteen-place tail rows and the two new trunks made it 7 um wider, and the IB rails that left the two middle tail rows made it 1.3 um lower. The resistor block and the rows above the bank leave much of the left half empty, so the area can still shrink.
+The cell is 109.1 um × 243.1 um (26,515 um²), measured from `build/layout/gate_amp.gds` of `make layout` on commit 2657470. The integrator block takes most of the height that it added. The resistor block and the rows above the bank leave much of the left half empty, so the area can still shrink.
 
 ## CCII
 

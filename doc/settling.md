@@ -116,6 +116,19 @@ On the step from 255 to 1 the 254 VIN-side steering switches that turn off kick 
 
 The fall was shorter at every corner, most at ss_cold (328 ns against 706 ns), and its spike was gone. The dummies add 125 fF to C(VIN), so in the gate bench τ at code 1 grew from 39 ns to 50 ns at tt, and the worst margin rose from 39 deg to 44 deg at ff_cold code 255. The same CI run failed the array's unit output resistance row at ff_cold (1.91 GOhm against 2 GOhm), with the 254 dummies of bits 1 to 7 on, their channels on VIN; which of their currents moves with VIN was not traced. The dummies were therefore taken out again, and the design stands as in attempt 6. The best settle figure stays 244 ns at tt (attempt 4); this attempt's worst corner, 662 ns, is the best figure on the drawn core.
 
+## Attempt 8: the CCII idle at rest, the offset integrator
+
+With the whole loop closed at DC the CCII conducted at rest at 105 C and over mismatch (failure notes ccii-hot-leakage and gate-amp-dc-gain). Its rectified mirror nodes now have bleeds, its X-low output reaches VDDA only through a series switch, and a slow integrator in the gate amplifier moves M2's reference until VIN rests at VREF. Step bench, `signoff sim signoff/dac.toml step` on commit 2657470 (extracted mirror, trim DAC, cascode, gate amplifier and CCII; schematic bias, array, drivers, comparator and OTA):
+
+| Corner | Rise (ns) | Fall (ns) | Hold ripple (LSB) | Code 1 (uA) | Fall handover (uA) | Fall τ_lin (ns) | Start-up (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 271 | 568 | 0.118 | 0.494 | 0.09 | 50 | 555 |
+| ss_hot | 529 | 797 | 0.453 | 0.486 | 0.05 | | 1209 |
+| ss_cold | 515 | 895 | 0.310 | 0.484 | 0.19 | 69 | 764 |
+| ff_cold | 144 | 592 | 0.071 | 0.518 | 0.16 | 39 | 430 |
+
+Code 1 now reads within 0.02 uA of 0.5 uA at every corner, and the fall hands over under the budget's 0.5 uA everywhere. The rise is slower at tt, ss_hot and ss_cold, and both edges grew by about 200 ns at ss_cold, likely because every CCII output now waits for its rectified current to pass a bleed before it conveys (design review K4). The hold at ss_hot comes within 0.05 LSB of its row, and the start-up at ss_hot takes 1.2 us of the 1.5 us allowed. The worst settle figure is 895 ns at ss_cold.
+
 ## The CCII in its active state
 
 The ccii_active testbench holds the CCII active, conveying a set error with VIN at the edge of its window, and measures the active loop as the core has it. Z drives the gate amplifier's VC, so the loop runs from VIN through the CCII, C_I and R_Z to VI, and through the follower onto PG and M20. The gate amplifier's input pair sees the same VIN, as it does during a step. The mirror and the trim DAC at code 15 load PG, and the array and the bias are those of the DAC. A bounded servo sets PG at DC so that the CCII conveys a chosen error e (0.25 uA, 1 uA, 4 uA and 16 uA), out of VIN for the VIN-high half (falling edge) and into VIN for the VIN-low half (rising edge). The VIN-low half cannot convey more than the array sinks, so its errors stop below 0.8 times the code current. A second servo holds VC through an inductor at the level where the follower puts PG at the servo's value, and the inductor takes the DC current of Z and of the saturated input stage, which in a step would charge C_I. The loop is broken at PG. The mirror and the trim DAC on the injection side carry the currents into VIN and X, and a second copy loads the gate amplifier's output with the DAC's C(PG). The crossover of the loop gain is the loop rate k, and the margin is read at the first unity crossing with the phase unwrapped from 1 kHz. The largest gain above the crossover is printed as well.
@@ -143,3 +156,5 @@ What the figures show:
 - The margin of the VIN-high half falls with e at codes 63 and 255 and is worst at 1 uA, 30 deg at tt and 1.3 deg at ss_cold code 255.
 - A first version of the bench put Z on PG with the gate amplifier absent, as the Architecture describes the loop, and measured -236 deg to -261 deg at codes 63 and 255 (commit 5ae3cb6). That is not the loop of the core, which the bench now follows.
 
+
+With the CCII's bleeds and the offset integrator (commit 2657470), `signoff sim signoff/dac.toml ccii_active --corner CORNER -j 2` at each corner, with the deck's adaptive stepping, gives margins at code 255 only. There the VIN-high half keeps 5.7 deg at tt and -2.5 deg at ss_hot, both at 0.25 uA, and 30.3 deg at ff_cold at 1 uA. The VIN-low half crosses over above 15.9 MHz at 0.25 uA at tt and ff_cold, so the rise's handover error is 0.25 uA there, and at least 16 uA at ss_hot. At codes 1 to 63 the loop gain at 1 kHz is under one at the smallest errors at tt, ss_hot and ff_cold, and negative at code 15 up to 4 uA at tt and ff_cold, so the bench prints no margin. At ss_cold the servo finds no DC point at most errors of the VIN-high half. A rectified current that must first pass its bleed gives the active loop almost no gain at small errors, which agrees with the figures but was not traced.

@@ -39,3 +39,5 @@ Two checks got worse and are not mended:
 
 - The ccii_active bench no longer finds its operating points. At every code at tt, Newton, gmin and source stepping fail and the transient start stops with a time step too small, so no margin is printed (`signoff sim signoff/dac.toml ccii_active --corner tt -j 2` on commit dc254b7). Before the fix the bench gave 52.7 deg and 35.3 deg at code 63 and 30.1 deg and 35.1 deg at code 255. Copies of the deck converge with the old CCII and with the mirror-chain version above, and fail with MPL on GL behind its switch even when MSL is held closed and MSD and PDL are removed, so the cause lies in the lower half but is not traced further.
 - Over the 20 samples at tt the whole-loop DNL reaches 1.43 LSB in sample 20 (1.27 LSB before), and 2 samples miss the 0.5 LSB row (1 before) (`signoff sim signoff/dac.toml dnl --corner tt -j 2` on commit dc254b7). In sample 20 VIN rests at VDDA - 0.182 V at every low code, where the gate amplifier's offset holds it against the CCII's upper half.
+
+Both were mended afterwards. The gate amplifier's offset integrator holds VIN at VREF at every code, and the DNL over the 20 samples is now 0.111 LSB at worst (failure note gate-amp-dc-gain). The ccii_active deck had forced ngspice's fixed source stepping of 5000 steps (`itl6`), which this CCII defeats. With the adaptive gmin and source stepping and the transient fallback cut to 2 ns, every point finds its DC point again, and the deck refuses any state whose conveyed current misses the servo's target by more than a quarter (`signoff sim signoff/dac.toml ccii_active --corner tt -j 2` with the deck changed, on commit 2657470).
