@@ -80,6 +80,32 @@ proc bank_row {bottom name order {pitch 0.66} {extra {}}} {
     return [expr {[row $bottom $entries $nets $gates psd VSSA $::ring_left $::ring_right $pitch] + 0.5}]
 }
 
+# Two MIM plates side by side. The top plates leave on TopMetal1 and the bottom plates (VSSA) on
+# Metal5, each well clear of the MIM area, because Via4 and TopVia1 may not land near it.
+proc plate_pair {cell prefix cap_left cap_x centre top_net} {
+    foreach {name x} [list ${prefix}_0 $cap_left ${prefix}_1 $cap_x] {
+        getcell $cell child 0 0 parent [um $x] [um $centre]
+        identify $name
+        select clear
+    }
+    set stack_x [expr {$cap_x + 10.6 + 2.5}]
+    set y [expr {$centre + 8.0}]
+    rect m6 [expr {$cap_left}] [expr {$y - 1.0}] [expr {$stack_x + 1.0}] [expr {$y + 1.0}]
+    rect m5 [expr {$stack_x - 0.5}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$stack_x - 0.35}] [expr {$y - 0.35}] [expr {$stack_x + 0.35}] [expr {$y + 0.35}]
+    via4 $stack_x $y
+    rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x $top_net] + 0.15}] [expr {$y + 0.15}]
+    via3 [trunk_x $top_net] $y
+    lappend ::drops($top_net) $y
+    set y [expr {$centre - 8.0}]
+    rect m5 [expr {$cap_left}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
+    via4 $stack_x $y
+    rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x VSSA] + 0.15}] [expr {$y + 0.15}]
+    via3 [trunk_x VSSA] $y
+    lappend ::drops(VSSA) $y
+}
+
+
 # The replica diode MRD and the three fingers of its copy MRS stand left of the top bias row,
 # between dummies of their own, so RD and NB3 meet the tail rows without crossing the loop's rows.
 set replica_entries [list \
@@ -192,31 +218,7 @@ chain_terminals $terminals $rails_bottom
 set cell_top [expr {$centre + 20.5}]
 
 # INTEGRATING CAPACITOR
-# Two plates side by side. The top plates (VC) leave on TopMetal1 and the bottom plates (VSSA) on
-# Metal5, each well clear of the MIM area, because Via4 and TopVia1 may not land near it.
-set cap_left 27.5
-set cap_x 50.0
-foreach {name x} [list CI_0 $cap_left CI_1 $cap_x] {
-    getcell $capacitor child 0 0 parent [um $x] [um $centre]
-    identify $name
-    select clear
-}
-set plate_right [expr {$cap_x + 10.6}]
-set stack_x [expr {$plate_right + 2.5}]
-set y [expr {$centre + 8.0}]
-rect m6 [expr {$cap_left}] [expr {$y - 1.0}] [expr {$stack_x + 1.0}] [expr {$y + 1.0}]
-rect m5 [expr {$stack_x - 0.5}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
-rect via5 [expr {$stack_x - 0.35}] [expr {$y - 0.35}] [expr {$stack_x + 0.35}] [expr {$y + 0.35}]
-via4 $stack_x $y
-rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x VC] + 0.15}] [expr {$y + 0.15}]
-via3 [trunk_x VC] $y
-lappend drops(VC) $y
-set y [expr {$centre - 8.0}]
-rect m5 [expr {$cap_left}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
-via4 $stack_x $y
-rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x VSSA] + 0.15}] [expr {$y + 0.15}]
-via3 [trunk_x VSSA] $y
-lappend drops(VSSA) $y
+plate_pair $capacitor CI 27.5 50.0 $centre VC
 
 # OFFSET INTEGRATOR
 # The rest of the integrator stands above the resistors, so the trunks of VI and the loop's
@@ -265,29 +267,7 @@ set rc_head [chain $rc_segment RC 2.0 16 $centre]
 chain_terminals [list VDDA 2.0 $rc_head REFC 24.5 $rc_head] $rails_bottom
 set cell_top [expr {$centre + 20.5}]
 
-set cap_left 37.5
-set cap_x 60.0
-foreach {name x} [list CA_0 $cap_left CA_1 $cap_x] {
-    getcell $integrator child 0 0 parent [um $x] [um $centre]
-    identify $name
-    select clear
-}
-set plate_right [expr {$cap_x + 10.6}]
-set stack_x [expr {$plate_right + 2.5}]
-set y [expr {$centre + 8.0}]
-rect m6 [expr {$cap_left}] [expr {$y - 1.0}] [expr {$stack_x + 1.0}] [expr {$y + 1.0}]
-rect m5 [expr {$stack_x - 0.5}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
-rect via5 [expr {$stack_x - 0.35}] [expr {$y - 0.35}] [expr {$stack_x + 0.35}] [expr {$y + 0.35}]
-via4 $stack_x $y
-rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x INT] + 0.15}] [expr {$y + 0.15}]
-via3 [trunk_x INT] $y
-lappend drops(INT) $y
-set y [expr {$centre - 8.0}]
-rect m5 [expr {$cap_left}] [expr {$y - 0.5}] [expr {$stack_x + 0.5}] [expr {$y + 0.5}]
-via4 $stack_x $y
-rect m4 $stack_x [expr {$y - 0.15}] [expr {[trunk_x VSSA] + 0.15}] [expr {$y + 0.15}]
-via3 [trunk_x VSSA] $y
-lappend drops(VSSA) $y
+plate_pair $integrator CA 37.5 60.0 $centre INT
 
 # TRUNKS AND RING
 draw_trunks
