@@ -109,9 +109,9 @@ The schematic draws the pairs as two 4u devices, as the layout does, so both giv
 | Ratio of M21 to M20 with every trim finger on DUMP (`mirror_ratio`) | 3.7425 to 3.7575 | 3.750 | 3.750 | 3.750 | 3.750 |
 | Change of the ratio at trim code 15 between the two window edges (`mirror_edges`) | at most 0.1 % | 0.038 % | 0.027 % | 0.061 % | 0.054 % |
 | Rise of X per volt of OUT at 127.5 uA and OUT at 0.70 V (`cascode_saturation`) | at most 0.1 | 0.025 | 0.054 | 0.043 | 0.020 |
-| VDDA current of the gate amplifier alone at code 255, 2 uA into IB (`gate_amp_alone_supply`) | at most 25 uA | 19.63 uA | 18.62 uA | 17.79 uA | 21.02 uA |
+| VDDA current of the gate amplifier alone at code 255, 2 uA into IB (`gate_amp_alone_supply`) | at most 25 uA | 20.49 uA | 19.43 uA | 18.58 uA | 21.95 uA |
 
-The gate amplifier's row bench (`benches/gate_amp_alone.sp`) feeds IB from a supply of its own, holds VIN at the window centre and both BETA lines low. It prints the drop of VREF below VDDA without a row: 209.7 mV at tt, 222.7 mV at ss_hot, 215.9 mV at ss_cold and 198.0 mV at ff_cold. The limit of 25 uA is that of the DAC's own `gate_amp_supply` row. The rows are from `signoff run signoff/core.toml -j 2` on commit 2e3fd87, which ended with SIGNOFF PASS.
+The gate amplifier's row bench (`benches/gate_amp_alone.sp`) feeds IB from a supply of its own, holds VIN at the window centre and both BETA lines low. It prints the drop of VREF below VDDA without a row: 209.7 mV at tt, 222.7 mV at ss_hot, 215.9 mV at ss_cold and 198.0 mV at ff_cold. The limit of 25 uA is that of the DAC's own `gate_amp_supply` row. The rows are from `signoff run signoff/core.toml` in the CI run of commit 8ad63a2, which ended with SIGNOFF PASS; the gate amplifier's supply includes its offset integrator.
 
 With the first replica (1.5u/0.6u) the supply row was missed at ff_cold, at 25.58 uA extracted and 25.74 uA on the schematic, because with no M20 on PG the open loop leaves PG only 0.5 V below VDDA and MRP carried 3.9 uA there. The schematic now has a replica a third as wide with three MRS. On the commit that made that change the row read 23.29 uA extracted and 23.35 uA on the schematic at ff_cold (failure note `gate-amp-replica-supply`).
 
