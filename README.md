@@ -28,7 +28,7 @@ The three phases of a step, their equations and the figures of each design that 
 
 The table is copied from `spec/table.md` of the CI run of commit efcf8e6 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26), as signoff wrote it. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
 
-The drawn cells pass the kit's DRC and match their schematics in `signoff/core.toml`, which signs off with SIGNOFF PASS ([layout note](doc/layout.md)). The project's own rows on the blocks are in the [datasheet](doc/datasheet.md). Settling misses its 60 ns by a factor of ten or more on the drawn core. The seven designs that were tried, and why the fall ends in a slow linear tail, are in the [settling note](doc/settling.md). The whole-circuit rows over mismatch and the blocks at the crossing corners are recorded outside CI ([mismatch note](doc/mismatch.md), [crossings note](doc/crossings.md)).
+The drawn cells pass the kit's DRC and match their schematics in `signoff/core.toml`, which signs off with SIGNOFF PASS ([layout note](doc/layout.md)). The project's own rows on the blocks are in the [datasheet](doc/datasheet.md). Settling misses its 60 ns by a factor of ten or more on the drawn core. The designs that were tried, and why the fall ends in a slow linear tail, are in the [settling note](doc/settling.md). The whole-circuit rows over mismatch and the blocks at the crossing corners are recorded outside CI ([mismatch note](doc/mismatch.md), [crossings note](doc/crossings.md)).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
