@@ -91,4 +91,4 @@ The whole circuit from unpowered nodes at tt, from the function bench of the sam
 
 ![Steps](step_tt.png)
 
-Steps from code 0 to 1, 1 to 255 and 255 to 1 at tt, with trim code 15, from the step bench of the same CI run. At code 0 the output is 5 nA, 1.4 us to 1.9 us after the supply ramp. The step to code 1 overshoots to 1.30 uA and enters 0.25 uA of its final 0.494 uA after 374 ns. On the rise VIN dips to 0.29 V and the output settles in 271 ns. On the fall VIN swings up to VDDA, the output spikes to 279 uA for about 7 ns (the array switches kick VIN down first, failure note array-switch-kick), and the output then ends in the gate loop's linear tail at code 1, settling in 568 ns (settling note).
+Steps from code 0 to 1, 1 to 255 and 255 to 1 at tt, with trim code 15, from the step bench of the same CI run. At code 0 the output is 5 nA, 1.4 us to 1.9 us after the supply ramp. The step to code 1 overshoots to 1.30 uA and enters 0.25 uA of its final 0.494 uA after 374 ns. On the rise VIN dips to 0.29 V and the output settles in 271 ns. On the fall VIN swings up to VDDA, the output spikes to 279 uA for about 7 ns (the array switches kick VIN down first, failure note array-switch-kick), VIN rings across the CCII's window for some 300 ns, and the output then ends in the gate loop's linear tail at code 1, settling in 568 ns (settling note).
