@@ -3,9 +3,10 @@
 
 * One DC sweep of the code takes each point from the last one. A bit that jumps between the rails
 * stalls Newton and costs a gmin stepping, so each code step ramps the bits and BETA over eight
-* points and only the integer points are read. With slow devices cold, the offset integrator takes
-* hold within half a code between codes 0 and 1, where 100 iterations a point did not converge.
-.option itl1=200 itl2=1000 rshunt=1e12 klu
+* points and only the integer points are read. A limit of 1000 iterations a point lets the sweep through
+* code 0.5 with slow devices cold, but it also changes the gmin and source stepping of the first
+* operating point, which then failed in 3 of the 20 samples at tt, so the limit stays at 100.
+.option itl1=200 itl2=100 rshunt=1e12 klu
 
 vsupply vdda 0 {vdd}
 ibias 0 ibias_pin 1u

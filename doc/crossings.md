@@ -63,7 +63,7 @@ Whole-loop DC transfer (dnl bench), rows `low_code_steps_crossings` (smallest st
 ## Notes
 
 - The low-code steps hold at every crossing: every step over codes 0 to 31 is at least 0.71 LSB. The CCII's idle current at the window's centre is at most 2.8 nA (292 nA at ff_hot_low before the CCII's bleeds).
-- At ss_cold_rc_fast and ss_cold_high the dnl bench's DC sweep first stopped at code 0.5. There INT falls from 0.35 V to 0.06 V and VC by 0.22 V within half a code, as the offset integrator takes hold, and the sweep did not converge there within the 100 Newton iterations a point that the bench then allowed. The bench now allows 1000, and the two rows above are from that version (the other seven corners ran with 100).
+- At ss_cold_rc_fast and ss_cold_high the dnl bench's DC sweep first stopped at code 0.5. There INT falls from 0.35 V to 0.06 V and VC by 0.22 V within half a code, as the offset integrator takes hold, and the sweep did not converge there within the 100 Newton iterations a point that the bench then allowed. With 1000 the sweep passes there, and the two rows above are from such a run (the other seven corners ran with 100). The bench keeps 100, because with 1000 the first operating point failed in 3 of the 20 samples at tt in the CI run of commit 26e1d47.
 - At ss_cold_rc_fast the ccii bench's idle current is 0.0001 nA, which the sign-off took for a figure in the wrong unit. The bench now declares the figure as printed.
 - At ff_cold_rc_slow the CCII conveys nothing into VIN 20 mV below its lower edge, so its lower comparator has not tripped there, and the gate amplifier holds VIN 45.7 mV from the window's centre at every code, because VREF itself sits there with the slow resistors. At the two rc_fast corners the upper half conveys 12.9 uA and 16.7 uA against 32 uA, the shortfall of ss_cold and ss_hot.
 - The gate loop's margin and time constants miss as they do at the locked corners. The OTA's slew and offset rows miss at every corner, and its margin at code 255 falls 1 deg to 2 deg under 55 deg at three of the four block corners.

@@ -2,7 +2,7 @@
 
 The DAC sources code × 0.5 uA into a load held between 0.45 V and 0.70 V and trims its own full-scale gain against a 127.5 uA reference after every reset. It is built from sg13_lv devices for a 1.08 V to 1.32 V supply and -40 C to 105 C. The circuit, its ports and its operation are described in the README.
 
-Every figure below comes from `signoff run signoff/dac.toml` at the four corners of the locked limits (tt 1.2 V 25 C, ss 1.08 V -40 C and 105 C, ff 1.32 V -40 C), in the CI run of commit efcf8e6 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the other blocks from their schematics with estimated wire loads. signoff's status column says "on the schematic" for every row, because some cells are still schematics.
+Every figure below comes from `signoff run signoff/dac.toml` at the four corners of the locked limits (tt 1.2 V 25 C, ss 1.08 V -40 C and 105 C, ff 1.32 V -40 C), in the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the other blocks from their schematics with estimated wire loads. signoff's status column says "on the schematic" for every row, because some cells are still schematics.
 
 ## Corners
 
@@ -15,50 +15,50 @@ Every figure below comes from `signoff run signoff/dac.toml` at the four corners
 
 ## Characteristics
 
-Copied from `spec/table.md` of the CI run of commit efcf8e6 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). The rows after the locked ones are the project's own rows on the blocks. Every row that is missed or not measured is listed in `signoff/pending` with its reason.
+Copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). The rows after the locked ones are the project's own rows on the blocks. Every row that is missed or not measured is listed in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.030745 | % | tt | 0.030745 | 0.030745 | met on the schematic |
-| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.13302 | % | ff_cold | 0.017725 | 0.13302 | met on the schematic |
-| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 707.1 | ns | ss_cold | 593 | 707.1 | missed on the schematic |
-| Settling, stretch goal | at most 30 | 707.1 | ns | ss_cold | 593 | 707.1 | missed on the schematic (stretch) |
-| Output excursion over the second half of each hold | at most 0.5 | 0.2661 | LSB | ss_cold | 0.1816 | 0.2661 | met on the schematic |
-| Full-scale gain error after trim | at most 0.8 | 0.1333 | % | ff_cold | 0.01725 | 0.1333 | met on the schematic |
-| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2502 | % | tt sample 7 | 0.0149 | 0.2502 | met on the schematic |
-| Full-scale gain error before trim (reported) | no limit | 1.211 | % | tt | 0.1255 | 2.133 | measured on the schematic (stretch) |
-| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 1.053 | % | tt sample 1 | 0.01412 | 2.936 | measured on the schematic (stretch) |
+| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.0058824 | % | tt | 0.0058824 | 0.0058824 | met on the schematic |
+| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.10965 | % | ff_cold | 0.0058824 | 0.10965 | met on the schematic |
+| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 895.4 | ns | ss_cold | 568.4 | 895.4 | missed on the schematic |
+| Settling, stretch goal | at most 30 | 895.4 | ns | ss_cold | 568.4 | 895.4 | missed on the schematic (stretch) |
+| Output excursion over the second half of each hold | at most 0.5 | 0.4533 | LSB | ss_hot | 0.07052 | 0.4533 | met on the schematic |
+| Full-scale gain error after trim | at most 0.8 | 0.1098 | % | ff_cold | 0.004706 | 0.1098 | met on the schematic |
+| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2447 | % | tt sample 16 | 0.01412 | 0.2447 | met on the schematic |
+| Full-scale gain error before trim (reported) | no limit | 1.228 | % | tt | 0.1098 | 2.133 | measured on the schematic (stretch) |
+| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 1.23 | % | tt sample 1 | 0.009412 | 2.968 | measured on the schematic (stretch) |
 | Trim search length in 10 MHz clock cycles | at most 24 | 22 | cycles | tt | 22 | 22 | met on the schematic |
 | Distance of the found trim code from the best one | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1132 | LSB | tt sample 15 | 0.02313 | 0.1132 | met on the schematic |
-| Worst \|DNL\|, stretch goal | at most 0.25 | 0.1132 | LSB | tt sample 15 | 0.02313 | 0.1132 | met on the schematic (stretch) |
-| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0554 | LSB | ff_cold | 0.012 | 0.0554 | met on the schematic |
-| Supply current at code 255, output current excluded | at most 160 | 97.29 | uA | tt | 97.29 | 97.29 | met on the schematic |
-| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 62.71 | deg | ff_cold code=1 | 62.71 | 78.59 | met on the schematic |
+| Worst \|DNL\| over all 256 codes | at most 0.5 |  | LSB |  |  |  | not measured |
+| Worst \|DNL\|, stretch goal | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
+| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.001 | LSB | ss_hot | 0.0002 | 0.001 | met on the schematic |
+| Supply current at code 255, output current excluded | at most 160 | 98.324 | uA | tt | 98.324 | 98.324 | met on the schematic |
+| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 62.5 | deg | ff_cold code=1 | 62.5 | 79.8 | met on the schematic |
 | Model full-scale settling time against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Self-checking trim bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
 | Routing violations of the trim logic | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Trim DAC, full scale at trim code 0 against code 15 | at most -5.5 | -5.66 | % | ss_cold | -7.261 | -5.66 | met on the schematic |
-| Trim DAC, full scale at trim code 30 against code 15 | at least 5.5 | 5.66 | % | ss_cold | 5.66 | 7.261 | met on the schematic |
-| Trim DAC, worst step against the mean step | at most 0.25 | 0.001814 | steps | ss_hot | 0.001228 | 0.001814 | met on the schematic |
-| Trim DAC, worst step against the mean step, 20 mismatch samples | at most 0.25 | 0.1566 | steps | tt sample 17 | 0.08995 | 0.1566 | met on the schematic |
-| CCII current into VIN with VIN 40 mV below the window | at least 32 | 13.883 | uA | ss_hot | 13.883 | 58.602 | missed |
-| CCII current out of VIN with VIN 40 mV above the window | at least 32 | 22.802 | uA | ss_cold | 22.802 | 82.9 | missed |
-| CCII current at VIN in the middle of the window | at most 20 | 16.563 | nA | ss_hot | 0.0075013 | 16.563 | met |
-| CCII supply current, idle | at most 10 | 9.1814 | uA | ff_cold | 7.669 | 9.1814 | met |
+| Trim DAC, full scale at trim code 0 against code 15 | at most -5.5 | -5.66 | % | ss_cold | -7.258 | -5.66 | met on the schematic |
+| Trim DAC, full scale at trim code 30 against code 15 | at least 5.5 | 5.66 | % | ss_cold | 5.66 | 7.258 | met on the schematic |
+| Trim DAC, worst step against the mean step | at most 0.25 | 0.00215 | steps | ss_hot | 0.0009924 | 0.00215 | met on the schematic |
+| Trim DAC, worst step against the mean step, 20 mismatch samples | at most 0.25 | 0.1582 | steps | tt sample 17 | 0.08966 | 0.1582 | met on the schematic |
+| CCII current into VIN with VIN 40 mV below the window | at least 32 | 13.825 | uA | ss_hot | 13.825 | 83.3 | missed |
+| CCII current out of VIN with VIN 40 mV above the window | at least 32 | 31.324 | uA | ss_cold | 31.324 | 100.12 | missed |
+| CCII current at VIN in the middle of the window | at most 20 | 0.48848 | nA | ss_hot | 0.00016384 | 0.48848 | met |
+| CCII supply current, idle | at most 10 | 9.3705 | uA | ff_cold | 7.8088 | 9.3705 | met |
 | CCII active loop, VIN-high half (falling edge), worst phase margin over the errors, at the fastest code of each BETA group | at least 60 |  | deg |  |  |  | not measured |
 | CCII active loop, VIN-low half (rising edge), worst phase margin over the errors below the code current, at the fastest code of each BETA group | at least 60 |  | deg |  |  |  | not measured |
 | Handover error of the VIN-high half at code 1, the end of the falling edge: below it the active loop crosses over under 15.9 MHz | at most 0.5 |  | uA |  |  |  | not measured |
-| Handover error of the VIN-low half at code 255, the end of the rising edge: below it the active loop crosses over under 15.9 MHz | at most 2 | 16 | uA | tt code=255 | 3.067 | 16 | missed on the schematic |
-| VIN inside the CCII window for good after the supply ramp, before the first code at 3 us | at most 1500 | 278.3 | ns | ss_hot | 12.75 | 278.3 | met on the schematic |
-| Gate loop phase margin at the lowest and highest code of each BETA group | at least 60 | 39.29 | deg | ff_cold code=255 | 39.29 | 66.78 | missed on the schematic |
-| Gate loop closed-loop time constant at code 1, from its crossover | at most 10 | 59.69 | ns | ss_hot code=1 | 25.41 | 59.69 | missed on the schematic |
-| Gate loop closed-loop time constant at code 255, from its crossover | at most 5 | 13.24 | ns | ss_hot code=255 | 5.613 | 13.24 | missed on the schematic |
-| VIN at rest against the window centre, a quarter of the window, so mismatch and hold ripple keep the other quarter | at most 25 | 29.549 | mV | ss_cold code=255 | 0.70624 | 29.549 | missed on the schematic |
-| Gate amplifier supply current at code 255 | at most 25 | 22.444 | uA | ff_cold code=255 | 17.516 | 22.444 | met on the schematic |
+| Handover error of the VIN-low half at code 255, the end of the rising edge: below it the active loop crosses over under 15.9 MHz | at most 2 |  | uA |  |  |  | not measured |
+| VIN inside the CCII window for good after the supply ramp, before the first code at 3 us | at most 1500 | 1209 | ns | ss_hot | 430.3 | 1209 | met on the schematic |
+| Gate loop phase margin at the lowest and highest code of each BETA group | at least 60 | 40.86 | deg | ff_cold code=255 | 40.86 | 68 | missed on the schematic |
+| Gate loop closed-loop time constant at code 1, from its crossover | at most 10 | 70.12 | ns | ss_hot code=1 | 27.25 | 70.12 | missed on the schematic |
+| Gate loop closed-loop time constant at code 255, from its crossover | at most 5 | 14.57 | ns | ss_hot code=255 | 6.067 | 14.57 | missed on the schematic |
+| VIN at rest against the window centre, a quarter of the window, so mismatch and hold ripple keep the other quarter | at most 25 | 29.585 | mV | ss_cold code=255 | 1.9222 | 29.585 | missed on the schematic |
+| Gate amplifier supply current at code 255 | at most 25 | 23.438 | uA | ff_cold code=255 | 18.293 | 23.438 | met on the schematic |
 | NB error 2.5 us after VDDA reaches 1.08 V at power-up | at most 0.3 | 0.003 | mV | ss_hot | 0 | 0.003 | met on the schematic |
 | Bias block supply current, its three 2 uA outputs excluded | at most 15 | 14.175 | uA | ff_cold | 10.779 | 14.175 | met on the schematic |
 | VCM shift while sinking or sourcing 10 uA | at most 10 | 7.6249 | mV | ss_hot | 3.1428 | 7.6249 | met on the schematic |
@@ -75,13 +75,13 @@ Copied from `spec/table.md` of the CI run of commit efcf8e6 (`.ci/run` on a fres
 | X - VIN at code 255, three sigma over 20 mismatch samples | at most 2 | 13.253 | mV | tt, 3sigma of 20 samples | -14.25 | 13.253 | missed on the schematic |
 | Comparator decision right for +0.125 uA within one clock | at least 1 | 1 | right | tt | 1 | 1 | met on the schematic |
 | Comparator decision right for -0.125 uA within one clock | at least 1 | 1 | right | tt | 1 | 1 | met on the schematic |
-| Capacitance of the mirror gate line PG | at most 2 | 0.61083 | pF | tt code=255 | 0.18158 | 0.61083 | met on the schematic |
-| Capacitance of the output device's drain X | at most 0.25 | 0.65641 | pF | ss_cold code=255 | 0.24644 | 0.65641 | missed on the schematic |
+| Capacitance of the mirror gate line PG | at most 2 | 0.60833 | pF | tt code=255 | 0.19398 | 0.60833 | met on the schematic |
+| Capacitance of the output device's drain X | at most 0.25 | 0.65602 | pF | ss_cold code=255 | 0.26348 | 0.65602 | missed on the schematic |
 | Trim code after a 200 ns reset from code 0, against the trim from power-up | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Steps 1 to 2 and 2 to 1 settled within 0.5 LSB, worse edge | at most 100 | 45.84 | ns | ss_hot | 24.59 | 45.84 | met on the schematic |
-| Output excursion over the second half of holds at codes 7 and 63, the top codes of the two lower CCII gain settings | at most 0.5 | 0.01406 | LSB | ss_hot | 0.003058 | 0.01406 | met on the schematic |
-| Full-scale current shift, output swept from 0.45 V to 0.70 V, with the gate amplifier's reference at either window edge | at most 0.25 | 0.2476 | LSB | ss_cold | 0.0312 | 0.2476 | met on the schematic |
-| Full-scale change between the gate amplifier's reference at the upper and the lower window edge, against the full scale at the centre | at most 0.1 | 2.2931 | % | ss_cold | 0.77722 | 2.2931 | missed on the schematic |
+| Steps 1 to 2 and 2 to 1 settled within 0.5 LSB, worse edge | at most 100 | 56.74 | ns | ss_hot | 28.92 | 56.74 | met on the schematic |
+| Output excursion over the second half of holds at codes 7 and 63, the top codes of the two lower CCII gain settings | at most 0.5 | 0.0506 | LSB | tt | 0.03421 | 0.0506 | met on the schematic |
+| Full-scale current shift, output swept from 0.45 V to 0.70 V, with the gate amplifier's reference at either window edge | at most 0.25 | 3.5926 | LSB | ss_cold | 0.0038 | 3.5926 | missed on the schematic |
+| Full-scale change between the gate amplifier's reference at the upper and the lower window edge, against the full scale at the centre | at most 0.1 | 8.5447 | % | ss_cold | 1.318 | 8.5447 | missed on the schematic |
 
 ## Curves
 
