@@ -112,20 +112,20 @@ CPU time of each bench in the CI run of commit 26e1d47 (`.ci/run` on a fresh clo
 
 | Bench | Runs | Minutes a run | CPU minutes | Planned CPU minutes |
 |---|---|---|---|---|
-| trim | 24 | 7.22 | 173.3 | 48 |
-| function | 4 | 4.47 | 17.9 | 16 |
-| step | 4 | 4.53 | 18.1 | 8 |
-| codes | 4 | 4.99 | 19.9 |  |
-| reset | 1 | 6.94 | 6.9 |  |
-| supply | 1 | 3.82 | 3.8 | 3 |
-| dnl | 20 | 0.03 | 0.5 | 10 |
-| compliance (three sweeps a run) | 4 | 3.13 | 12.5 | 2 |
-| loop | 8 | 1.54 | 12.4 | 4 |
-| ccii_active | 20 | 0.61 | 12.1 |  |
-| block benches (array, bias, ccii, comparator, drivers, gate_amp, ota) | 96 | | 13.2 | 20 |
-| total | | | 290.7 | 149 |
+| trim | 24 | 10.91 | 261.9 | 48 |
+| dnl | 20 | 8.91 | 178.3 | 10 |
+| ccii_active | 20 | 2.07 | 41.4 | |
+| step | 4 | 8.47 | 33.9 | 8 |
+| codes | 4 | 8.15 | 32.6 | |
+| function | 4 | 7.90 | 31.6 | 16 |
+| loop | 8 | 2.79 | 22.3 | 4 |
+| compliance (three sweeps a run) | 4 | 5.52 | 22.1 | 2 |
+| reset | 1 | 11.65 | 11.6 | |
+| supply | 1 | 6.53 | 6.5 | 3 |
+| block benches (array, bias, ccii, comparator, drivers, gate_amp, ota) | 96 | | 29.9 | 20 |
+| total | | | 672.2 | 149 |
 
-The whole CI run took 40 minutes on 8 cores. It was not run on 2 cores. From its CPU total of 291 minutes it would take about two and a half hours there, about five times CI's 30-minute aim. The trim bench's 24 whole-circuit searches take most of it. The unit trim fingers added 31 logic outputs, drivers and switch pairs. Against the CI run of commit 8d12d7d, a function, step, codes, reset, supply or compliance run took 14 % to 26 % longer, and a trim run 5 % less, by the same time stamps.
+The dac configuration took about 88 minutes of wall time on 8 cores in that run, and the whole CI run about 95 minutes. It was not run on 2 cores, where its CPU total would take some six hours, far beyond CI's 30-minute aim. The dnl figure of that run comes from the iteration limit of 1000, since set back to 100, with which a run took about 1.5 minutes on an otherwise loaded machine (`signoff sim signoff/dac.toml dnl --corner tt` on commit 2657470). The trim bench's 24 whole-circuit searches take most of the rest.
 
 ## Notes on the specification
 
