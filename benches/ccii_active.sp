@@ -119,8 +119,8 @@ vm20s m20d vins 0
 .control
 set num_threads=1
 
-* Adaptive gmin and source stepping. The transient fallback is cut to 2 ns, because for an AC
-* analysis from 1 kHz it would otherwise run for 100 us; a state it leaves is refused below.
+* Adaptive gmin and source stepping. The transient fallback is cut to 2 ns, because at its default
+* length a point without a DC point cost about three minutes; a state it leaves is refused below.
 optran 0 1 1 1n 2n 0
 
 * ERRORS OF 0.25 UA TO 16 UA ON EITHER SIDE
