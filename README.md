@@ -61,7 +61,7 @@ The drawn cells pass the kit's DRC and match their schematics in `signoff/core.t
 |---|---|---|
 | VDDA, VSSA | supply | analog, 1.08 V to 1.32 V |
 | VDDD, VSSD | supply | logic, same range |
-| IBIAS | in | 1 uA sunk by the IP from the bench |
+| IBIAS | in | 1 uA sunk by the IP. Every bench feeds it as 1 uA with 50 MOhm in parallel, which takes about 1.3 % of it at the pin's 0.65 V; the error before trim moves with the source's own resistance, while the error after trim stays within the trim's quantisation |
 | IREF | in | 127.5 uA trim reference, sunk by the bench from SUM while READY is low; the IP opens its switch once trimmed |
 | OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; at code 0 it carries 5 nA at tt and 22 nA at ss_hot, 1.4 us to 1.9 us after the supply ramp (step bench) |
 | CLK | in | 10 MHz |

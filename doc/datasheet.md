@@ -2,7 +2,7 @@
 
 The DAC sources code × 0.5 uA into a load held between 0.45 V and 0.70 V and trims its own full-scale gain against a 127.5 uA reference after every reset. It is built from sg13_lv devices for a 1.08 V to 1.32 V supply and -40 C to 105 C. The circuit, its ports and its operation are described in the README.
 
-Every figure below comes from `signoff run signoff/dac.toml` at the four corners of the locked limits (tt 1.2 V 25 C, ss 1.08 V -40 C and 105 C, ff 1.32 V -40 C), in the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the other blocks from their schematics with estimated wire loads. signoff's status column says "on the schematic" for every row, because some cells are still schematics.
+Every figure below comes from `signoff run signoff/dac.toml` at the four corners of the locked limits (tt 1.2 V 25 C, ss 1.08 V -40 C and 105 C, ff 1.32 V -40 C), in the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Every bench feeds IBIAS as 1 uA with 50 MOhm in parallel; the gain error before trim moves with the source's own resistance (that resistor takes about 1.3 % of the bias current), while the error after trim stays within the trim's quantisation. signoff's status column says "on the schematic" for every row, because some cells are still schematics.
 
 ## Corners
 
