@@ -96,6 +96,8 @@ signoff: netlists rtl
 CROSS_BENCHES := bias array drivers comparator ccii gate_amp ota
 CROSS_CORNERS := ff_hot_low ss_cold_rc_fast ss_hot_rc_fast ff_cold_rc_slow
 TRANSFER_CORNERS := $(CROSS_CORNERS) ss_hot_high ss_cold_high tt_cold_high tt_cold_low ff_cold_low
+# The step from a long rest at code 0 runs at the crossings that neither the locked corners nor signoff/hot.toml hold.
+REST_CORNERS := ss_hot_high ss_cold_high tt_cold_high tt_cold_low ff_cold_low
 crossings: netlists layout
 	@rm -f build/crossings.txt
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
@@ -104,11 +106,14 @@ crossings: netlists layout
 	@for corner in $(TRANSFER_CORNERS); do \
 	  signoff sim signoff/crossings.toml dnl --corner $$corner --samples 0 2>&1 | grep -E '^(row|dnl )' | tee -a build/crossings.txt; \
 	done
+	@for corner in $(REST_CORNERS); do \
+	  signoff sim signoff/crossings.toml rest --corner $$corner --samples 0 2>&1 | grep -E '^(row|rest )' | tee -a build/crossings.txt; \
+	done
 
 # MISMATCH
-# The whole-circuit rows over 20 mismatch samples at tt, outside CI. Every row line is kept in build/mismatch.txt.
+# The whole-circuit rows over mismatch samples at tt (20, and 60 for the rest rows), outside CI. Every row line is kept in build/mismatch.txt.
 mismatch: netlists layout rtl
-	signoff sim signoff/mismatch.toml step loop compliance --corner tt -j $(shell nproc) 2>&1 | grep -E '^row' | tee build/mismatch.txt
+	signoff sim signoff/mismatch.toml step loop compliance rest --corner tt -j $(shell nproc) 2>&1 | grep -E '^row' | tee build/mismatch.txt
 
 clean:
 	rm -rf build

@@ -20,9 +20,11 @@ vload vload 0 0.55
 riref iref_pin 0 1meg
 
 * CODES
-* Codes 0, 1, 2, 1, 7, 63 from 0, 2.5, 4, 5.5, 7, 9 us; beta follows the code's leading one.
+* Codes 0, 1, 2, 1, 7, 63 from 0, 2.5, 4, 5.5, 7, 9 us; beta follows the code's leading one. As the
+* logic sets it, code 0 keeps bit 0 set with the output on SUM.
 .param tr=0.2n
-vc0 c0s 0 pwl(0 0 2.5u 0 '2.5u+tr' {vdd} 4u {vdd} '4u+tr' 0 5.5u 0 '5.5u+tr' {vdd})
+vc0 c0s 0 pwl(0 {vdd} 4u {vdd} '4u+tr' 0 5.5u 0 '5.5u+tr' {vdd})
+vsel sels 0 pwl(0 {vdd} 2.5u {vdd} '2.5u+tr' 0)
 vc1 c1s 0 pwl(0 0 4u 0 '4u+tr' {vdd} 5.5u {vdd} '5.5u+tr' 0 7u 0 '7u+tr' {vdd})
 vc2 c2s 0 pwl(0 0 7u 0 '7u+tr' {vdd})
 vc3 c3s 0 pwl(0 0 9u 0 '9u+tr' {vdd})
@@ -47,7 +49,7 @@ vlow lows 0 0
 rton vts ton 200
 rtoff toffs toff 200
 rhalf halfs half 200
-rsel lows sel 200
+rsel sels sel 200
 rirefen lows iref_en 200
 rsumrst vts sum_rst 200
 rstb lows stb 200

@@ -8,12 +8,14 @@ ibias 0 ibias_pin pwl(0 0 0.1u 0 1.1u 1u)
 rbias ibias_pin 0 50meg
 riref iref_pin 0 1meg
 
-* OUT held by the bench: code 0 until 3 us, then code 255; sweep from 6 us to 8 us
+* OUT held by the bench: code 0 until 3 us, then code 255; sweep from 6 us to 8 us. As the logic sets it,
+* code 0 keeps bit 0 set with the output on SUM.
 vmeas out_pin out 0
 vout out 0 pwl(0 0.45 6u 0.45 8u 0.70 9u 0.70)
 
 .param tr=0.2n
 vcode codes 0 pwl(0 0 3u 0 '3u+tr' {vdd})
+vsel sels 0 pwl(0 {vdd} 3u {vdd} '3u+tr' 0)
 vhigh highs 0 {vdd}
 vlow lows 0 0
 rc codes code 200
@@ -22,13 +24,14 @@ rb1 lows b1 200
 rton highs ton 200
 rtoff lows toff 200
 rhalf highs half 200
-rsel lows sel 200
+rsel sels sel 200
+rc0 highs code0 200
 rirefen lows iref_en 200
 rsumrst highs sum_rst 200
 rstb lows stb 200
 
 xdut vdda 0 ibias_pin iref_pin out_pin
-+ code code code code code code code code
++ code0 code code code code code code code
 + ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton
 + toff toff toff toff toff toff toff toff toff toff toff toff toff toff toff toff
 + half b0 b1 sel iref_en sum_rst stb cmp dac_analog

@@ -16,6 +16,7 @@ vsum sum 0 0.55
 
 * CODE AND BETA
 * BETA is 3 for codes 0 to 3, 2 for 4 to 15, 1 for 16 to 63 and 0 for 64 to 255, as the logic sets it.
+* Code 0 keeps bit 0 set with the output on SUM, as the logic sets it too.
 vcode code 0 0
 .param vcc={vdd}
 .func bit(n, w) {floor(n/w) - 2*floor(n/(2*w))}
@@ -23,7 +24,7 @@ vcode code 0 0
 .func level(x, w) {bit(floor(x), w)*(1 - ramp(x)) + bit(floor(x) + 1, w)*ramp(x)}
 .func beta0(n) {(n < 4) || ((n >= 16) && (n < 64)) ? 1 : 0}
 .func beta1(n) {n < 16 ? 1 : 0}
-bd0 d0s 0 v = vcc*level(v(code) + 1e-6, 1)
+bd0 d0s 0 v = vcc*(v(code) < 1 ? 1 : level(v(code) + 1e-6, 1))
 bd1 d1s 0 v = vcc*level(v(code) + 1e-6, 2)
 bd2 d2s 0 v = vcc*level(v(code) + 1e-6, 4)
 bd3 d3s 0 v = vcc*level(v(code) + 1e-6, 8)
@@ -59,6 +60,10 @@ rdb6 db6s db6 200
 rdb7 db7s db7 200
 rbp0 bp0s bp0 200
 rbp1 bp1s bp1 200
+bsp sps 0 v = vcc*(v(code) < 1 ? 1 - ramp(v(code) + 1e-6) : 0)
+bsn sns 0 v = vcc - v(sps)
+rsp sps sp 200
+rsn sns sn 200
 
 * TRIM CODE 15 WITH THE HALF STEP, OUTPUT TO OUT
 vtp tph 0 {vdd}
@@ -71,7 +76,7 @@ xcore vdda 0 vin dump out sum ibo ibc ibg
 + tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl
 + tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tpl tph
 + tph tph tph tph tph tph tph tph tph tph tph tph tph tph tph
-+ tph tpl bp0 bp1 0 0 tpl tph core
++ tph tpl bp0 bp1 0 0 sp sn core
 
 .control
 set num_threads=1

@@ -21,9 +21,11 @@ vload vload 0 0.55
 riref iref_pin 0 1meg
 
 * CONTROLS
-* Codes 0, 1, 255, 1 at 3, 5, 7 us; beta follows the code's leading one.
+* Codes 0, 1, 255, 1 at 3, 5, 7 us; beta follows the code's leading one. As the logic sets it, code 0
+* keeps bit 0 set with the output on SUM.
 .param tr=0.2n
-vc0 c0s 0 pwl(0 0 3u 0 '3u+tr' {vdd})
+vc0 c0s 0 {vdd}
+vsel sels 0 pwl(0 {vdd} 3u {vdd} '3u+tr' 0)
 vc1 c1s 0 pwl(0 0 5u 0 '5u+tr' {vdd} 7u {vdd} '7u+tr' 0)
 vb0 b0s 0 pwl(0 {vdd} 5u {vdd} '5u+tr' 0 7u 0 '7u+tr' {vdd})
 vb1 b1s 0 pwl(0 {vdd} 5u {vdd} '5u+tr' 0 7u 0 '7u+tr' {vdd})
@@ -38,7 +40,7 @@ rb1 b1s b1 200
 rton vts ton 200
 rtoff toffs toff 200
 rhalf halfs half 200
-rsel lows sel 200
+rsel sels sel 200
 rirefen lows iref_en 200
 rsumrst vts sum_rst 200
 rstb lows stb 200

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. A second reading of the plan added five cases (C1 to C5), and the first whole-circuit runs added R10. The first cut's waveforms were then read against a revised settling budget (R11 to R22), and the gate amplifier with the CCII's Z output on its integrator was reviewed by a reviewer who had no part in it (G1 to G9). The whole-loop DC transfer at 105 C and over mismatch added H1, and the CCII's bleeds and the gate amplifier's offset integrator that mend it were reviewed by another reviewer with no part in them (K1 to K4). The table keeps each finding, its fix and the run that covers it. Where the run does not exist yet, or the fix is not made, the table says so.
+The plan was reviewed before any design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. A second reading of the plan added five cases (C1 to C5), and the first whole-circuit runs added R10. The first cut's waveforms were then read against a revised settling budget (R11 to R22), and the gate amplifier with the CCII's Z output on its integrator was reviewed by a reviewer who had no part in it (G1 to G9). The whole-loop DC transfer at 105 C and over mismatch added H1, and the CCII's bleeds and the gate amplifier's offset integrator that mend it were reviewed by another reviewer with no part in them (K1 to K4). Code 0 with one unit into SUM was reviewed by a third reviewer with no part in it (M1 to M4). The table keeps each finding, its fix and the run that covers it. Where the run does not exist yet, or the fix is not made, the table says so.
 
 Findings
 --------
@@ -204,7 +204,7 @@ Findings
      - Power-up with CA discharged, fast devices, 1.32 V, 105 C: the offset correction builds at about 5 mV/us on INT, so code 0 reads 5.8 uA after 0.5 us and code 1, applied at 5 us, stays outside 0.5 LSB until 33 us.
      - high
      - Not fixed.
-     - scratch transients of the whole analog part from power-up; no bench holds it (signoff/pending, ``integrator_powerup``)
+     - scratch transients of the whole analog part from power-up, with the array still off at code 0 (before the fix of K3) and not re-run; no bench holds it (signoff/pending, ``integrator_powerup``)
    * - K2
      - At 105 C the CCII's upper half conducts 10 mV to 19 mV inside VH: 2.4 uA to 2.7 uA at 10 mV inside with fast devices at 1.32 V, against the 25 mV that the gate amplifier's offset row keeps at the edge.
      - medium
@@ -213,10 +213,30 @@ Findings
    * - K3
      - MCE only starves the offset integrator at code 0, and INT winds up. With mismatch seed 2 at tt, after 1.46 ms at code 0 a step to code 4 leaves OUT under 0.012 uA with VIN past the CCII's lower edge, and the state holds.
      - high
-     - Not fixed. An always supplied integrator winds up the other way with fast devices at 105 C (failure note gate-amp-integrator-code0). A hold line from the logic at code 0 is proposed.
-     - scratch transients of the whole analog part after a long idle at code 0 (signoff/pending, ``integrator_code0``)
+     - Code 0 keeps one unit in the array with the output on M23s into SUM, so the loop and the integrator stay closed (failure note gate-amp-integrator-code0).
+     - rest bench, rows ``rest_code``, ``rest_code_mismatch`` and ``rest_code_hot``; 60 samples in ``make mismatch``
    * - K4
      - Settling at ss_cold grew from 707 ns to 895 ns, and VIN dips to 0.161 V on the rise. The likely cause, argued and not traced, is that every CCII output now waits for its rectified current to pass a bleed.
      - medium
      - Not fixed. The settle row was missed before and stays missed.
      - step bench at every corner, row ``settle``
+   * - M1
+     - On the trim's last edge IREF opened while the full scale still flowed into SUM for one clock. SUM reached 0.98 V at tt, and the first code took 70 ns instead of 50 ns.
+     - medium
+     - The first code loads on the edge that opens IREF and raises READY.
+     - logic testbench, case "first code loads with READY"
+   * - M2
+     - The rest, step and dnl benches still drove the old code 0, with every bit low and the output on OUT.
+     - medium
+     - Every bench that drives the analog part directly sets bit 0 and SEL at code 0, as the logic does.
+     - rest, step, codes, compliance and dnl benches
+   * - M3
+     - Each switch between SUM and OUT joins the idle cascode gate, held at VDDA, to CG. On a step from code 0 to 1 OUT first goes to -52 uA at tt.
+     - low
+     - Not fixed. No row fails, because OUT settles in 46 ns.
+     - step bench at tt (signoff/pending, ``wake_glitch``)
+   * - M4
+     - The architecture still has the trim's last cycle steer the output to OUT, code 0 switch every unit off and no static current in the idle comparator.
+     - low
+     - The project's documents describe the present design. The architecture is not the project's to edit.
+     - signoff/pending, ``architecture_code0``

@@ -28,8 +28,10 @@ module dac_ctrl #(
     logic [1:0] phase;     // 0 apply, 1 settle, 2 integrate, 3 strobe
     logic [4:0] mask;      // trim bit under trial
     logic [4:0] trim_after; // trim code once the bit under trial is decided
+    logic       last_edge;  // the search's last cycle, which applies the result
 
     assign trim_after = (cmp ? trim & ~mask : trim) | (mask >> 1);
+    assign last_edge = searching && phase == 2'd3 && mask[0];
 
     // Gain group of the CCII from the leading one: 64 to 255, 16 to 63, 4 to 15, 0 to 3
     function automatic logic [1:0] beta_of(input logic [7:0] value);
@@ -60,7 +62,6 @@ module dac_ctrl #(
             trim      <= 5'd15;
             trim_units <= units_of(5'd15);
             half      <= 1'b1;
-            sel_sum   <= 1'b1;
             iref_en   <= 1'b1;
             sum_rst   <= 1'b1;
             strobe    <= 1'b0;
@@ -88,7 +89,6 @@ module dac_ctrl #(
                     if (mask[0]) begin
                         searching <= 1'b0;
                         half      <= 1'b1;
-                        sel_sum   <= 1'b0;
                         iref_en   <= 1'b0;
                         ready     <= 1'b1;
                     end
@@ -99,14 +99,18 @@ module dac_ctrl #(
     end
 
     // CODE REGISTER
-    // The array keeps full scale until the trim has ended.
+    // The first code loads on the edge that opens IREF, so the full scale never flows into SUM
+    // without IREF. Code 0 keeps one unit in the array with the output on M23s into SUM, so the
+    // gate loop and its offset integrator stay closed while OUT carries nothing.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dac_code <= 8'd255;
             beta     <= 2'd0;
-        end else if (ready) begin
-            dac_code <= code;
+            sel_sum  <= 1'b1;
+        end else if (ready || last_edge) begin
+            dac_code <= (code == 8'd0) ? 8'd1 : code;
             beta     <= beta_of(code);
+            sel_sum  <= code == 8'd0;
         end
     end
 

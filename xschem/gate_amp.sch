@@ -221,7 +221,7 @@ C {lab_pin.sym} 3220 2050 0 1 {name=l139 lab=VDDA}
 C {lab_pin.sym} 3180 2080 0 0 {name=l140 lab=VC}
 C {lab_pin.sym} 3220 2110 0 1 {name=l141 lab=VDDC}
 C {lab_pin.sym} 3220 2080 0 1 {name=l142 lab=VDDA}
-T {cuts the integrator's supply once VC, which follows VI at DC, is within 0.1 V of VDDA, as at code 0 when M20 leaks more than the array sinks, so INT does not wind up there; on VC, not VI, to keep VI's trunk short} 3240 2120 0 0 0.2 0.2 {}
+T {cuts the integrator's supply once VC, which follows VI at DC, is within 0.1 V of VDDA, where the gate loop is open with PG at the rail; on VC, not VI, to keep VI's trunk short} 3240 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MC3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2310 0 1 {name=l143 lab=VDDC}
 C {lab_pin.sym} -20 2340 0 0 {name=l144 lab=C1}

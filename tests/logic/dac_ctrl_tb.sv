@@ -177,13 +177,24 @@ module dac_ctrl_tb;
         check(trim == 5'd31, $sformatf("gain 0.92 found %0d", trim));
 
         // NORMAL OPERATION
+        // Code 0 keeps one unit in the array with the output into SUM.
         @(negedge clk);
-        check(half && !sel_sum && !iref_en && sum_rst && !strobe, "trimmed set-up after ready");
+        check(half && !iref_en && sum_rst && !strobe && dac_code == 8'd1 && sel_sum,
+              "the first code, 0, loads with READY");
         for (int value = 0; value < 256; value++) begin
             code = value;
             @(posedge clk);
-            #1 check(dac_code == value && beta == beta_expected(value),
-                     $sformatf("code %0d gives dac_code %0d beta %0d", value, dac_code, beta));
+            #1 check(dac_code == (value == 0 ? 1 : value) && beta == beta_expected(value)
+                     && sel_sum == (value == 0),
+                     $sformatf("code %0d gives dac_code %0d beta %0d sel_sum %0d", value, dac_code, beta, sel_sum));
+        end
+        for (int value = 255; value >= 0; value -= 85) begin
+            code = 8'd0;
+            @(posedge clk);
+            code = value;
+            @(posedge clk);
+            #1 check(dac_code == (value == 0 ? 1 : value) && sel_sum == (value == 0),
+                     $sformatf("code 0 then %0d gives dac_code %0d sel_sum %0d", value, dac_code, sel_sum));
         end
         check(ready && trim == 5'd31, "trim held in normal operation");
 
@@ -194,6 +205,13 @@ module dac_ctrl_tb;
         #1 check(setup_held() && outputs_known(), "asynchronous reset restores the set-up");
         repeat (3) @(posedge clk);
         #1 check(setup_held(), "set-up held after a later reset");
+
+        // FIRST CODE LOADS WITH READY
+        // IREF opens on the same edge, so the full scale never flows into SUM without it.
+        code = 8'd200;
+        run_trim(cycles);
+        check(ready && dac_code == 8'd200 && !sel_sum && !iref_en,
+              $sformatf("code 200 at READY gives dac_code %0d sel_sum %0d iref_en %0d", dac_code, sel_sum, iref_en));
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -2,7 +2,7 @@
 
 This IP is an 8-bit current-output DAC for a general-purpose microcontroller, built with the sg13_lv devices of the IHP SG13G2 PDK. It sources code × 0.5 uA (0.5 uA to 127.5 uA) into a load held between 0.45 V and 0.70 V, from a 1.08 V to 1.32 V supply, between -40 C and 105 C. After every reset it trims its own full-scale gain against a 127.5 uA reference.
 
-A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a PMOS mirror, which copies it 1:4 to the output through a regulated cascode. A linear gate amplifier holds VIN near the centre of a window 160 mV to 260 mV below VDDA by driving the mirror's gate line PG, so small steps and the end of every step settle in a plain linear loop. A slow integrator inside the gate amplifier trims the amplifier's reference until VIN rests at VREF, near the window's centre, so neither the amplifier's offset nor its finite gain moves the rest point towards an edge. At code 0 the integrator is held, and VIN rests lower in the window. A non-linear current conveyor (CCII) watches VIN as well. It is idle inside the window, and when a large step drives VIN out of it, it conveys the error current into VIN and its amplified copy onto the gate amplifier's integrator, so PG slews. The OTA of the regulated cascode holds the output device's drain X at VIN, so the copy stays exact wherever VIN rests inside the window.
+A binary-weighted NMOS array sinks code × 125 nA from the input node VIN of a PMOS mirror, which copies it 1:4 to the output through a regulated cascode. A linear gate amplifier holds VIN near the centre of a window 160 mV to 260 mV below VDDA by driving the mirror's gate line PG, so small steps and the end of every step settle in a plain linear loop. A slow integrator inside the gate amplifier trims the amplifier's reference until VIN rests at VREF, near the window's centre, so neither the amplifier's offset nor its finite gain moves the rest point towards an edge. At code 0 one unit stays in the array with the output on M23s into SUM, so the gate loop and the integrator stay closed at the code-1 operating point while OUT carries only M23o's leakage. A non-linear current conveyor (CCII) watches VIN as well. It is idle inside the window, and when a large step drives VIN out of it, it conveys the error current into VIN and its amplified copy onto the gate amplifier's integrator, so PG slews. The OTA of the regulated cascode holds the output device's drain X at VIN, so the copy stays exact wherever VIN rests inside the window.
 
 ```
  VDDA ──┬──────────────┬───────────────┬──────────────┐
@@ -26,7 +26,7 @@ The three phases of a step, their equations and the figures of each design that 
 
 ## Results
 
-The table is copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26), as signoff wrote it. In that run the DNL rows were not measured in 3 of the 20 samples, whose first operating point failed with the dnl bench's iteration limit then raised to 1000; the bench is back at 100, with which all 20 samples gave 0.022 LSB to 0.111 LSB (mismatch note). The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
+The table is copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26), as signoff wrote it. That run came before code 0 kept one unit in the array with the output into SUM, and before the rest rows; the failure note gate-amp-integrator-code0 gives the runs of that change. In that run the DNL rows were not measured in 3 of the 20 samples, whose first operating point failed with the dnl bench's iteration limit then raised to 1000; the bench is back at 100, with which all 20 samples gave 0.022 LSB to 0.111 LSB (mismatch note). The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
 
 The drawn cells pass the kit's DRC and match their schematics in `signoff/core.toml`, which signs off with SIGNOFF PASS ([layout note](doc/layout.md)). The project's own rows on the blocks are in the [datasheet](doc/datasheet.md). Settling misses its 60 ns by a factor of ten or more on the drawn core. The designs that were tried, and why the fall ends in a slow linear tail, are in the [settling note](doc/settling.md). The whole-circuit rows over mismatch and the blocks at the crossing corners are recorded outside CI ([mismatch note](doc/mismatch.md), [crossings note](doc/crossings.md)).
 
@@ -63,7 +63,7 @@ The drawn cells pass the kit's DRC and match their schematics in `signoff/core.t
 | VDDD, VSSD | supply | logic, same range |
 | IBIAS | in | 1 uA sunk by the IP. Every bench feeds it as 1 uA with 50 MOhm in parallel, which takes about 1.3 % of it at the pin's 0.65 V; the error before trim moves with the source's own resistance, while the error after trim stays within the trim's quantisation |
 | IREF | in | 127.5 uA trim reference, sunk by the bench from SUM while READY is low; the IP opens its switch once trimmed |
-| OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; at code 0 it carries 5 nA at tt and 22 nA at ss_hot, 1.4 us to 1.9 us after the supply ramp (step bench) |
+| OUT | out | code × 0.5 uA, 0.45 V to 0.70 V; at code 0 the output is steered into SUM and OUT carries 10.6 pA to 11.5 pA at tt over 60 mismatch samples (rest bench, schematic bias, array and OTA with the other analog cells extracted) |
 | CLK | in | 10 MHz |
 | RST_N | in | while low, the IP holds the trim set-up; the search starts on its release |
 | CODE[7:0] | in | sampled on the rising CLK edge |
@@ -72,7 +72,7 @@ The drawn cells pass the kit's DRC and match their schematics in `signoff/core.t
 
 ## Operation
 
-In normal operation the code register drives the array once per clock, and BETA[1:0] follows the code's leading one in four groups: codes 64 to 255, 16 to 63, 4 to 15 and 0 to 3. BETA sets the CCII's Z gain (a quarter at codes 64 to 255, with boost paths of gain one and eight added towards the low codes and limited together to 0.5 uA) and the gate amplifier's input tail, which grows towards the low codes. The two largest parts of that tail fade as a replica of I(M20) passes about 4 uA, so the low-code gain does not act while M20 still carries a large current after a falling step. While RST_N is low the IP holds the trim set-up: code 255, the output on M23s into SUM, IREF connected, SUM in reset and trim code 15. After the release of RST_N the set-up stays held for 32 cycles, so that a short reset still leaves the bias and a core woken from code 0 settled. The logic then sets the trim code MSB first, four cycles a bit (apply, settle with SUM in reset, integrate, strobe). The half-step finger is off during the comparisons and on otherwise, so the search rounds to the nearest code. The search takes 22 cycles, its start cycle included, and its last cycle applies the result, steers the output to OUT, opens IREF and raises READY, 53 cycles after the release.
+In normal operation the code register drives the array once per clock. Code 0 loads one unit with the output on M23s into SUM, which stays in reset, and every other code steers the output to OUT. BETA[1:0] follows the code's leading one in four groups: codes 64 to 255, 16 to 63, 4 to 15 and 0 to 3. BETA sets the CCII's Z gain (a quarter at codes 64 to 255, with boost paths of gain one and eight added towards the low codes and limited together to 0.5 uA) and the gate amplifier's input tail, which grows towards the low codes. The two largest parts of that tail fade as a replica of I(M20) passes about 4 uA, so the low-code gain does not act while M20 still carries a large current after a falling step. While RST_N is low the IP holds the trim set-up: code 255, the output on M23s into SUM, IREF connected, SUM in reset and trim code 15. After the release of RST_N the set-up stays held for 32 cycles, so that a short reset still leaves the bias and a core woken from code 0 settled. The logic then sets the trim code MSB first, four cycles a bit (apply, settle with SUM in reset, integrate, strobe). The half-step finger is off during the comparisons and on otherwise, so the search rounds to the nearest code. The search takes 22 cycles, its start cycle included, and its last cycle applies the result, loads the first code (which steers the output to OUT unless it is 0), opens IREF and raises READY, 53 cycles after the release.
 
 The trim is made of 31 unit fingers and a half-step finger inside the mirror's array. The logic decodes the trim code, and finger n is steered to X while the code exceeds n, so a trim step is one finger and its DNL is that finger's own mismatch. The fingers stay on PG, and only their drains are steered between X and the array's DUMP node, so a trim step does not disturb PG.
 

@@ -15,7 +15,7 @@ Every figure below comes from `signoff run signoff/dac.toml` at the four corners
 
 ## Characteristics
 
-Copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). The rows after the locked ones are the project's own rows on the blocks. Every row that is missed or not measured is listed in `signoff/pending` with its reason.
+Copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). That run came before code 0 kept one unit in the array with the output into SUM, and before the rest rows; the failure note gate-amp-integrator-code0 gives the runs of that change. The rows after the locked ones are the project's own rows on the blocks. Every row that is missed or not measured is listed in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -15,4 +15,13 @@ A scratch copy with MCE's gate on VSSA, so that the integrator is always supplie
 
 With fast devices at 105 C, M20 still leaks at code 0 with PG at the rail, so VIN stays above VREF and a supplied integrator winds INT to 1.07 V. The next code then finds the reference 600 mV low and the output off for tens of microseconds while INT unwinds at about 4 mV/us. Neither version is right, and the variant was not kept.
 
-The integrator must hold INT at code 0, not starve. Nothing in the gate amplifier tells code 0 from codes 1 to 3, because PG at code 0 and at code 1 differ by less than the corner spread, and BETA is the same for codes 0 to 3. A hold line from the logic, true at code 0, that opens the integrator's tail is the likely mend. It adds a port to the gate amplifier and an output to the logic, so it goes to a reviewer before it is built. The fault stays listed in signoff/pending.
+The integrator must not run open at code 0. Nothing in the gate amplifier tells code 0 from codes 1 to 3, because PG at code 0 and at code 1 differ by less than the corner spread, and BETA is the same for codes 0 to 3. A hold line from the logic was drawn in a scratch copy (MCE gated from the logic, a switch in the integrator's tail). At DC it leaves INT where the leakages balance, 0.9 mV at tt, which is the power-up state of design review K1, so a rest long enough still loses the correction. It was not kept.
+
+Fix: code 0 no longer opens the loop. The logic loads one unit into the array at code 0 and steers the output through M23s into SUM, which stays in reset, so the gate loop and the integrator sit at the code-1 operating point and OUT carries only M23o's leakage. No analog block changed. The rest bench starts from the operating point at code 0 and reads OUT 20 us after a step to code 1 or 4, against the code's DC value (`signoff sim signoff/dac.toml rest --corner tt --samples 60`, analog part with mirror, trim DAC, cascode, gate amplifier and CCII extracted):
+
+| Design | Samples off by more than 0.5 LSB at code 4 | Worst error of the others | VIN at code 0, below VDDA |
+|---|---|---|---|
+| Array off at code 0 (commit 441b761) | 6 of 53 (3.83 LSB to 3.98 LSB, OUT about 0), and 7 samples found no operating point at code 0 (the deck had no shunt on its nodes yet) | 0.003 LSB | 159 mV to 293 mV |
+| One unit into SUM at code 0 | none of 60, at codes 1 and 4 | 0.0004 LSB | 195 mV to 258 mV |
+
+OUT at code 0 reads 10.6 pA to 11.5 pA over the 60 samples.
