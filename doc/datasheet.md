@@ -87,8 +87,8 @@ Copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fres
 
 ![Power-up, trim and two codes](function_tt.png)
 
-The whole circuit from unpowered nodes at tt, from the function bench of the same CI run: the supplies ramp in 1 us, RST_N rises 0.5 us later, the logic holds the trim set-up for 32 cycles and searches for 22, and READY rises at 6.85 us. Code 255 and then code 1 drive the 1 kOhm and 2 pF load.
+The whole circuit from unpowered nodes at tt, from the function bench (`signoff sim signoff/dac.toml function --corner tt` on commit e653ff2): the supplies ramp in 1 us, RST_N rises 0.5 us later, the logic holds the trim set-up for 32 cycles and searches for 22, and READY rises at 6.85 us. Code 255 and then code 1 drive the 1 kOhm and 2 pF load.
 
 ![Steps](step_tt.png)
 
-Steps from code 0 to 1, 1 to 255 and 255 to 1 at tt, with trim code 15, from the step bench of the same CI run. At code 0 the output is 5 nA, 1.4 us to 1.9 us after the supply ramp. The step to code 1 overshoots to 1.30 uA and enters 0.25 uA of its final 0.494 uA after 374 ns. On the rise VIN dips to 0.29 V and the output settles in 271 ns. On the fall VIN swings up to VDDA, the output spikes to 279 uA for about 7 ns (the array switches kick VIN down first, failure note array-switch-kick), VIN rings across the CCII's window for some 300 ns, and the output then ends in the gate loop's linear tail at code 1, settling in 568 ns (settling note).
+Steps from code 0 to 1, 1 to 255 and 255 to 1 at tt, with trim code 15, from the step bench (`signoff sim signoff/dac.toml step --corner tt` on commit e653ff2). At code 0 the output goes into SUM and OUT reads under 20 pA. On the step to code 1 the output moves from SUM to OUT, and the idle cascode gate, joined to CG, pulls OUT to -50 uA for under 1 ns. The output then settles within 0.25 uA of its final 0.494 uA in 46 ns. On the rise VIN dips to 0.29 V and the output settles in 271 ns. On the fall VIN swings up to VDDA, the output spikes to 279 uA for about 7 ns (the array switches kick VIN down first, failure note array-switch-kick), VIN rings across the CCII's window for some 300 ns, and the output then ends in the gate loop's linear tail at code 1, settling in 568 ns (settling note).
