@@ -98,6 +98,8 @@ CROSS_CORNERS := ff_hot_low ss_cold_rc_fast ss_hot_rc_fast ff_cold_rc_slow
 TRANSFER_CORNERS := $(CROSS_CORNERS) ss_hot_high ss_cold_high tt_cold_high tt_cold_low ff_cold_low
 # The step from a long rest at code 0 runs at the crossings that neither the locked corners nor signoff/hot.toml hold.
 REST_CORNERS := ss_hot_high ss_cold_high tt_cold_high tt_cold_low ff_cold_low
+# The regulated-cascode loop runs at slow devices, 1.32 V and -40 C, where its crossover at code 255 is highest.
+LOOP_CORNERS := ss_cold_high
 crossings: netlists layout
 	@rm -f build/crossings.txt
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
@@ -108,6 +110,9 @@ crossings: netlists layout
 	done
 	@for corner in $(REST_CORNERS); do \
 	  signoff sim signoff/crossings.toml rest --corner $$corner --samples 0 2>&1 | grep -E '^(row|rest )' | tee -a build/crossings.txt; \
+	done
+	@for corner in $(LOOP_CORNERS); do \
+	  signoff sim signoff/crossings.toml loop --corner $$corner --samples 0 2>&1 | grep -E '^(row|loop )' | tee -a build/crossings.txt; \
 	done
 
 # MISMATCH

@@ -1,4 +1,5 @@
-* Regulated-cascode loop gain, broken at the OTA output, at one code
+* Regulated-cascode loop gain at one code, by double injection at the OTA output, with the output on OUT
+* (mode 0) or on SUM in trim mode (mode 1)
 .param b0v={vdd*(floor(code/1)-2*floor(code/2))}
 .param b1v={vdd*(floor(code/2)-2*floor(code/4))}
 .param b2v={vdd*(floor(code/4)-2*floor(code/8))}
@@ -9,6 +10,7 @@
 .param b7v={vdd*(floor(code/128)-2*floor(code/256))}
 .param beta1v={code < 16 ? vdd : 0}
 .param beta0v={(code < 4) || ((code >= 16) && (code < 64)) ? vdd : 0}
+.param mode=0
 
 * The DC solution at ss_cold and code 255 is fragile. It needs a 1 TOhm shunt on
 * every node and more Newton iterations than the default, and small changes to the
@@ -41,7 +43,10 @@ xbias vdda 0 ibias_pin nb nc ibo ibc ibg vcm bias
 xarray vdda 0 vin dump nb nc d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 array
 
 * CORE WITH THE LOOP BROKEN AT THE OTA OUTPUT
-* Trim code 15 with the half step, output to OUT.
+* A series voltage source and a shunt current source at the break leave the OTA loaded by the cascode
+* gates, and the loop stays closed at DC. For the node capacitances RBREAK opens the break at AC, as
+* LBREAK still closes it at DC, and CG is grounded at AC through 1 F.
+* Trim code 15 with the half step.
 vtp tph 0 {vdd}
 vtl tpl 0 0
 vbp0 bp0 0 {beta0v}
@@ -60,18 +65,30 @@ xtrim vdda 0 x dump
 xgamp vdda 0 vin pg vc ibg bp0 bp1 gate_amp
 xccii vdda 0 vin vc ibc bp0 bp1 ccii
 xota vdda 0 vin x cg_ota pg ibo ota
-lbreak cg_ota cg 1e12
-cbreak cg inj 1
-vinj inj 0 dc 0 ac 1
+vinj cgm cg_ota dc 0 ac 1
+rbreak cgm cg 1e-3
+lbreak cgm cg 1e12
+iinj 0 cg dc 0 ac 0
+vcgl cg cgl 0
+cground cg cgn 1
+rground cgn 0 1e15
 ipgac 0 pg dc 0 ac 0
 ixac 0 x dc 0 ac 0
-xcascode vdda 0 x cg out sum tpl tph cascode
+xcascode vdda 0 x cgl out sum sp sn cascode
 
-* LOAD
+* LOAD AND TRIM MODE
+* In trim mode M23s drives SUM, which the comparator holds in reset while IREF sinks 127.5 uA.
+vsp sp 0 {mode*vdd}
+vsn sn 0 {vdd - mode*vdd}
 rload out vload 1k
 cload out 0 2p
 vload vload 0 0.55
-vsum sum 0 0.55
+vrst rst 0 {vdd}
+vstb stb 0 0
+vrefen ref_en 0 {mode*vdd}
+iref iref_pin 0 {mode*127.5u}
+riref iref_pin 0 1meg
+xcomparator vdda 0 sum vcm iref_pin ref_en rst stb cmp comparator
 
 .control
 set num_threads=1
@@ -79,13 +96,23 @@ op
 let i_out_ua = (v(out)-v(vload))/1k*1e6
 let vin_v = v(vin)
 print i_out_ua vin_v
+* voltage injection, then current injection
 ac dec 40 1k 10g
-let loop_re = real(-v(cg_ota)/v(cg))
-let loop_im = imag(-v(cg_ota)/v(cg))
-wrdata loop.txt loop_re loop_im
-* node capacitances from the imaginary part of the admittance, C(PG) at 100 MHz, above the gate loop's crossover,
-* and C(X) at 1 MHz
+let tv = -v(cg_ota)/v(cg)
 alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1k 10g
+let ti = i(vinj)/i(vcgl)
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop.txt tv_re tv_im ti_re ti_im
+alter iinj acmag = 0
+* node capacitances from the imaginary part of the admittance, C(PG) at 100 MHz, above the gate loop's crossover,
+* and C(X) at 1 MHz, with the cascode loop open
+alter rbreak = 1e15
+alter rground = 1e-3
 alter ipgac acmag = 1
 ac lin 1 100meg 100meg
 let c_pg_pf = imag(1/v(pg))/(2*pi*100e6)*1e12

@@ -168,6 +168,45 @@ def test_phase_margin_wrapped_two_integrators_and_zero():
     assert 45 < margin < 90
 
 
+def injection_ratios(gain, output_impedance, load_impedance):
+    # a stage of open-circuit gain -gain and output impedance Zo driving a load Zl, broken at its output
+    tv = gain + output_impedance / load_impedance
+    ti = (1 + gain) * load_impedance / output_impedance
+    return tv, ti
+
+
+def test_double_injection_known_answer():
+    freq = np.logspace(3, 9, 601)
+    s = 2j * np.pi * freq
+    gain = two_pole_loop(1000, 1e4, 1e8, freq)
+    output_impedance = 1e5 * np.ones_like(s)
+    load_impedance = 1 / (s * 1e-12)
+    loop = measure.double_injection(*injection_ratios(gain, output_impedance, load_impedance))
+    expected = gain * load_impedance / (load_impedance + output_impedance)
+    assert np.allclose(loop, expected, rtol=1e-9)
+    # the loaded loop loses margin against the voltage ratio alone, which misses the output pole
+    tv, _ = injection_ratios(gain, output_impedance, load_impedance)
+    loaded, _ = measure.phase_margin(freq, loop)
+    unloaded, _ = measure.phase_margin(freq, tv)
+    assert loaded < unloaded - 20
+
+
+def test_double_injection_swapped_ratios_differ():
+    freq = np.logspace(3, 9, 61)
+    s = 2j * np.pi * freq
+    tv, ti = injection_ratios(two_pole_loop(1000, 1e4, 1e8, freq), 1e5 * np.ones_like(s), 1 / (s * 1e-12))
+    right = measure.double_injection(tv, ti)
+    assert not np.allclose(measure.double_injection(1 / tv, 1 / ti), right, rtol=0.1)
+    assert not np.allclose(measure.double_injection(-tv, -ti), right, rtol=0.1)
+
+
+def test_double_injection_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection([1.0, 2.0], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection([1.0, float("nan")], [1.0, 2.0])
+
+
 def test_phase_margin_no_crossing_fails():
     freq = np.logspace(2, 6, 100)
     with pytest.raises(measure.MeasureError):

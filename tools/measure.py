@@ -172,6 +172,19 @@ def dnl(currents):
 
 # STABILITY
 
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injections at one break.
+
+    voltage_ratio is -v(return side)/v(driven side) with a series source at the break, and
+    current_ratio is i(into the return side)/i(into the driven side) with a shunt source there.
+    """
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.size != ti.size or tv.size == 0 or not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise MeasureError("double_injection: unequal, empty or non-finite data")
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def phase_margin(freq, loop_gain, wrapped=False):
     """Phase margin in degrees at the first unity crossing of a complex loop gain T (feedback is -T).
 
