@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. A second reading of the plan added five cases (C1 to C5), and the first whole-circuit runs added R10. The first cut's waveforms were then read against a revised settling budget (R11 to R22), and the gate amplifier with the CCII's Z output on its integrator was reviewed by a reviewer who had no part in it (G1 to G9). The whole-loop DC transfer at 105 C and over mismatch added H1, and the CCII's bleeds and the gate amplifier's offset integrator that mend it were reviewed by another reviewer with no part in them (K1 to K4). Code 0 with one unit into SUM was reviewed by a third reviewer with no part in it (M1 to M4). The table keeps each finding, its fix and the run that covers it. Where the run does not exist yet, or the fix is not made, the table says so.
+The plan was reviewed before any design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. A second reading of the plan added five cases (C1 to C5), and the first whole-circuit runs added R10. The first cut's waveforms were then read against a revised settling budget (R11 to R22), and the gate amplifier with the CCII's Z output on its integrator was reviewed by a reviewer who had no part in it (G1 to G9). The whole-loop DC transfer at 105 C and over mismatch added H1, and the CCII's bleeds and the gate amplifier's offset integrator that mend it were reviewed by another reviewer with no part in them (K1 to K4). Code 0 with one unit into SUM was reviewed by a third reviewer with no part in it (M1 to M4), and N1 came from a run of the loaded loop. The table keeps each finding, its fix and the run that covers it. Where the run does not exist yet, or the fix is not made, the table says so.
 
 Findings
 --------
@@ -240,3 +240,8 @@ Findings
      - low
      - The project's documents describe the present design. The architecture is not the project's to edit.
      - signoff/pending, ``architecture_code0``
+   * - N1
+     - The loop bench drove CG through 1 F, so the OTA carried no gate load: 65.4 deg at ff_cold code 255 against 54.4 deg loaded, and 47.2 deg at code 1, fast, 105 C.
+     - high
+     - Double injection; OTA tails and output sinks resized (failure note cascode-loop-loaded-break).
+     - loop bench, rows ``loop_pm``, ``loop_pm_trim``, ``loop_pm_hot``
