@@ -243,5 +243,5 @@ Findings
    * - N1
      - The loop bench drove CG through 1 F, so the OTA carried no gate load: 65.4 deg at ff_cold code 255 against 54.4 deg loaded, and 47.2 deg at code 1, fast, 105 C.
      - high
-     - Double injection; OTA tails and output sinks resized (failure note cascode-loop-loaded-break).
+     - Bench fixed (double injection). The OTA is not fixed (failure note cascode-loop-loaded-break).
      - loop bench, rows ``loop_pm``, ``loop_pm_trim``, ``loop_pm_hot``

@@ -30,18 +30,18 @@ C {lab_pin.sym} 1580 0 0 0 {name=l10 lab=NR}
 C {lab_pin.sym} 1620 30 0 1 {name=l11 lab=VSSA}
 C {lab_pin.sym} 1620 0 0 1 {name=l12 lab=VSSA}
 T {replica diode, 4 units} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MTF w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MTF w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l13 lab=VS}
 C {lab_pin.sym} 2380 0 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 2420 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 2420 0 0 1 {name=l16 lab=VSSA}
-T {floor tail, half a unit, keeps the code 1 crossing below the pole at X with fast devices at 105 C} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MTR w=1u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {floor tail, one unit, keeps the code 1 crossing below the pole at X} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MTR w=1u l=2u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l17 lab=VS}
 C {lab_pin.sym} 3180 0 0 0 {name=l18 lab=NR}
 C {lab_pin.sym} 3220 30 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 3220 0 0 1 {name=l20 lab=VSSA}
-T {code tail, twice the replica current} 3240 40 0 0 0.2 0.2 {}
+T {code tail, 9/4 of the replica current} 3240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MPF w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=l21 lab=PB}
 C {lab_pin.sym} 3980 0 0 0 {name=l22 lab=IB}
@@ -160,18 +160,18 @@ C {lab_pin.sym} -20 1040 0 0 {name=l94 lab=O1}
 C {lab_pin.sym} 20 1070 0 1 {name=l95 lab=OUT}
 C {lab_pin.sym} 20 1040 0 1 {name=l96 lab=VDDA}
 T {output, short for a small gate on O1} 40 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1040 0 0 {name=MSF w=1u l=2u ng=1 m=26 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1040 0 0 {name=MSF w=1u l=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1010 0 1 {name=l97 lab=OUT}
 C {lab_pin.sym} 780 1040 0 0 {name=l98 lab=IB}
 C {lab_pin.sym} 820 1070 0 1 {name=l99 lab=VSSA}
 C {lab_pin.sym} 820 1040 0 1 {name=l100 lab=VSSA}
-T {output sink floor, 26 units, so the output pole stays clear of the code-1 crossing} 840 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MSR w=1u l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+T {output sink floor, 20 units} 840 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MSR w=1u l=2u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 1 {name=l101 lab=OUT}
 C {lab_pin.sym} 1580 1040 0 0 {name=l102 lab=NR}
 C {lab_pin.sym} 1620 1070 0 1 {name=l103 lab=VSSA}
 C {lab_pin.sym} 1620 1040 0 1 {name=l104 lab=VSSA}
-T {output sink code part, 8 times the replica current, for the output pole at code 255 with the cascode gates on CG} 1640 1080 0 0 0.2 0.2 {}
+T {output sink code part, 7.5 times the replica current} 1640 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2400 1040 0 0 {name=RZ w=0.5u l=20u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1010 0 1 {name=l105 lab=O1}
 C {lab_pin.sym} 2400 1070 0 1 {name=l106 lab=OZ}
