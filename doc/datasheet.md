@@ -2,7 +2,7 @@
 
 The DAC sources code × 0.5 uA into a load held between 0.45 V and 0.70 V and trims its own full-scale gain against a 127.5 uA reference after every reset. It is built from sg13_lv devices for a 1.08 V to 1.32 V supply and -40 C to 105 C. The circuit, its ports and its operation are described in the README.
 
-Every figure below comes from `signoff run signoff/dac.toml` at the four corners of the locked limits (tt 1.2 V 25 C, ss 1.08 V -40 C and 105 C, ff 1.32 V -40 C), in the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Every bench feeds IBIAS as 1 uA with 50 MOhm in parallel; the gain error before trim moves with the source's own resistance (that resistor takes about 1.3 % of the bias current), while the error after trim stays within the trim's quantisation. signoff's status column says "on the schematic" for every row, because some cells are still schematics.
+Every figure below comes from `signoff run signoff/dac.toml` at the four corners of the locked limits (tt 1.2 V 25 C, ss 1.08 V -40 C and 105 C, ff 1.32 V -40 C), in the CI run of commit 746dd10 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-27). The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Every bench feeds IBIAS as 1 uA with 50 MOhm in parallel; the gain error before trim moves with the source's own resistance (that resistor takes about 1.3 % of the bias current), while the error after trim stays within the trim's quantisation. signoff's status column says "on the schematic" for every row, because some cells are still schematics.
 
 ## Corners
 
@@ -15,32 +15,35 @@ Every figure below comes from `signoff run signoff/dac.toml` at the four corners
 
 ## Characteristics
 
-Copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-26). That run came before code 0 kept one unit in the array with the output into SUM, and before the rest rows; the failure note gate-amp-integrator-code0 gives the runs of that change. The rows after the locked ones are the project's own rows on the blocks. Every row that is missed or not measured is listed in `signoff/pending` with its reason.
+Copied from `spec/table.md` of the CI run of commit 746dd10 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-27). The rows after the locked ones are the project's own rows on the blocks. Every row that is missed or not measured is listed in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.0058824 | % | tt | 0.0058824 | 0.0058824 | met on the schematic |
 | Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.10965 | % | ff_cold | 0.0058824 | 0.10965 | met on the schematic |
-| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 895.4 | ns | ss_cold | 568.4 | 895.4 | missed on the schematic |
-| Settling, stretch goal | at most 30 | 895.4 | ns | ss_cold | 568.4 | 895.4 | missed on the schematic (stretch) |
-| Output excursion over the second half of each hold | at most 0.5 | 0.4533 | LSB | ss_hot | 0.07052 | 0.4533 | met on the schematic |
+| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 895.4 | ns | ss_cold | 568.5 | 895.4 | missed on the schematic |
+| Settling, stretch goal | at most 30 | 895.4 | ns | ss_cold | 568.5 | 895.4 | missed on the schematic (stretch) |
+| Output excursion over the second half of each hold | at most 0.5 | 0.454 | LSB | ss_hot | 0.0705 | 0.454 | met on the schematic |
 | Full-scale gain error after trim | at most 0.8 | 0.1098 | % | ff_cold | 0.004706 | 0.1098 | met on the schematic |
 | Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2447 | % | tt sample 16 | 0.01412 | 0.2447 | met on the schematic |
 | Full-scale gain error before trim (reported) | no limit | 1.228 | % | tt | 0.1098 | 2.133 | measured on the schematic (stretch) |
 | Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 1.23 | % | tt sample 1 | 0.009412 | 2.968 | measured on the schematic (stretch) |
 | Trim search length in 10 MHz clock cycles | at most 24 | 22 | cycles | tt | 22 | 22 | met on the schematic |
 | Distance of the found trim code from the best one | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Worst \|DNL\| over all 256 codes | at most 0.5 |  | LSB |  |  |  | not measured |
-| Worst \|DNL\|, stretch goal | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
-| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.001 | LSB | ss_hot | 0.0002 | 0.001 | met on the schematic |
+| Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1112 | LSB | tt sample 15 | 0.02242 | 0.1112 | met on the schematic |
+| Worst \|DNL\|, stretch goal | at most 0.25 | 0.1112 | LSB | tt sample 15 | 0.02242 | 0.1112 | met on the schematic (stretch) |
+| Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0012 | LSB | ss_hot | 0.0002 | 0.0012 | met on the schematic |
 | Supply current at code 255, output current excluded | at most 160 | 98.324 | uA | tt | 98.324 | 98.324 | met on the schematic |
-| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 62.5 | deg | ff_cold code=1 | 62.5 | 79.8 | met on the schematic |
+| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 54.38 | deg | ff_cold code=255 | 54.38 | 70.76 | missed on the schematic |
 | Model full-scale settling time against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Self-checking trim bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
 | Routing violations of the trim logic | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the trim logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Regulated-cascode loop phase margin at code 255 in trim mode, M23s into SUM | at least 55 | 54.66 | deg | ff_cold code=255 mode=1 | 54.66 | 69.28 | missed on the schematic |
+| Output 20 us after a step from a long rest at code 0, against the code's DC value | at most 0.5 | 0.00011566 | LSB | tt code=4 | 2.5011e-08 | 0.00011566 | met on the schematic |
+| Output 20 us after a step from a long rest at code 0 to code 4, 20 mismatch samples | at most 0.5 | 0.00040914 | LSB | tt code=4 sample 7 | 8.7834e-07 | 0.00040914 | met on the schematic |
 | Trim DAC, full scale at trim code 0 against code 15 | at most -5.5 | -5.66 | % | ss_cold | -7.258 | -5.66 | met on the schematic |
 | Trim DAC, full scale at trim code 30 against code 15 | at least 5.5 | 5.66 | % | ss_cold | 5.66 | 7.258 | met on the schematic |
 | Trim DAC, worst step against the mean step | at most 0.25 | 0.00215 | steps | ss_hot | 0.0009924 | 0.00215 | met on the schematic |
@@ -53,7 +56,7 @@ Copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fres
 | CCII active loop, VIN-low half (rising edge), worst phase margin over the errors below the code current, at the fastest code of each BETA group | at least 60 |  | deg |  |  |  | not measured |
 | Handover error of the VIN-high half at code 1, the end of the falling edge: below it the active loop crosses over under 15.9 MHz | at most 0.5 |  | uA |  |  |  | not measured |
 | Handover error of the VIN-low half at code 255, the end of the rising edge: below it the active loop crosses over under 15.9 MHz | at most 2 |  | uA |  |  |  | not measured |
-| VIN inside the CCII window for good after the supply ramp, before the first code at 3 us | at most 1500 | 1209 | ns | ss_hot | 430.3 | 1209 | met on the schematic |
+| VIN inside the CCII window for good after the supply ramp, before the first code at 3 us | at most 1500 | 755.7 | ns | ss_hot | 211.7 | 755.7 | met on the schematic |
 | Gate loop phase margin at the lowest and highest code of each BETA group | at least 60 | 40.86 | deg | ff_cold code=255 | 40.86 | 68 | missed on the schematic |
 | Gate loop closed-loop time constant at code 1, from its crossover | at most 10 | 70.12 | ns | ss_hot code=1 | 27.25 | 70.12 | missed on the schematic |
 | Gate loop closed-loop time constant at code 255, from its crossover | at most 5 | 14.57 | ns | ss_hot code=255 | 6.067 | 14.57 | missed on the schematic |
@@ -76,12 +79,12 @@ Copied from `spec/table.md` of the CI run of commit 26e1d47 (`.ci/run` on a fres
 | Comparator decision right for +0.125 uA within one clock | at least 1 | 1 | right | tt | 1 | 1 | met on the schematic |
 | Comparator decision right for -0.125 uA within one clock | at least 1 | 1 | right | tt | 1 | 1 | met on the schematic |
 | Capacitance of the mirror gate line PG | at most 2 | 0.60833 | pF | tt code=255 | 0.19398 | 0.60833 | met on the schematic |
-| Capacitance of the output device's drain X | at most 0.25 | 0.65602 | pF | ss_cold code=255 | 0.26348 | 0.65602 | missed on the schematic |
+| Capacitance of the output device's drain X | at most 0.25 | 0.65627 | pF | ss_cold code=255 | 0.26361 | 0.65627 | missed on the schematic |
 | Trim code after a 200 ns reset from code 0, against the trim from power-up | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Steps 1 to 2 and 2 to 1 settled within 0.5 LSB, worse edge | at most 100 | 56.74 | ns | ss_hot | 28.92 | 56.74 | met on the schematic |
-| Output excursion over the second half of holds at codes 7 and 63, the top codes of the two lower CCII gain settings | at most 0.5 | 0.0506 | LSB | tt | 0.03421 | 0.0506 | met on the schematic |
-| Full-scale current shift, output swept from 0.45 V to 0.70 V, with the gate amplifier's reference at either window edge | at most 0.25 | 3.5926 | LSB | ss_cold | 0.0038 | 3.5926 | missed on the schematic |
-| Full-scale change between the gate amplifier's reference at the upper and the lower window edge, against the full scale at the centre | at most 0.1 | 8.5447 | % | ss_cold | 1.318 | 8.5447 | missed on the schematic |
+| Steps 1 to 2 and 2 to 1 settled within 0.5 LSB, worse edge | at most 100 | 56.71 | ns | ss_hot | 28.87 | 56.71 | met on the schematic |
+| Output excursion over the second half of holds at codes 7 and 63, the top codes of the two lower CCII gain settings | at most 0.5 | 0.0506 | LSB | tt | 0.03422 | 0.0506 | met on the schematic |
+| Full-scale current shift, output swept from 0.45 V to 0.70 V, with the gate amplifier's reference at either window edge | at most 0.25 | 2.6108 | LSB | ss_cold | 0.004 | 2.6108 | missed on the schematic |
+| Full-scale change between the gate amplifier's reference at the upper and the lower window edge, against the full scale at the centre | at most 0.1 | 8.4329 | % | ss_cold | 1.3153 | 8.4329 | missed on the schematic |
 
 ## Curves
 

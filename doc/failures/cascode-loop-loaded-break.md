@@ -21,4 +21,4 @@ Not fixed. The OTA stays as it was, and the rows stay on signoff/pending. Four a
 | ff, 1.08 V, 105 C | 48.0 / 49.6 deg | 56.6 / 54.3 deg |
 | ss, 1.32 V, -40 C | 69.4 / 53.7 deg | 79.4 / 59.0 deg |
 
-   The step bench then read a hold ripple of 0.518 LSB at ss_hot against the 0.5 LSB of the hold_ripple row, which the OTA as built meets there (0.453 LSB), so attempt 4 was reverted. The likely cause, not traced, is the slower code-1 loop with half the floor tail. A mend must keep the code-1 hold and still move the code-1 crossover away from the pole at X.
+   The step bench then read a hold ripple of 0.518 LSB at ss_hot against the 0.5 LSB of the hold_ripple row, which the OTA as built meets there (0.454 LSB in the CI run of commit 746dd10), so attempt 4 was reverted. The likely cause, not traced, is the slower code-1 loop with half the floor tail. A mend must keep the code-1 hold and still move the code-1 crossover away from the pole at X.
