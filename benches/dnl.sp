@@ -65,7 +65,7 @@ bsn sns 0 v = vcc - v(sps)
 rsp sps sp 200
 rsn sns sn 200
 
-* TRIM CODE 15 WITH THE HALF STEP, OUTPUT TO OUT
+* TRIM CODE 15 WITH THE HALF STEP
 vtp tph 0 {vdd}
 vtl tpl 0 0
 
