@@ -44,8 +44,10 @@ xarray vdda 0 vin dump nb nc d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6
 
 * CORE WITH THE LOOP BROKEN AT THE OTA OUTPUT
 * A series voltage source and a shunt current source at the break leave the OTA loaded by the cascode
-* gates, and the loop stays closed at DC. For the node capacitances RBREAK opens the break at AC, as
-* LBREAK still closes it at DC, and CG is grounded at AC through 1 F.
+* gates, and the loop stays closed at DC. For the node capacitances the AC resistance of RBREAK opens the
+* break, as LBREAK still closes it at DC, and that of RGROUND grounds CG at AC through 1 F. Only the AC
+* resistances change, so every operating point solves the same DC circuit: changing the DC resistances
+* left the operating point unsolved at tt code 1 with some OTA sizes.
 * Trim code 15 with the half step.
 vtp tph 0 {vdd}
 vtl tpl 0 0
@@ -66,12 +68,12 @@ xgamp vdda 0 vin pg vc ibg bp0 bp1 gate_amp
 xccii vdda 0 vin vc ibc bp0 bp1 ccii
 xota vdda 0 vin x cg_ota pg ibo ota
 vinj cgm cg_ota dc 0 ac 1
-rbreak cgm cg 1e-3
+rbreak cgm cg 1e-3 ac=1e-3
 lbreak cgm cg 1e12
 iinj 0 cg dc 0 ac 0
 vcgl cg cgl 0
 cground cg cgn 1
-rground cgn 0 1e15
+rground cgn 0 1e15 ac=1e15
 ipgac 0 pg dc 0 ac 0
 ixac 0 x dc 0 ac 0
 xcascode vdda 0 x cgl out sum sp sn cascode
@@ -111,8 +113,8 @@ wrdata loop.txt tv_re tv_im ti_re ti_im
 alter iinj acmag = 0
 * node capacitances from the imaginary part of the admittance, C(PG) at 100 MHz, above the gate loop's crossover,
 * and C(X) at 1 MHz, with the cascode loop open
-alter rbreak = 1e15
-alter rground = 1e-3
+alter rbreak ac = 1e15
+alter rground ac = 1e-3
 alter ipgac acmag = 1
 ac lin 1 100meg 100meg
 let c_pg_pf = imag(1/v(pg))/(2*pi*100e6)*1e12

@@ -243,5 +243,5 @@ Findings
    * - N1
      - The loop bench drove CG through 1 F, so the OTA carried no gate load: 65.4 deg at ff_cold code 255 against 54.4 deg loaded, and 47.2 deg at code 1, fast, 105 C.
      - high
-     - Bench fixed (double injection). The OTA is not fixed (failure note cascode-loop-loaded-break).
+     - Bench fixed (double injection). OTA mended (narrow code sinks, more output sink): met at the locked corners and at code 1; code 255, fast, 105 C still 53.5 deg (failure note cascode-loop-loaded-break).
      - loop bench, rows ``loop_pm``, ``loop_pm_trim``, ``loop_pm_hot``

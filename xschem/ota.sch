@@ -24,36 +24,36 @@ C {lab_pin.sym} 780 0 0 0 {name=l6 lab=PG}
 C {lab_pin.sym} 820 30 0 1 {name=l7 lab=NRC}
 C {lab_pin.sym} 820 0 0 1 {name=l8 lab=VDDA}
 T {replica of M20 (24u/0.6u) at 1/34} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MRD w=1u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MRD w=0.3u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l9 lab=NR}
 C {lab_pin.sym} 1580 0 0 0 {name=l10 lab=NR}
 C {lab_pin.sym} 1620 30 0 1 {name=l11 lab=VSSA}
 C {lab_pin.sym} 1620 0 0 1 {name=l12 lab=VSSA}
-T {replica diode, 4 units} 1640 40 0 0 0.2 0.2 {}
+T {replica diode, 4 narrow long units: the replica's 5 nA at code 1 must outrun their leakage, which the 1u/2u units pass at 10 nA each at ff and 105 C} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MTF w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l13 lab=VS}
 C {lab_pin.sym} 2380 0 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 2420 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 2420 0 0 1 {name=l16 lab=VSSA}
 T {floor tail, one unit, keeps the code 1 crossing below the pole at X} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MTR w=1u l=2u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MTR w=0.3u l=4u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l17 lab=VS}
 C {lab_pin.sym} 3180 0 0 0 {name=l18 lab=NR}
 C {lab_pin.sym} 3220 30 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 3220 0 0 1 {name=l20 lab=VSSA}
-T {code tail, 9/4 of the replica current} 3240 40 0 0 0.2 0.2 {}
+T {code tail, 9/4 of the replica current, units as MRD} 3240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MPF w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=l21 lab=PB}
 C {lab_pin.sym} 3980 0 0 0 {name=l22 lab=IB}
 C {lab_pin.sym} 4020 30 0 1 {name=l23 lab=VSSA}
 C {lab_pin.sym} 4020 0 0 1 {name=l24 lab=VSSA}
 T {PB floor, one unit, since a larger fold floor lets mirror mismatch saturate the pair at code 1} 4040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MPR w=1u l=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MPR w=0.3u l=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=PB}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=NR}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=VSSA}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VSSA}
-T {PB code part, 3/4 of the replica current} 40 300 0 0 0.2 0.2 {}
+T {PB code part, 3/4 of the replica current, units as MRD} 40 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=MPB w=2u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 230 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} 780 260 0 0 {name=l30 lab=PB}
@@ -66,12 +66,12 @@ C {lab_pin.sym} 1580 260 0 0 {name=l34 lab=IB}
 C {lab_pin.sym} 1620 290 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 1620 260 0 1 {name=l36 lab=VSSA}
 T {PC floor, 2 units} 1640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=MCR w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=MCR w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 230 0 1 {name=l37 lab=PC}
 C {lab_pin.sym} 2380 260 0 0 {name=l38 lab=NR}
 C {lab_pin.sym} 2420 290 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 2420 260 0 1 {name=l40 lab=VSSA}
-T {PC code part, 1/4 of the replica current} 2440 300 0 0 0.2 0.2 {}
+T {PC code part, 1/4 of the replica current, units as MRD} 2440 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 260 0 0 {name=MPC w=0.5u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 230 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 3180 260 0 0 {name=l42 lab=PC}
@@ -166,12 +166,12 @@ C {lab_pin.sym} 780 1040 0 0 {name=l98 lab=IB}
 C {lab_pin.sym} 820 1070 0 1 {name=l99 lab=VSSA}
 C {lab_pin.sym} 820 1040 0 1 {name=l100 lab=VSSA}
 T {output sink floor, 20 units} 840 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MSR w=1u l=2u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MSR w=0.3u l=4u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 1 {name=l101 lab=OUT}
 C {lab_pin.sym} 1580 1040 0 0 {name=l102 lab=NR}
 C {lab_pin.sym} 1620 1070 0 1 {name=l103 lab=VSSA}
 C {lab_pin.sym} 1620 1040 0 1 {name=l104 lab=VSSA}
-T {output sink code part, 7.5 times the replica current} 1640 1080 0 0 0.2 0.2 {}
+T {output sink code part, 11 times the replica current, units as MRD: puts the output pole clear of the code 255 crossing with the cascode gates on CG} 1640 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2400 1040 0 0 {name=RZ w=0.5u l=20u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1010 0 1 {name=l105 lab=O1}
 C {lab_pin.sym} 2400 1070 0 1 {name=l106 lab=OZ}
