@@ -241,7 +241,7 @@ Findings
      - The project's documents describe the present design. The architecture is not the project's to edit.
      - signoff/pending, ``architecture_code0``
    * - N1
-     - The loop bench drove CG through 1 F, so the OTA carried no gate load: 65.4 deg at ff_cold code 255 against 54.4 deg loaded, and 47.2 deg at code 1, fast, 105 C.
+     - Loop bench drove CG through 1 F, leaving the OTA unloaded: 65.4 against 54.4 deg, ff_cold.
      - high
-     - Bench fixed (double injection). OTA mended (narrow code sinks, more output sink): met at the locked corners and at code 1; code 255, fast, 105 C still 53.5 deg (failure note cascode-loop-loaded-break).
+     - Double injection; narrower OTA code sinks; 53.5 deg at fast 105 C (CI run of commit e612038).
      - loop bench, rows ``loop_pm``, ``loop_pm_trim``, ``loop_pm_hot``

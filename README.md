@@ -26,28 +26,28 @@ The three phases of a step, their equations and the figures of each design that 
 
 ## Results
 
-The table is copied from `spec/table.md` of the CI run of commit 746dd10 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-27), as signoff wrote it. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
+The table is copied from `spec/table.md` of the CI run of commit e612038 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-27), as signoff wrote it. The mirror, trim DAC, cascode, gate amplifier and CCII were simulated from their extracted layouts, and the bias, array, drivers, comparator and OTA from their schematics with estimated wire loads. Because some cells are still schematics, signoff's status column says "on the schematic" for every row. Rows that are missed or not measured are listed with their reasons and best figures in `signoff/pending`, which CI prints.
 
 The drawn cells pass the kit's DRC and match their schematics in `signoff/core.toml`, which signs off with SIGNOFF PASS ([layout note](doc/layout.md)). The project's own rows on the blocks are in the [datasheet](doc/datasheet.md). Settling misses its 60 ns by a factor of ten or more on the drawn core. The designs that were tried, and why the fall ends in a slow linear tail, are in the [settling note](doc/settling.md). The whole-circuit rows over mismatch and the blocks at the crossing corners are recorded outside CI ([mismatch note](doc/mismatch.md), [crossings note](doc/crossings.md)).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.0058824 | % | tt | 0.0058824 | 0.0058824 | met on the schematic |
-| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.10965 | % | ff_cold | 0.0058824 | 0.10965 | met on the schematic |
-| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 895.4 | ns | ss_cold | 568.5 | 895.4 | missed on the schematic |
-| Settling, stretch goal | at most 30 | 895.4 | ns | ss_cold | 568.5 | 895.4 | missed on the schematic (stretch) |
-| Output excursion over the second half of each hold | at most 0.5 | 0.454 | LSB | ss_hot | 0.0705 | 0.454 | met on the schematic |
-| Full-scale gain error after trim | at most 0.8 | 0.1098 | % | ff_cold | 0.004706 | 0.1098 | met on the schematic |
-| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2447 | % | tt sample 16 | 0.01412 | 0.2447 | met on the schematic |
-| Full-scale gain error before trim (reported) | no limit | 1.228 | % | tt | 0.1098 | 2.133 | measured on the schematic (stretch) |
-| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 1.23 | % | tt sample 1 | 0.009412 | 2.968 | measured on the schematic (stretch) |
+| Whole circuit from power-up: full-scale error after its own trim, typical | at most 0.8 | 0.0065882 | % | tt | 0.0065882 | 0.0065882 | met on the schematic |
+| Whole circuit from power-up: full-scale error after its own trim | at most 0.8 | 0.11153 | % | ff_cold | 0.0065882 | 0.11153 | met on the schematic |
+| Code 1 to 255 and back, settled within 0.5 LSB into 1 kOhm and 2 pF | at most 60 | 897.8 | ns | ss_cold | 568.4 | 897.8 | missed on the schematic |
+| Settling, stretch goal | at most 30 | 897.8 | ns | ss_cold | 568.4 | 897.8 | missed on the schematic (stretch) |
+| Output excursion over the second half of each hold | at most 0.5 | 0.4664 | LSB | ss_hot | 0.07113 | 0.4664 | met on the schematic |
+| Full-scale gain error after trim | at most 0.8 | 0.1114 | % | ff_cold | 0.00549 | 0.1114 | met on the schematic |
+| Full-scale gain error after trim, 20 mismatch samples | at most 0.8 | 0.2314 | % | tt sample 16 | 0.009412 | 0.2314 | met on the schematic |
+| Full-scale gain error before trim (reported) | no limit | 1.227 | % | tt | 0.1114 | 2.134 | measured on the schematic (stretch) |
+| Full-scale gain error before trim, 20 mismatch samples (reported) | no limit | 1.232 | % | tt sample 1 | 0.004706 | 2.965 | measured on the schematic (stretch) |
 | Trim search length in 10 MHz clock cycles | at most 24 | 22 | cycles | tt | 22 | 22 | met on the schematic |
 | Distance of the found trim code from the best one | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1112 | LSB | tt sample 15 | 0.02242 | 0.1112 | met on the schematic |
-| Worst \|DNL\|, stretch goal | at most 0.25 | 0.1112 | LSB | tt sample 15 | 0.02242 | 0.1112 | met on the schematic (stretch) |
+| Worst \|DNL\| over all 256 codes | at most 0.5 | 0.1113 | LSB | tt sample 15 | 0.02242 | 0.1113 | met on the schematic |
+| Worst \|DNL\|, stretch goal | at most 0.25 | 0.1113 | LSB | tt sample 15 | 0.02242 | 0.1113 | met on the schematic (stretch) |
 | Full-scale current shift, output swept from 0.45 V to 0.70 V | at most 0.25 | 0.0012 | LSB | ss_hot | 0.0002 | 0.0012 | met on the schematic |
-| Supply current at code 255, output current excluded | at most 160 | 98.324 | uA | tt | 98.324 | 98.324 | met on the schematic |
-| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 54.38 | deg | ff_cold code=255 | 54.38 | 70.76 | missed on the schematic |
+| Supply current at code 255, output current excluded | at most 160 | 99.958 | uA | tt | 99.958 | 99.958 | met on the schematic |
+| Regulated-cascode loop phase margin at codes 1 and 255 | at least 55 | 60.42 | deg | ff_cold code=255 | 60.42 | 74.39 | met on the schematic |
 | Model full-scale settling time against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Self-checking trim bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |

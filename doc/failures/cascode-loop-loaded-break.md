@@ -34,7 +34,7 @@ Attempts, each run with `signoff sim` of the loop and ota benches (mirror, trim 
 | ff, 1.08 V, 105 C | 48.0 / 49.6 / 49.3 deg | 57.0 / 53.5 / 53.2 deg |
 | ss, 1.32 V, -40 C | 69.4 / 53.7 / 55.1 deg | 70.1 / 67.1 / 67.4 deg |
 
-   The OTA keeps its rows (19.51 uA at ff_cold against 20 uA, 21.8 MHz and 65.9 dB at code 1 at ss_hot), and the step bench reads a hold ripple of 0.466 LSB at ss_hot. Code 255 with fast devices at 105 C stays short of 55 deg.
+   The OTA keeps its rows (19.51 uA at ff_cold against 20 uA, 21.8 MHz and 65.9 dB at code 1 at ss_hot), and the step bench reads a hold ripple of 0.466 LSB at ss_hot. The CI run of commit e612038 gave the same loop figures at the locked corners and at fast 105 C. Code 255 with fast devices at 105 C stays short of 55 deg.
 6. RZ 23 um long instead of 20 um on top of attempt 5 with MSR at 38 units: 55.5 and 54.7 deg at code 255 at ff 105 C, but 50.0 deg at ss 1.32 V -40 C, where the zero lifts the crossover. Not kept.
 
 With the new OTA the loop bench's operating points for C(PG) and C(X), solved after the break's DC resistance was changed, failed at tt and ss_hot code 1. The bench now changes only the AC resistances of the break, so every operating point solves the same DC circuit; on the OTA as built before, the bench gives the same C(PG), C(X) and margins to five digits either way.
